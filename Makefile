@@ -1,0 +1,25 @@
+SPEC ?= specs/qvco_2g45.yaml
+OUT ?= build/qvco
+TCLSH ?= tclsh
+MARGINTUNE = $(TCLSH) bin/margintune
+
+.PHONY: all build views test signoff clean
+
+# the main job: every step, then the committed views are refreshed from build/
+all: build
+	$(TCLSH) tools/update_views.tcl $(OUT)
+
+build:
+	$(MARGINTUNE) run --spec $(SPEC) --out $(OUT)
+
+views:
+	$(MARGINTUNE) views --spec $(SPEC) --out $(OUT)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	signoff run signoff/qvco.toml
+
+clean:
+	rm -rf build

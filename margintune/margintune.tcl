@@ -1,0 +1,12 @@
+namespace eval ::margintune {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach module {util spec ngspice gmid spiral tank core xschem magic report cli} {
+    set path [file join [file dirname [info script]] $module.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+
+package provide margintune 0.1
