@@ -104,7 +104,8 @@ proc ::margintune::spec::read {path} {
     if {[catch {::yaml::yaml2dict -stream $text} raw]} {
         fail "$path: not YAML: $raw"
     }
-    if {[catch {dict size $raw}] || [dict size $raw] == 0} {
+    set first [lsearch -inline -regexp $lines {^\s*[^#\s]}]
+    if {[regexp {^\s*-} $first] || [catch {dict size $raw}] || [dict size $raw] == 0} {
         fail "$path: the specification is not a mapping of keys"
     }
     return [check $path $lines $raw]
