@@ -41,7 +41,7 @@ proc ::margintune::xschem::rcfile {} {
     return $path
 }
 
-# kit variant, user library path and a private ~/.xschem for each run
+# kit variant, user library path and the ~/.xschem that xschem expects
 proc ::margintune::xschem::environment {libraries} {
     set ::env(PDK) ihp-sg13g2
     set ::env(XSCHEM_USER_LIBRARY_PATH) [join [lmap folder $libraries {file normalize $folder}] :]
@@ -81,17 +81,22 @@ proc ::margintune::xschem::log_problems {log} {
     return $found
 }
 
-proc ::margintune::xschem::execute {folder arguments} {
+proc ::margintune::xschem::execute {folder settings arguments} {
     set log [file join $folder xschem.log]
     file delete $log
+    set settings [join [concat {{set undo_type memory}} $settings] "; "]
     set here [pwd]
     cd $folder
-    set saved_pwd [expr {[info exists ::env(PWD)] ? $::env(PWD) : ""}]
+
+    # the kit's xschemrc reads PWD for its netlist folder
+    set saved [array get ::env PWD]
     set ::env(PWD) [pwd]
-    set status 0
-    set code [catch {exec xschem -x -q -l $log --rcfile [rcfile] --tcl {set undo_type memory} {*}$arguments 2>@1} output options]
-    set ::env(PWD) $saved_pwd
+    set code [catch {exec xschem -x -q -l $log --rcfile [rcfile] --tcl $settings {*}$arguments 2>@1} output options]
+    unset ::env(PWD)
+    array set ::env $saved
     cd $here
+
+    set status 0
     if {$code} {
         set error_code [dict get $options -errorcode]
         if {[lindex $error_code 0] eq "CHILDSTATUS"} {
@@ -122,7 +127,7 @@ proc ::margintune::xschem::run {folder body {libraries {}}} {
     append script "close \$margintune_channel\n"
     set path [::margintune::util::write_file [file join $folder script.tcl] $script]
 
-    lassign [execute $folder [list --script $path]] status log
+    lassign [execute $folder {} [list --script $path]] status log
     if {![file readable $result]} {
         fail "xschem run in $folder ended without a result (status $status): [join [lrange [log_problems $log] 0 4] {; }]"
     }
@@ -221,6 +226,9 @@ proc ::margintune::xschem::scratch {path} {
 }
 
 proc ::margintune::xschem::symbol {path cell ports} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        fail "cell name '$cell' is not a plain name"
+    }
     set properties "type=subcircuit\nformat=\"@name @pinlist $cell\"\ntemplate=\"name=x1\""
     return [draw_symbol $path $cell $ports $properties]
 }
@@ -351,7 +359,7 @@ proc ::margintune::xschem::netlist {sch spice {subckt 0}} {
     file mkdir $folder
     set cell [file rootname [file tail $sch]]
     set setting [expr {$subckt ? 1 : 0}]
-    lassign [execute $folder [list -n -s -o $folder --tcl "set top_is_subckt $setting" $sch]] status log
+    lassign [execute $folder [list "set top_is_subckt $setting"] [list -n -s -o $folder $sch]] status log
 
     set problems [log_problems $log]
     if {$status != 0} {
