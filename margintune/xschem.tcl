@@ -285,6 +285,10 @@ proc ::margintune::xschem::schematic {path ports instances {code {}}} {
             if {![llength $present]} {
                 error "instance $name: symbol $symbol was not found or has no pins"
             }
+            set type [xschem getprop instance $name cell::type]
+            if {$type eq "subcircuit" && ![string match -nocase x* $name]} {
+                error "instance $name: $symbol netlists as a subcircuit call, so its name must start with X"
+            }
             foreach pin $present {
                 if {![dict exists $pins $pin]} {
                     error "instance $name: pin $pin of $symbol has no net"
