@@ -257,7 +257,7 @@ proc ::margintune::gmid::collect {rundir device corner sweep key set_name} {
         incr index
         set file [file join $rundir sweep_$index.dat]
         if {[catch {::margintune::ngspice::read_wrdata $file} rows]} {
-            fail "ngspice run in $rundir: $rows"
+            fail "ngspice run in $rundir: [regsub {^margintune: } $rows {}]"
         }
         if {[llength $rows] != $count} {
             fail "ngspice run in $rundir wrote [llength $rows] rows to sweep_$index.dat, expected $count"
@@ -350,6 +350,11 @@ proc ::margintune::gmid::table {out device corner} {
     if {[dict get $table device] ne $device} {
         fail "gm/ID table $table_path holds [dict get $table device], not $device"
     }
+    if {[dict get $table process] ne [dict get $corner process]
+        || abs([dict get $table vdd] - [dict get $corner vdd]) > 1e-9
+        || abs([dict get $table temp] - [dict get $corner temp]) > 1e-9} {
+        fail "gm/ID table $table_path holds [dict get $table process], [dict get $table vdd] V, [dict get $table temp] C, not the corner asked for"
+    }
     dict set loaded $table_path [dict create stamp $stamp table $table]
     return $table
 }
@@ -359,9 +364,10 @@ proc ::margintune::gmid::garbled {table_path message} {
 }
 
 # The usable branch of each curve runs from the gm/ID maximum toward higher
-# VGS for as long as gm/ID keeps falling. Below the maximum lies the
-# subthreshold plateau, where gm/ID is flat or rises again with leakage and
-# one gm/ID maps to several VGS.
+# VGS for as long as gm/ID does not rise. Below the maximum lies the
+# subthreshold plateau, where one gm/ID maps to two VGS. Near the maximum two
+# neighbouring points can be equal in the stored six digits, so equal steps
+# do not end the branch.
 proc ::margintune::gmid::branch {values} {
     set start 0
     set best [lindex $values 0]
@@ -374,7 +380,7 @@ proc ::margintune::gmid::branch {values} {
         incr index
     }
     set end $start
-    while {$end + 1 < [llength $values] && [lindex $values $end+1] < [lindex $values $end]} {
+    while {$end + 1 < [llength $values] && [lindex $values $end+1] <= [lindex $values $end]} {
         incr end
     }
     return [list $start $end]
@@ -459,7 +465,7 @@ proc ::margintune::gmid::number {label value} {
     if {![string is double -strict $value]} {
         fail "gm/ID look-up: $label '$value' is not a number"
     }
-    return [expr {double($value)}]
+    return $value
 }
 
 # grid neighbours of a value as {index weight} pairs; linear between points
@@ -575,7 +581,11 @@ proc ::margintune::gmid::at {table l vds vsb gm_id} {
             set upper [lindex $values $index]
             set lower [lindex $values $index+1]
             if {$gm_id <= $upper && $gm_id >= $lower} {
-                set position [expr {$index + ($upper - $gm_id) / ($upper - $lower)}]
+                if {$upper == $lower} {
+                    set position $index
+                } else {
+                    set position [expr {$index + ($upper - $gm_id) / ($upper - $lower)}]
+                }
                 break
             }
         }
