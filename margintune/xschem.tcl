@@ -529,8 +529,9 @@ proc ::margintune::xschem::read_sizes {path} {
         fail "sizes are missing: $path (run the size step first)"
     }
     set text [::margintune::util::read_file $path]
-    if {![catch {dict size $text}] && [dict exists $text core]} {
-        return $text
+    set plain [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {![catch {dict size $plain}] && [dict exists $plain core]} {
+        return $plain
     }
     set sandbox [interp create -safe]
     set code [catch {$sandbox eval $text} sizes]
