@@ -468,7 +468,7 @@ proc ::margintune::gmid::number {label value} {
     return $value
 }
 
-# grid neighbours of a value as {index weight} pairs; linear between points
+# grid neighbours of a value with their weights
 proc ::margintune::gmid::locate {table label grid value} {
     set first [lindex $grid 0]
     set last [lindex $grid end]
@@ -554,6 +554,10 @@ proc ::margintune::gmid::blend {table corners script argument} {
     return $result
 }
 
+# L is in metres. Between grid values of L, VDS and VSB the look-up is linear
+# in each of them, which is coarse in L between 0.26, 0.5 and 1 um, and the
+# usable gm/ID range is the overlap of the neighbouring curves' branches.
+# Along one curve it is linear between VGS steps.
 proc ::margintune::gmid::at {table l vds vsb gm_id} {
     set gm_id [number gm/ID $gm_id]
     set corners [neighbours $table $l $vds $vsb]
