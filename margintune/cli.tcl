@@ -53,6 +53,7 @@ proc ::margintune::cli::step {name spec options} {
         size   { ::margintune::core::size $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::core::write_benches $spec $out
             ::margintune::magic::views $spec $out
         }
         check  { ::margintune::core::check $spec $out $reduced }

@@ -2,19 +2,19 @@ namespace eval ::margintune::ngspice {
     namespace import ::margintune::util::fail
     variable seed 20261222
     variable error_patterns {
-        {(?i)^\s*error\b}
-        {(?i)\berror:}
+        {(?i)^\s*error\y}
+        {(?i)\yerror:}
         {(?i)timestep too small}
         {(?i)no convergence}
         {(?i)singular matrix}
         {(?i)could not find a valid modelname}
         {(?i)unknown (subckt|model|parameter)}
-        {(?i)measure .* failed}
+        {(?i)\ymeas(ure)?\y.*\yfailed}
         {(?i)no such vector}
         {(?i)^\s*fatal}
         {(?i)gmin stepping failed}
         {(?i)source stepping failed}
-        {(?i)\babort}
+        {(?i)\yabort}
     }
 }
 
@@ -36,11 +36,14 @@ proc ::margintune::ngspice::spiceinit {{run_seed ""}} {
     return $text
 }
 
-proc ::margintune::ngspice::prepare {rundir deck seed} {
+proc ::margintune::ngspice::prepare {rundir deck seed {files {}}} {
     file delete -force $rundir
     file mkdir $rundir
     ::margintune::util::write_file [file join $rundir .spiceinit] [spiceinit $seed]
     ::margintune::util::write_file [file join $rundir deck.sp] $deck
+    dict for {name text} $files {
+        ::margintune::util::write_file [file join $rundir $name] $text
+    }
 }
 
 proc ::margintune::ngspice::environment {} {
@@ -96,9 +99,9 @@ proc ::margintune::ngspice::judge {rundir log status expect} {
 }
 
 # one ngspice run in its own folder; returns the printed figures
-proc ::margintune::ngspice::run {rundir deck {expect {}} {seed ""}} {
+proc ::margintune::ngspice::run {rundir deck {expect {}} {seed ""} {files {}}} {
     environment
-    prepare $rundir $deck $seed
+    prepare $rundir $deck $seed $files
     set here [pwd]
     cd $rundir
     set status 0
@@ -116,7 +119,8 @@ proc ::margintune::ngspice::run {rundir deck {expect {}} {seed ""}} {
     return [judge $rundir $log $status $expect]
 }
 
-# many runs, at most 'workers' at a time; jobs are {rundir deck expect} lists
+# many runs, at most 'workers' at a time; jobs are {rundir deck expect ?files?}
+# lists, where files maps names to texts written beside the deck
 proc ::margintune::ngspice::run_pool {jobs {workers 0}} {
     variable pool
     if {$workers <= 0} {
@@ -131,8 +135,8 @@ proc ::margintune::ngspice::run_pool {jobs {workers 0}} {
     set pool(workers) $workers
     set pool(failure) ""
     foreach job $jobs {
-        lassign $job rundir deck expect
-        prepare $rundir $deck ""
+        lassign $job rundir deck expect files
+        prepare $rundir $deck "" $files
     }
     while {($pool(next) < [llength $jobs] || $pool(running) > 0)} {
         while {$pool(running) < $workers && $pool(next) < [llength $jobs] && $pool(failure) eq ""} {

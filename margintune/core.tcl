@@ -1,0 +1,661 @@
+namespace eval ::margintune::core {
+    namespace import ::margintune::util::fail
+
+    # the coupling device keeps gm_n / gds_c at or under this (plan, Tank and core)
+    variable coupling_ratio 0.3
+    variable gc_budget 10e9
+    variable finger_max 5e-6
+    variable grid 5e-9
+    variable lengths {1.3e-07 1.8e-07 2.6e-07 5e-07 1e-06}
+    variable tail_capacitance 2e-12
+    variable tail_length 1e-06
+    variable slow_points {ss_hot ss_cold}
+    variable codes {0 15 16 31}
+}
+
+# gate voltage of a device whose drain sits at its gate, for a current density
+proc ::margintune::core::diode {table l vsb density} {
+    set low 0.05
+    set high [expr {min([lindex [dict get $table vds] end], [lindex [dict get $table vgs] end])}]
+    set top [dict get [::margintune::gmid::at_vgs $table $l $high $vsb $high] id_w]
+    if {$density > $top} {
+        fail "a density of [format %.3g $density] A/m needs more than $high V at L [format %.3g $l] in [file tail [dict get $table path]]"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set found [dict get [::margintune::gmid::at_vgs $table $l $middle $vsb $middle] id_w]
+        if {$found < $density} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# drain voltage of the coupling device that carries a density at a gate voltage
+proc ::margintune::core::triode {table l vgs density} {
+    set low [lindex [dict get $table vds] 0]
+    set high [lindex [dict get $table vds] end]
+    set least [dict get [::margintune::gmid::at_vgs $table $l $low 0 $vgs] id_w]
+    if {$density < $least} {
+        fail "the coupling device runs under [format %.3g $low] V of drain voltage at L [format %.3g $l], below the table, in [file tail [dict get $table path]]"
+    }
+    set most [dict get [::margintune::gmid::at_vgs $table $l $high 0 $vgs] id_w]
+    if {$density > $most} {
+        fail "the coupling device cannot carry [format %.3g $density] A/m at a gate of [format %.3f $vgs] V in [file tail [dict get $table path]]"
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set found [dict get [::margintune::gmid::at_vgs $table $l $middle 0 $vgs] id_w]
+        if {$found < $density} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# capacitance per width that one device puts on an output in differential mode:
+# its gate and drain, with the gate-drain part doubled by the antiphase swing
+proc ::margintune::core::node_capacitance {point} {
+    return [expr {[dict get $point cgg_w] + [dict get $point cdd_w] + 2.0 * [dict get $point cgd_w]}]
+}
+
+# DC operating point and small-signal figures of one core from the tables
+proc ::margintune::core::operate {sizes tables current vdd} {
+    lassign $tables ntable ptable
+    set side [expr {$current / 2.0}]
+    foreach device {pmos nmos coupling} {
+        foreach key {w l} {
+            set $device.$key [dict get $sizes $device $key]
+        }
+    }
+
+    # pMOS, bulk on its source
+    set vsg [diode $ptable ${pmos.l} 0 [expr {$side / ${pmos.w}}]]
+
+    # nMOS switch over the coupling device
+    set vs 0.02
+    for {set step 0} {$step < 30} {incr step} {
+        set vgs [diode $ntable ${nmos.l} $vs [expr {$side / ${nmos.w}}]]
+        set vout [expr {$vgs + $vs}]
+        set next [triode $ntable ${coupling.l} $vout [expr {$side / ${coupling.w}}]]
+        if {abs($next - $vs) < 1e-5} {
+            set vs $next
+            break
+        }
+        set vs [expr {0.5 * ($vs + $next)}]
+    }
+    set vgs [diode $ntable ${nmos.l} $vs [expr {$side / ${nmos.w}}]]
+    set vout [expr {$vgs + $vs}]
+    set vtail [expr {$vout + $vsg}]
+
+    set p [::margintune::gmid::at_vgs $ptable ${pmos.l} $vsg 0 $vsg]
+    set n [::margintune::gmid::at_vgs $ntable ${nmos.l} $vgs $vs $vgs]
+    set c [::margintune::gmid::at_vgs $ntable ${coupling.l} $vs 0 $vout]
+
+    set gm_p [expr {[dict get $p gm_id] * $side}]
+    set gds_p [expr {[dict get $p gds_id] * $side}]
+    set gm_n [expr {[dict get $n gm_id] * $side}]
+    set gmb_n [expr {[dict get $n gmb_id] * $side}]
+    set gds_n [expr {[dict get $n gds_id] * $side}]
+    set gds_c [expr {[dict get $c gds_id] * $side}]
+    set gm_n_eff [::margintune::tank::degenerated $gm_n $gmb_n $gds_c]
+    set gds_n_eff [expr {$gds_n / (1.0 + ($gm_n + $gmb_n + $gds_n) / $gds_c)}]
+    set negative [expr {($gm_n_eff + $gm_p - $gds_n_eff - $gds_p) / 2.0}]
+    set node [expr {${pmos.w} * [node_capacitance $p] + ${nmos.w} * [node_capacitance $n]}]
+    set coupling_gate [expr {${coupling.w} * [dict get $c cgg_w]}]
+
+    return [dict create current $current vdd $vdd vtail $vtail vout $vout vs $vs vsg $vsg vgs $vgs \
+        dac_margin [expr {$vdd - $vtail}] \
+        gm_p $gm_p gds_p $gds_p gm_n $gm_n gmb_n $gmb_n gds_n $gds_n gds_c $gds_c \
+        gm_n_eff $gm_n_eff gds_n_eff $gds_n_eff ratio [expr {$gm_n / $gds_c}] \
+        negative $negative node $node g_over_c [expr {2.0 * $negative / $node}] \
+        coupling_gate $coupling_gate vdsat_p [dict get $p vdsat] vdsat_n [dict get $n vdsat]]
+}
+
+proc ::margintune::core::tables {out corner} {
+    return [list [::margintune::gmid::table $out nmos $corner] [::margintune::gmid::table $out pmos $corner]]
+}
+
+# the spiral's model at a corner and frequency, from the spiral step's geometry
+proc ::margintune::core::spiral_at {spiral corner frequency} {
+    return [::margintune::spiral::model [dict get $spiral geometry] $corner $frequency]
+}
+
+# worst differential Rp of the tank over the two code ends, with the budget parts
+proc ::margintune::core::worst_rp {spiral plan corner} {
+    set worst Inf
+    foreach end {high low} {
+        set frequency [dict get $plan $end]
+        set model [spiral_at $spiral $corner $frequency]
+        set rp [::margintune::tank::rp [dict get $model Rp] $plan $end]
+        dict set result rp_$end $rp
+        set worst [expr {min($worst, $rp)}]
+    }
+    dict set result rp $worst
+    return $result
+}
+
+proc ::margintune::core::fingers {width} {
+    variable finger_max
+    variable grid
+    set count [expr {int(ceil($width / $finger_max))}]
+    if {$count % 2} {
+        incr count
+    }
+    set count [expr {max(2, $count)}]
+    set finger [expr {round($width / $count / $grid) * $grid}]
+    return [list [expr {$finger * $count}] $count]
+}
+
+# pair lengths and bias split at the headroom-limited point: the highest G/C
+proc ::margintune::core::choose_lengths {ntable ptable available vs} {
+    variable lengths
+    set best ""
+    for {set vsg 0.40} {$vsg <= $available - 0.35} {set vsg [expr {$vsg + 0.01}]} {
+        set vgs [expr {$available - $vs - $vsg}]
+        foreach lp $lengths {
+            if {[catch {::margintune::gmid::at_vgs $ptable $lp $vsg 0 $vsg} p]} {
+                continue
+            }
+            foreach ln $lengths {
+                if {[catch {::margintune::gmid::at_vgs $ntable $ln $vgs $vs $vgs} n]} {
+                    continue
+                }
+                if {[dict get $p id_w] <= 0 || [dict get $n id_w] <= 0} {
+                    continue
+                }
+
+                # capacitance per ampere of each side, both sides carry the same current
+                set cp [expr {[node_capacitance $p] / [dict get $p id_w]}]
+                set cn [expr {[node_capacitance $n] / [dict get $n id_w]}]
+                set factor [expr {1.0 / (1.0 + 0.3 * (1.0 + [dict get $n gmb_id] / [dict get $n gm_id]))}]
+                set conductance [expr {[dict get $n gm_id] * $factor + [dict get $p gm_id] - [dict get $n gds_id] * $factor - [dict get $p gds_id]}]
+                set gc [expr {$conductance / ($cp + $cn)}]
+                if {$best eq "" || $gc > [dict get $best g_over_c]} {
+                    set best [dict create lp $lp ln $ln vsg $vsg vgs $vgs g_over_c $gc conductance_per_amp $conductance \
+                        density_p [dict get $p id_w] density_n [dict get $n id_w] gm_id_n [dict get $n gm_id]]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "no pair length fits [format %.3f $available] V of headroom in the gm/ID tables"
+    }
+    return $best
+}
+
+# coupling device: drain voltage for the ratio, then the length with least gate
+proc ::margintune::core::choose_coupling {ntable vout gm_id_n side} {
+    variable lengths
+    variable coupling_ratio
+    set best ""
+    foreach lc $lengths {
+        set drains [dict get $ntable vds]
+        set low [lindex $drains 0]
+        set high 0.1
+        if {[catch {::margintune::gmid::at_vgs $ntable $lc $low 0 $vout} point]} {
+            continue
+        }
+
+        # gds/ID falls as the drain voltage rises; find where gm_n/gds_c reaches the ratio
+        set need [expr {$gm_id_n / $coupling_ratio}]
+        if {[dict get $point gds_id] < $need} {
+            continue
+        }
+        for {set step 0} {$step < 40} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            set point [::margintune::gmid::at_vgs $ntable $lc $middle 0 $vout]
+            if {[dict get $point gds_id] >= $need} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set point [::margintune::gmid::at_vgs $ntable $lc $low 0 $vout]
+        set width [expr {$side / [dict get $point id_w]}]
+        set gate [expr {$width * [dict get $point cgg_w]}]
+        if {$best eq "" || $gate < [dict get $best gate]} {
+            set best [dict create l $lc w $width vds $low gate $gate]
+        }
+    }
+    if {$best eq ""} {
+        fail "no coupling length reaches gm_n/gds_c of $coupling_ratio at a gate of [format %.3f $vout] V"
+    }
+    return $best
+}
+
+proc ::margintune::core::rounded {sizes} {
+    foreach device {pmos nmos coupling tailcap} {
+        lassign [fingers [dict get $sizes $device w]] width count
+        dict set sizes $device w $width
+        dict set sizes $device ng $count
+    }
+    return $sizes
+}
+
+proc ::margintune::core::design {spec out spiral} {
+    variable slow_points
+    variable gc_budget
+    set target [expr {[dict get $spec loop_gain_min] * (1.0 + [dict get $spec loop_gain_margin] / 100.0)}]
+    set inductance [dict get $spiral inductance]
+    set plan [::margintune::tank::plan $spec $inductance]
+    foreach name $slow_points {
+        if {$name ni [dict get $spec corners]} {
+            fail "the sizing needs corner '$name' in the specification's list"
+        }
+    }
+
+    # headroom-limited bias at ss, -40 C
+    set cold [::margintune::spec::corner $spec ss_cold]
+    lassign [tables $out $cold] ntable ptable
+    set available [expr {[dict get $cold vdd] - [::margintune::tank::budget dac_triode]}]
+    set vs 0.015
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set choice [choose_lengths $ntable $ptable $available $vs]
+        set vout [expr {[dict get $choice vgs] + $vs}]
+        set coupling [choose_coupling $ntable $vout [dict get $choice gm_id_n] 1e-3]
+        set vs [dict get $coupling vds]
+    }
+
+    # current for the loop gain at the cold point, widths from the densities
+    set rp_cold [dict get [worst_rp $spiral $plan $cold] rp]
+    set current [expr {4.0 * $target / ($rp_cold * [dict get $choice conductance_per_amp])}]
+    set scale 1.0
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set side [expr {$current / 2.0}]
+        set sizes [dict create \
+            pmos [dict create w [expr {$side / [dict get $choice density_p]}] l [dict get $choice lp]] \
+            nmos [dict create w [expr {$side / [dict get $choice density_n]}] l [dict get $choice ln]] \
+            coupling [dict create w [expr {[dict get $coupling w] * $current / 2e-3}] l [dict get $coupling l]] \
+            tailcap [dict create w 1e-6 l 1e-6]]
+        set sizes [rounded $sizes]
+
+        # loop gain at both slow points with these sizes
+        set worst Inf
+        set points [dict create]
+        foreach name $slow_points {
+            set corner [::margintune::spec::corner $spec $name]
+            set point [operate $sizes [tables $out $corner] $current [dict get $corner vdd]]
+            set rp [dict get [worst_rp $spiral $plan $corner] rp]
+            dict set point rp $rp
+            dict set point loop_gain [expr {[dict get $point negative] * $rp}]
+            dict set points $name $point
+            set worst [expr {min($worst, [dict get $point loop_gain])}]
+        }
+        if {$worst >= $target} {
+            break
+        }
+        set current [expr {$current * min(1.5, 1.02 * $target / $worst)}]
+    }
+    if {$worst < $target} {
+        fail "the loop gain budget does not close: [format %.2f $worst] against $target at the slow points after 12 passes"
+    }
+
+    dict set sizes tailcap [tail_capacitor $spec $out $sizes $current]
+    set sizes [rounded $sizes]
+    return [dict create sizes $sizes current $current choice $choice coupling $coupling plan $plan \
+        target $target points $points]
+}
+
+# MOS tail capacitor from the table's gate capacitance at the tail voltage
+proc ::margintune::core::tail_capacitor {spec out sizes current} {
+    variable tail_capacitance
+    variable tail_length
+    set corner [::margintune::spec::corner $spec tt]
+    lassign [tables $out $corner] ntable ptable
+    set point [operate $sizes [list $ntable $ptable] $current [dict get $corner vdd]]
+    set vgs [expr {min([dict get $point vtail], [lindex [dict get $ntable vgs] end])}]
+    set gate [::margintune::gmid::at_vgs $ntable $tail_length [lindex [dict get $ntable vds] 0] 0 $vgs]
+    return [dict create w [expr {$tail_capacitance / [dict get $gate cgg_w]}] l $tail_length]
+}
+
+# budgets that must close, each a failure naming the figure
+proc ::margintune::core::budgets {design} {
+    variable gc_budget
+    set plan [dict get $design plan]
+    set problems {}
+    dict for {name point} [dict get $design points] {
+        if {[dict get $point g_over_c] < $gc_budget} {
+            lappend problems "G/C at $name is [format %.2f [expr {[dict get $point g_over_c] * 1e-9}]] mS/pF, under 10"
+        }
+        if {[dict get $point node] > [dict get $plan device_limit]} {
+            lappend problems "devices put [format %.0f [expr {[dict get $point node] * 1e15}]] fF on each output at $name, over the [format %.0f [expr {[dict get $plan device_limit] * 1e15}]] fF share"
+        }
+        if {[dict get $point ratio] > $::margintune::core::coupling_ratio * 1.05} {
+            lappend problems "gm_n/gds_c at $name is [format %.2f [dict get $point ratio]], over 0.3"
+        }
+    }
+    set hot [dict get $design points ss_hot]
+    if {[dict get $hot dac_margin] < [::margintune::tank::budget dac_allowance]} {
+        lappend problems "the DAC keeps [format %.3f [dict get $hot dac_margin]] V at ss_hot, under its [::margintune::tank::budget dac_allowance] V allowance"
+    }
+    set cold [dict get $design points ss_cold]
+    if {[dict get $cold dac_margin] < [::margintune::tank::budget dac_triode] - 0.005} {
+        lappend problems "the DAC keeps [format %.3f [dict get $cold dac_margin]] V at ss_cold, under its triode floor of [::margintune::tank::budget dac_triode] V"
+    }
+    return $problems
+}
+
+proc ::margintune::core::format_sizes {sizes} {
+    set text "# generated by margintune size, do not edit\ncore \{\n"
+    foreach device {pmos nmos coupling tailcap} {
+        set entry [dict get $sizes $device]
+        append text "    $device {w [format %.6g [dict get $entry w]] l [format %.6g [dict get $entry l]] ng [dict get $entry ng]}\n"
+    }
+    append text "\}\n"
+    return $text
+}
+
+proc ::margintune::core::read_sizes {out} {
+    set path [file join $out size sizes.tcl]
+    if {![file readable $path]} {
+        fail "sizes $path are missing, run 'margintune size' first"
+    }
+    set text [::margintune::util::read_file $path]
+    set body ""
+    foreach line [split $text \n] {
+        if {[string index [string trim $line] 0] ne "#"} {
+            append body $line\n
+        }
+    }
+    if {[catch {dict get $body core} body]} {
+        fail "sizes $path are garbled"
+    }
+    foreach device {pmos nmos coupling tailcap} {
+        foreach key {w l ng} {
+            if {![dict exists $body $device $key] || ![string is double -strict [dict get $body $device $key]]} {
+                fail "sizes $path have no $device $key"
+            }
+        }
+    }
+    return $body
+}
+
+proc ::margintune::core::size {spec out} {
+    set spiral [spiral_design $out]
+    set design [design $spec $out $spiral]
+    set problems [budgets $design]
+    if {[llength $problems]} {
+        fail "size: a budget does not close: [join $problems {; }]"
+    }
+    set folder [file join $out size]
+    ::margintune::util::write_file [file join $folder sizes.tcl] [format_sizes [dict get $design sizes]]
+    ::margintune::util::write_file [file join $folder design.tcl] "# generated by margintune size\n$design\n"
+    ::margintune::util::write_file [file join $folder predictions.tcl] "# generated by margintune size\n[predict $spec $out $spiral $design]\n"
+    return $design
+}
+
+proc ::margintune::core::spiral_design {out} {
+    set result [::margintune::spiral::load $out]
+    set geometry [dict get $result geometry]
+    set tt [dict create temp 27.0 res typ process tt]
+    set model [::margintune::spiral::model $geometry $tt 2.45e9]
+    return [dict create geometry $geometry inductance [dict get $model L]]
+}
+
+# bench capacitance on each output for a bank code: bank and varactor budget figures
+proc ::margintune::core::bench_capacitance {plan code} {
+    return [expr {[dict get $plan bank_off] + $code / 31.0 * [dict get $plan bank_on] + [dict get $plan varactor]}]
+}
+
+# predicted figures at every corner of the list and the four bank codes
+proc ::margintune::core::predict {spec out spiral design} {
+    variable codes
+    set sizes [dict get $design sizes]
+    set current [dict get $design current]
+    set plan [dict get $design plan]
+    set result [dict create current $current]
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        set point [operate $sizes [tables $out $corner] $current [dict get $corner vdd]]
+        foreach code $codes {
+            set bench [bench_capacitance $plan $code]
+            set frequency 2.45e9
+            for {set pass 0} {$pass < 4} {incr pass} {
+                set model [spiral_at $spiral $corner $frequency]
+                set total [expr {$bench + [dict get $point node] + [dict get $model Cout]}]
+                set frequency [::margintune::tank::frequency [dict get $model L] $total]
+            }
+            set model [spiral_at $spiral $corner $frequency]
+            dict set point code $code [dict create bench $bench frequency $frequency \
+                rp [dict get $model Rp] loop_gain [expr {[dict get $point negative] * [dict get $model Rp]}]]
+        }
+        dict set result corner $name $point
+    }
+    return $result
+}
+
+# bench instances shared by the core benches: supply, tail source, core, tank
+proc ::margintune::core::bench_common {spiral tail} {
+    dict with spiral {}
+    set geometry [dict get $spiral geometry]
+    set instances [list \
+        [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
+        [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cm CN cm VSS 0}] \
+        [dict create symbol res name Rcm1 props {value 1e6} pins {P outp M cm}] \
+        [dict create symbol res name Rcm2 props {value 1e6} pins {P outn M cm}] \
+        [dict create symbol spiral name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
+            pins {P outp M outn B 0}] \
+        [dict create symbol capa name C1 props {value {{cbank}}} pins {p outp m 0}] \
+        [dict create symbol capa name C2 props {value {{cbank}}} pins {p outn m 0}]]
+    if {$tail eq "current"} {
+        lappend instances [dict create symbol isource name Itail props {value {{itail}}} pins {p vdd m tail}]
+    } else {
+        lappend instances [dict create symbol vsource name Vtail props {value {{vtail_forced}}} pins {p tail m 0}]
+    }
+    return $instances
+}
+
+# the three core benches as {name instances code}
+proc ::margintune::core::benches {spiral} {
+    set geometry [dict get $spiral geometry]
+    set benches {}
+
+    set op {.include corner.inc
+.control
+op
+let core_current = -i(vsupply)
+let v_tail = v(tail)
+let dac_margin = v(vdd) - v(tail)
+let v_out = v(outp)
+let v_source = v(x1.sp)
+print core_current v_tail dac_margin v_out v_source
+.endc
+}
+    lappend benches [list tb_core_op [bench_common $spiral current] [list control $op]]
+
+    set forced {.include corner.inc
+.control
+op
+let core_current = -i(vtail)
+print core_current
+.endc
+}
+    lappend benches [list tb_core_vtail [bench_common $spiral voltage] [list control $forced]]
+
+    # A second spiral beside the tank gives the spiral's own admittance, so the
+    # devices' conductance and capacitance are separated in the same run.
+    set ac {.include corner.inc
+.control
+ac lin 2001 1.2e9 4.2e9
+let w = 2*pi*frequency
+let y = 1/(v(outp)-v(outn))
+let yr = real(y)
+let yi = imag(y)
+meas ac tank_frequency when yi=0 cross=1
+meas ac g_total find yr at=tank_frequency
+let ys = 1/(v(sa)-v(sb))
+let cb = @c1[capacitance]
+let yd = y - ys - j(w*cb/2)
+let gd = real(yd)
+let cd = imag(yd)/w
+meas ac g_devices find gd at=tank_frequency
+meas ac c_devices find cd at=tank_frequency
+set f0 = "$&tank_frequency"
+set gt = "$&g_total"
+set gdv = "$&g_devices"
+set cdv = "$&c_devices"
+alter itail dc = 0
+ac lin 2001 1.2e9 4.2e9
+let yp = 1/(v(outp)-v(outn))
+let ypr = real(yp)
+meas ac g_passive find ypr at=$f0
+let loop_gain = (g_passive - $gt)/g_passive
+let g_over_c = -$gdv/$cdv
+echo tank_frequency = $f0
+echo g_total = $gt
+echo g_devices = $gdv
+echo c_devices = $cdv
+print g_passive loop_gain g_over_c
+.endc
+}
+    set instances [bench_common $spiral current]
+    lappend instances [dict create symbol isource name Iac props {value {dc 0 ac 1}} pins {p outn m outp}] \
+        [dict create symbol spiral name XL2 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
+            pins {P sa M sb B 0}] \
+        [dict create symbol isource name Iac2 props {value {dc 0 ac 1}} pins {p sb m sa}] \
+        [dict create symbol res name Rsa props {value 1e9} pins {P sa M 0}] \
+        [dict create symbol res name Rsb props {value 1e9} pins {P sb M 0}]
+    lappend benches [list tb_core_ac $instances [list control $ac]]
+    return $benches
+}
+
+proc ::margintune::core::write_benches {spec out} {
+    set spiral [spiral_design $out]
+    set decks {}
+    foreach bench [benches $spiral] {
+        lassign $bench name instances code
+        lappend decks [::margintune::xschem::bench_deck $out $name $instances $code]
+    }
+    return $decks
+}
+
+# the corner's models, temperature and bench parameters, included by every bench
+proc ::margintune::core::corner_include {spec out corner prediction code plan} {
+    set lines [list "* corner include written by margintune check"]
+    lappend lines [::margintune::spec::libraries $corner]
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".include [file join $out spiral models spiral.lib]"
+    lappend lines [::margintune::spiral::spice_parameter $corner]
+    lappend lines [format ".param vdd=%.4f itail=%.6e vtail_forced=%.6f cbank=%.6e" \
+        [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $code]]
+    return "[join $lines \n]\n"
+}
+
+proc ::margintune::core::read_dict {path what} {
+    if {![file readable $path]} {
+        fail "$what $path is missing"
+    }
+    set text ""
+    foreach line [split [::margintune::util::read_file $path] \n] {
+        if {[string index [string trim $line] 0] ne "#"} {
+            append text $line\n
+        }
+    }
+    if {[catch {dict size $text}]} {
+        fail "$what $path is garbled"
+    }
+    return $text
+}
+
+# run the core benches at every corner and compare with the predictions
+proc ::margintune::core::check {spec out reduced} {
+    variable codes
+    set predictions [read_dict [file join $out size predictions.tcl] predictions]
+    set design [read_dict [file join $out size design.tcl] design]
+    set plan [dict get $design plan]
+    set decks [file join $out views decks]
+    set folder [file join $out check]
+    file delete -force $folder
+
+    set jobs {}
+    set keys {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        set prediction [dict get $predictions corner $name]
+        foreach {bench expect} {tb_core_op {core_current v_tail dac_margin} tb_core_vtail {core_current}} {
+            set deck [::margintune::util::read_file [file join $decks $bench.spice]]
+            set rundir [file join $folder runs $name.$bench]
+            lappend jobs [list $rundir $deck $expect]
+            lappend keys [list $name $bench]
+        }
+        foreach code $codes {
+            set deck [::margintune::util::read_file [file join $decks tb_core_ac.spice]]
+            set rundir [file join $folder runs $name.ac$code]
+            lappend jobs [list $rundir $deck {tank_frequency loop_gain g_over_c g_passive}]
+            lappend keys [list $name ac$code]
+        }
+    }
+
+    set results [run_benches $jobs $keys $spec $out $predictions $plan]
+    set measured [dict create]
+    foreach key $keys result $results {
+        dict set measured {*}$key $result
+    }
+    set invariants [compare $spec $predictions $measured]
+    ::margintune::util::write_file [file join $folder measured.tcl] "# generated by margintune check\n$measured\n"
+    ::margintune::util::write_file [file join $folder invariants.tcl] "# generated by margintune check\n$invariants\n"
+    ::margintune::util::write_file [file join $folder invariants.md] [invariant_table $invariants]
+    puts [invariant_table $invariants]
+    return $invariants
+}
+
+proc ::margintune::core::run_benches {jobs keys spec out predictions plan} {
+    set prepared {}
+    foreach job $jobs key $keys {
+        lassign $job rundir deck expect
+        lassign $key name bench
+        set code 15
+        if {[regexp {^ac(\d+)$} $bench -> code]} {}
+        set corner [::margintune::spec::corner $spec $name]
+        set include [corner_include $spec $out $corner [dict get $predictions corner $name] $code $plan]
+        lappend prepared [list $rundir $deck $expect [dict create corner.inc $include]]
+    }
+    return [::margintune::ngspice::run_pool $prepared]
+}
+
+proc ::margintune::core::within {predicted measured tolerance} {
+    if {$measured == 0} {
+        return 0
+    }
+    return [expr {abs($predicted - $measured) <= $tolerance * abs($measured)}]
+}
+
+# the three invariants of the specification at every corner and code
+proc ::margintune::core::compare {spec predictions measured} {
+    variable codes
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set prediction [dict get $predictions corner $name]
+        set current [dict get $measured $name tb_core_vtail core_current]
+        lappend rows [dict create corner $name code - figure core_current \
+            predicted [dict get $predictions current] measured $current tolerance 0.10 \
+            pass [within [dict get $predictions current] $current 0.10]]
+        foreach code $codes {
+            set point [dict get $prediction code $code]
+            set bench [dict get $measured $name ac$code]
+            lappend rows [dict create corner $name code $code figure tank_frequency \
+                predicted [dict get $point frequency] measured [dict get $bench tank_frequency] tolerance 0.05 \
+                pass [within [dict get $point frequency] [dict get $bench tank_frequency] 0.05]]
+            lappend rows [dict create corner $name code $code figure loop_gain \
+                predicted [dict get $point loop_gain] measured [dict get $bench loop_gain] tolerance 0.15 \
+                pass [within [dict get $point loop_gain] [dict get $bench loop_gain] 0.15]]
+        }
+    }
+    return $rows
+}
+
+proc ::margintune::core::invariant_table {rows} {
+    set text "| corner | code | figure | predicted | ngspice | error | limit | result |\n|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        dict with row {}
+        set error [expr {$measured == 0 ? "n/a" : [format %+.1f%% [expr {100.0 * ($predicted - $measured) / $measured}]]}]
+        append text [format "| %s | %s | %s | %.4g | %.4g | %s | %.0f %% | %s |\n" $corner $code $figure \
+            $predicted $measured $error [expr {100 * $tolerance}] [expr {$pass ? "pass" : "miss"}]]
+    }
+    return $text
+}
