@@ -1,0 +1,279 @@
+Spiral inductor model
+=====================
+
+Design
+------
+
+Each core's tank inductor is a symmetric octagonal spiral between the two
+outputs. The windings are TopMetal2 shunted by TopMetal1 wherever they do not
+cross. At each crossing one path stays on TopMetal2 and the other drops to a
+TopMetal1 underpass. The model is a pi network of the kind that Yue and Wong
+use, built from closed forms, because no field solver is installed.
+
+The geometry has the four parameters of the kit's inductor symbol. ``d`` is
+the inner diameter across the flats, which is what the kit's inductor2 PCell
+draws ("the distance in the center of the inductor") and what the kit's LVS
+deck extracts. The outer diameter follows from the other three.
+
+::
+
+    outer = d + 2 nr_r w + 2 (nr_r - 1) s
+
+``margintune spiral`` searches 1 to 6 turns, widths in 0.5 um steps from the
+kit's least width to the widest the model accepts, and three spacings. For
+each it solves the inner diameter, on a 10 nm grid, for 3.3 nH differential
+with an outer diameter of at most 300 um, and keeps the geometry of greatest
+differential Q at the centre frequency at the typical corner. The command
+``bin/margintune spiral --spec specs/qvco_2g45.yaml --out build/spiral/qvco``
+tried 213 geometries and chose this one.
+
+==========  ==========
+parameter   value
+==========  ==========
+w           18.00 um
+s           2.00 um
+d           182.93 um
+nr_r        3
+outer       298.93 um
+==========  ==========
+
+The chosen geometry sits at the outer limit.
+
+Results
+-------
+
+The same command printed the figures below at 2.45 GHz. ``Rp`` is the
+differential parallel resistance and ``Cout`` the capacitance that the spiral
+adds to each output.
+
+=========  =========  ========  =====  ========  =========
+corner     L (nH)     Rs (ohm)  Q      Rp (ohm)  Cout (fF)
+=========  =========  ========  =====  ========  =========
+tt         3.300      1.756     23.4   1211      39.6
+ss_hot     3.300      2.404     18.0   930       39.6
+ff_cold    3.300      1.166     32.4   1673      39.6
+=========  =========  ========  =====  ========  =========
+
+The current-sheet, modified Wheeler and Greenhouse inductances of this
+geometry are 3.300 nH, 3.306 nH and 3.071 nH, 7.6 % apart. The pi-model
+elements are Cs of 8.40 fF, and at each end Cox of 118.3 fF, Csub of 22.7 fF
+and Rsub of 2320 ohm.
+
+These Q figures are far above the plan's budget of 10. The model leaves out
+current crowding between turns, which grows with track width, so the figures
+overstate Q, most of all for wide tracks.
+
+Process figures
+---------------
+
+The stack is read from the kit's process file
+``libs.tech/parasitics/itf/sg13g2_typ.itf`` at every run, never typed in. The
+same run printed these figures.
+
+=========================================  ==================
+figure                                     value
+=========================================  ==================
+TopMetal2 thickness, sheet resistance      3.000 um, 11.0 mohm/sq
+TopMetal2 height above the substrate       11.630 um
+TopMetal1 thickness, sheet resistance      2.000 um, 18.0 mohm/sq
+TopMetal1 height above the substrate       6.830 um
+TopMetal1 to substrate, per area           5.487 aF/um2
+TopMetal2 to TopMetal1, per area           12.965 aF/um2
+=========================================  ==================
+
+Dielectrics stack up from the bottom of the file. A conductor sits on the
+dielectric listed below it. Each capacitance per area is the permittivity of
+free space over the sum of thickness over relative permittivity of the
+dielectrics between the two heights. The file lists the passivation oxide
+``oxTopMetal2`` twice, and both are kept.
+
+The process file has no corners or temperature coefficients. These come from
+the kit's SG13G2 Process Specification, section 2.13, Resistances, Line Width
+Deltas, Temperature Coefficients, with the reference temperature of its note
+A.af. That document is a PDF, so the figures are stated once in
+``margintune/spiral.tcl``. A process file whose typical sheet resistance lies
+outside the range below is refused.
+
+=======================  ==========  ============  ==================
+figure                   TopMetal1   TopMetal2     source
+=======================  ==========  ============  ==================
+sheet resistance at bcs  15 mohm/sq  7.5 mohm/sq   RSTM1, RSTM2 min
+sheet resistance at wcs  21 mohm/sq  14.5 mohm/sq  RSTM1, RSTM2 max
+temperature coefficient  3700 ppm/K  3800 ppm/K    TC1RSTM1, TC1RSTM2
+reference temperature    300 K       300 K         note A.af
+substrate resistivity    50 ohm cm                 RSBLK target
+=======================  ==========  ============  ==================
+
+Two figures are not in the kit. The relative permittivity of silicon is the
+public value 11.9. The depth of the substrate current is an assumption of
+100 um. In a separate run of the model, halving it gave an Rp of 1135 ohm and
+a Cout of 58.6 fF at tt, and doubling it gave 1302 ohm and 28.4 fF.
+
+Formulas
+--------
+
+Inductance uses the current-sheet expression for an octagonal spiral of Mohan,
+Hershenson, Boyd and Lee, with the fill ratio and the average diameter.
+
+::
+
+    d_avg = (outer + d) / 2
+    fill  = (outer - d) / (outer + d)
+    L     = mu0 nr_r^2 d_avg 1.07 / 2 (ln(2.29 / fill) + 0.19 fill^2)
+
+The same paper's modified Wheeler expression is the first cross-check.
+
+::
+
+    L_wheeler = 2.25 mu0 nr_r^2 d_avg / (1 + 3.55 fill)
+
+The second is a Greenhouse segment sum. Each turn is a closed octagon on the
+track's centre line, eight straight segments each. Each segment's self
+inductance is Greenhouse's bar expression, with the height of the TopMetal1
+and TopMetal2 stack as the thickness. Every pair of segments adds its mutual
+inductance from the Neumann integral along the centre lines, which is
+Greenhouse's parallel-segment expression for parallel pairs and zero for
+perpendicular ones. ``design`` fails when the three are more than 10 % apart.
+
+The series resistance counts the winding along the centre lines of closed
+octagons and puts a stretch l_x of each path at each crossing on one metal.
+
+::
+
+    length = 8 tan(pi/8) (nr_r (d + w) + (w + s) nr_r (nr_r - 1))
+    l_x    = sqrt(2) (w + s)
+    rho_i  = R_sq,i(corner) t_i (1 + TC1_i (T - 26.85 C))
+    delta  = sqrt(rho_i / (pi f mu0))
+    r_i    = rho_i / (w delta (1 - exp(-t_i / delta)))
+    Rs     = r_1 r_2 / (r_1 + r_2) (length - 2 (nr_r - 1) l_x) + (nr_r - 1) l_x (r_1 + r_2)
+
+``r_i`` is the resistance per metre of one metal with the skin effect as Yue
+and Wong state it. ``R_sq,i(corner)`` is the process file's figure at typ and
+the process specification's minimum or maximum at bcs or wcs, applied as a change of
+resistivity at the drawn thickness.
+
+The capacitances follow Yue and Wong. Cs is the overlap of track and underpass
+at the crossings. Each end's Cox, Csub and Rsub belong to half of the
+winding's footprint over the substrate. C_crossing and C_oxide are the two
+figures per area of the process table, eps_si the permittivity of silicon,
+rho_sub the substrate resistivity and h the substrate depth.
+
+::
+
+    Cs   = (nr_r - 1) w^2 C_crossing
+    Cox  = length w C_oxide / 2
+    Csub = length w eps_si / h / 2
+    Rsub = 2 rho_sub h / (length w)
+
+At the frequency the model forms the differential admittance with the
+substrate node grounded.
+
+::
+
+    Y_series = 1 / (Rs + j omega L) + j omega Cs
+    Y_end    = 1 / (1 / (j omega Cox) + 1 / (1 / Rsub + j omega Csub))
+    Y        = Y_series + Y_end / 2
+    Q        = -Im(Y) / Re(Y)
+    Rp       = 1 / Re(Y)
+    Lp       = -1 / (omega Im(1 / (Rs + j omega L)))
+    Cout     = 2 Cs + Im(Y_end) / omega
+
+With these, Y equals 1/Rp + 1/(j omega Lp) + j omega Cout/2 exactly, so a tank
+calculation can take Lp, Rp and Cout as they are.
+
+SPICE form
+----------
+
+``$out/spiral/models/spiral.lib`` holds the subcircuit ``inductor2``, written
+by the same step from the same formulas and stack figures. It is committed as
+``design/qvco/models/spiral.lib`` and serves ngspice benches and signoff's
+``spice.include``.
+
+=====  ===========================================
+port   meaning
+=====  ===========================================
+P      one end
+M      the other end
+B      substrate under the spiral
+=====  ===========================================
+
+==========  ===================  =================================================
+parameter   default              meaning
+==========  ===================  =================================================
+w           chosen geometry      track width
+s           chosen geometry      spacing
+d           chosen geometry      inner diameter across the flats
+nr_r        chosen geometry      turns
+freq        centre frequency     frequency of the skin-effect resistance
+corner      ``spiral_res``       res corner, -1 for bcs, 0 for typ, 1 for wcs
+==========  ===================  =================================================
+
+The series resistor's value is an expression of ``temper``, so it follows
+``.temp`` and the temperature option. The library sets ``.param spiral_res =
+0``. A bench at another res corner sets it after the include, because a later
+``.param`` replaces an earlier one. ``::margintune::spiral::spice_parameter
+corner`` returns that line for a corner of the specification.
+
+The resistance is fixed at ``freq`` for every analysis. DC and transient runs
+far from that frequency see the skin-effect resistance all the same.
+
+Procedures
+----------
+
+======================================================  =============================================================
+procedure                                               returns
+======================================================  =============================================================
+``stack ?path?``                                        conductors and dielectrics of the process file
+``model geometry corner frequency``                     L, Rs, Cs, Cox, Csub, Rsub, Q, Rp, Lp, Cout and the impedance
+``current_sheet geometry``                              inductance in H
+``wheeler geometry``                                    inductance in H
+``greenhouse geometry``                                 inductance in H
+``inductances geometry``                                the three and their spread
+``design spec out``                                     the result dict, after writing spiral.tcl and spiral.lib
+``load out``                                            the dict that design wrote
+``agreement geometry corner frequency rundir library``  Tcl and ngspice impedance and their deviations
+``spice_parameter corner``                              the ``.param spiral_res`` line
+======================================================  =============================================================
+
+Geometry is a dict of ``w``, ``s``, ``d`` and ``nr_r`` in metres, and corner a
+dict with ``temp`` in degrees and ``res`` of bcs, typ or wcs. The model fails
+on a missing or garbled size, a width under the kit's least width or over
+30 um (rule Slt.c of the SG13G2 Layout Rules), a spacing under the least,
+a turn count that is not a whole number, and an inner diameter whose flat
+side cannot hold a crossing of two pitches and one track width.
+
+Verification
+------------
+
+``agreement`` runs the SPICE form in an ngspice AC run and fails when it
+differs from the Tcl form by more than 1 % in impedance magnitude or phase.
+
+``tclsh tests/all.tcl spiral.test`` runs 37 cases. They run ``agreement`` at
+tt, ss_hot and ff_cold, and a copy of the library with its inductance raised
+by 2 % must fail that comparison. A separate call of ``agreement`` at the same
+corners gave relative deviations under 3e-7. Other cases cover the resistance rise with temperature
+at 1 kHz against the two coefficients, the order of bcs, typ and wcs, the
+inductance spread, and the failures above.
+
+The rise of Rs from 27 C to 85 C is 22 % at DC but 15.8 % at 2.45 GHz, because
+the skin depth grows with the resistivity.
+
+Not modelled
+------------
+
+Current crowding between turns, eddy currents in the substrate, the leads to
+the ports, via resistance, the extra length of the crossing jogs and the
+temperature dependence of the substrate resistivity are left out.
+
+Sources
+-------
+
+- S. S. Mohan, M. Hershenson, S. P. Boyd and T. H. Lee, Simple Accurate
+  Expressions for Planar Spiral Inductances, IEEE Journal of Solid-State
+  Circuits, 1999. Current-sheet and modified Wheeler expressions.
+- C. P. Yue and S. S. Wong, On-Chip Spiral Inductors with Patterned Ground
+  Shields for Si-Based RF ICs, IEEE Journal of Solid-State Circuits, 1998.
+  Pi model and skin-effect resistance.
+- H. M. Greenhouse, Design of Planar Rectangular Microelectronic Inductors,
+  IEEE Transactions on Parts, Hybrids, and Packaging, 1974. Segment sum.
+- SG13G2 Process Specification and SG13G2 Layout Rules, in the kit.
