@@ -375,9 +375,74 @@ proc ::margintune::core::read_sizes {out} {
     return $body
 }
 
+# a spiral geometry of the spiral step's kind for another inductance
+proc ::margintune::core::spiral_for {spec inductance} {
+    set saved $::margintune::spiral::target
+    dict set ::margintune::spiral::target inductance $inductance
+    try {
+        lassign [::margintune::spiral::search $spec] geometry tried
+    } finally {
+        set ::margintune::spiral::target $saved
+    }
+    return $geometry
+}
+
+proc ::margintune::core::spiral_of {geometry} {
+    set tt [dict create temp 27.0 res typ process tt]
+    set model [::margintune::spiral::model $geometry $tt 2.45e9]
+    return [dict create geometry $geometry inductance [dict get $model L] cout [dict get $model Cout]]
+}
+
+# Fixed capacitance on each output at tt: the core's own devices, the other
+# core's coupling gate, the spiral and the wiring budget.
+proc ::margintune::core::fixed_capacitance {spec out design spiral} {
+    set corner [::margintune::spec::corner $spec tt]
+    set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
+    set parts [dict create devices [dict get $point node] coupling_gate [dict get $point coupling_gate] \
+        spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
+    set total 0.0
+    foreach value [dict values $parts] {
+        set total [expr {$total + $value}]
+    }
+    dict set parts total $total
+    return $parts
+}
+
+# inductance that puts the highest code at the top of the range with this fixed part
+proc ::margintune::core::inductance_for {spec fixed} {
+    lassign [::margintune::tank::edges $spec] low high
+    set ratio [expr {($high / $low) ** 2 - 1.0}]
+    set off [expr {[::margintune::tank::budget bank_off_fraction] * $ratio / (1.0 - [::margintune::tank::budget mim_spread])}]
+    set total [expr {($fixed + [::margintune::tank::budget varactor_mid]) / (1.0 - $off)}]
+    set w [::margintune::tank::omega $high]
+    return [expr {2.0 / ($w * $w * $total)}]
+}
+
 proc ::margintune::core::size {spec out} {
-    set spiral [spiral_design $out]
-    set design [design $spec $out $spiral]
+    set geometry [dict get [::margintune::spiral::load $out] geometry]
+    set history {}
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set spiral [spiral_of $geometry]
+        set design [design $spec $out $spiral]
+        set fixed [fixed_capacitance $spec $out $design $spiral]
+
+        # the plan's range of inductance; a fixed MIM fill takes up what is left
+        set wanted [inductance_for $spec [dict get $fixed total]]
+        set wanted [expr {min(max($wanted, [::margintune::tank::budget inductance_min]), [::margintune::tank::budget inductance_max])}]
+        lappend history [list [dict get $spiral inductance] $wanted [dict get $design current]]
+        if {abs($wanted - [dict get $spiral inductance]) <= 0.02 * $wanted} {
+            break
+        }
+        set geometry [spiral_for $spec $wanted]
+    }
+    if {abs($wanted - [dict get $spiral inductance]) > 0.02 * $wanted} {
+        fail "size: the tank inductance does not settle: [join [lmap item $history {format %.3g [lindex $item 0]}] {, }] H"
+    }
+    set plan [dict get $design plan]
+    dict set fixed fill [expr {max(0.0, [dict get $plan total_high] - [dict get $plan bank_off] - [dict get $plan varactor] - [dict get $fixed total])}]
+    dict set design spiral $spiral
+    dict set design fixed $fixed
+    dict set design history $history
     set problems [budgets $design]
     if {[llength $problems]} {
         fail "size: a budget does not close: [join $problems {; }]"
@@ -390,16 +455,16 @@ proc ::margintune::core::size {spec out} {
 }
 
 proc ::margintune::core::spiral_design {out} {
-    set result [::margintune::spiral::load $out]
-    set geometry [dict get $result geometry]
-    set tt [dict create temp 27.0 res typ process tt]
-    set model [::margintune::spiral::model $geometry $tt 2.45e9]
-    return [dict create geometry $geometry inductance [dict get $model L]]
+    set design [read_dict [file join $out size design.tcl] design]
+    return [dict get $design spiral]
 }
 
 # bench capacitance on each output for a bank code: bank and varactor budget figures
-proc ::margintune::core::bench_capacitance {plan code} {
-    return [expr {[dict get $plan bank_off] + $code / 31.0 * [dict get $plan bank_on] + [dict get $plan varactor]}]
+# Bench capacitance on each output for a bank code: the bank, varactor and fill
+# budget figures, and the load that the other core's coupling gates and the
+# wiring put on this core's outputs in the QVCO.
+proc ::margintune::core::bench_capacitance {plan fill load code} {
+    return [expr {$fill + $load + [dict get $plan bank_off] + $code / 31.0 * [dict get $plan bank_on] + [dict get $plan varactor]}]
 }
 
 # predicted figures at every corner of the list and the four bank codes
@@ -408,12 +473,14 @@ proc ::margintune::core::predict {spec out spiral design} {
     set sizes [dict get $design sizes]
     set current [dict get $design current]
     set plan [dict get $design plan]
-    set result [dict create current $current]
+    set result [dict create current $current fill [dict get $design fixed fill] \
+        load [expr {[dict get $design fixed coupling_gate] + [dict get $design fixed wiring]}]]
     foreach name [dict get $spec corners] {
         set corner [::margintune::spec::corner $spec $name]
         set point [operate $sizes [tables $out $corner] $current [dict get $corner vdd]]
         foreach code $codes {
-            set bench [bench_capacitance $plan $code]
+            set load [expr {[dict get $design fixed coupling_gate] + [dict get $design fixed wiring]}]
+            set bench [bench_capacitance $plan [dict get $design fixed fill] $load $code]
             set frequency 2.45e9
             for {set pass 0} {$pass < 4} {incr pass} {
                 set model [spiral_at $spiral $corner $frequency]
@@ -535,14 +602,14 @@ proc ::margintune::core::write_benches {spec out} {
 }
 
 # the corner's models, temperature and bench parameters, included by every bench
-proc ::margintune::core::corner_include {spec out corner prediction code plan} {
+proc ::margintune::core::corner_include {spec out corner prediction code plan fill load} {
     set lines [list "* corner include written by margintune check"]
     lappend lines [::margintune::spec::libraries $corner]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".include [file join $out spiral models spiral.lib]"
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e vtail_forced=%.6f cbank=%.6e" \
-        [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $code]]
+        [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $fill $load $code]]
     return "[join $lines \n]\n"
 }
 
@@ -612,7 +679,7 @@ proc ::margintune::core::run_benches {jobs keys spec out predictions plan} {
         set code 15
         if {[regexp {^ac(\d+)$} $bench -> code]} {}
         set corner [::margintune::spec::corner $spec $name]
-        set include [corner_include $spec $out $corner [dict get $predictions corner $name] $code $plan]
+        set include [corner_include $spec $out $corner [dict get $predictions corner $name] $code $plan [dict get $predictions fill] [dict get $predictions load]]
         lappend prepared [list $rundir $deck $expect [dict create corner.inc $include]]
     }
     return [::margintune::ngspice::run_pool $prepared]

@@ -39,7 +39,8 @@ proc ::margintune::util::cores {} {
     if {[info exists ::env(MARGINTUNE_WORKERS)] && [string is integer -strict $::env(MARGINTUNE_WORKERS)]} {
         return [expr {max(1, $::env(MARGINTUNE_WORKERS))}]
     }
-    if {![catch {exec nproc} count] && [string is integer -strict $count]} {
+    # nproc follows OMP_NUM_THREADS, which the ngspice runner sets to 1
+    if {![catch {exec env -u OMP_NUM_THREADS nproc} count] && [string is integer -strict $count]} {
         return [expr {max(1, $count)}]
     }
     return 1
