@@ -16,8 +16,8 @@ namespace eval ::margintune::spiral {
         substrate_resistivity 0.50
     }
 
-    # Slt.c of the SG13G2 Layout Rules Rev. 0.4, section 7.3 Metal Slits:
-    # the widest metal that needs no slit.
+    # the widest metal without slits, rule Slt.c of the SG13G2 Layout Rules
+    # Rev. 0.4, section 7.3 Metal Slits
     variable width_max 30e-6
 
     # The substrate branch needs a relative permittivity, which the kit does not
@@ -196,17 +196,23 @@ proc ::margintune::spiral::spice_parameter {corner} {
     return ".param spiral_res = [res_level $corner]"
 }
 
-# sheet resistance of one metal at the corner's res level and temperature
-proc ::margintune::spiral::sheet {stack name corner} {
+# least, typical and greatest sheet resistance of one metal
+proc ::margintune::spiral::sheet_range {stack name} {
     variable process
-    set level [res_level $corner]
     set typical [conductor $stack $name rpsq]
     set low [dict get $process $name rpsq_min]
     set high [dict get $process $name rpsq_max]
     if {$typical <= $low || $typical >= $high} {
         fail "$name sheet resistance $typical of the process file lies outside the process specification's $low to $high"
     }
-    set base [lindex [list $low $typical $high] [expr {$level + 1}]]
+    return [list $low $typical $high]
+}
+
+# sheet resistance of one metal at the corner's res level and temperature
+proc ::margintune::spiral::sheet {stack name corner} {
+    variable process
+    set level [res_level $corner]
+    set base [lindex [sheet_range $stack $name] [expr {$level + 1}]]
     set coefficient [dict get $process $name tc1]
     set rise [expr {[dict get $corner temp] - [dict get $process reference_temp]}]
     return [expr {$base * (1.0 + $coefficient * $rise)}]
@@ -315,7 +321,7 @@ proc ::margintune::spiral::gauss {} {
     }
 }
 
-# Greenhouse segment sum: bar self inductances, Neumann mutual terms
+# Greenhouse segment sum with Neumann mutual terms
 proc ::margintune::spiral::greenhouse {geometry {stack ""}} {
     variable mu0
     variable pi
@@ -466,7 +472,7 @@ proc ::margintune::spiral::typical_corner {spec} {
     fail "the specification has no corner with process tt and res typ for the spiral search"
 }
 
-# the candidate of greatest Q; candidates are {geometry q} pairs
+# the {geometry q} candidate of greatest Q
 proc ::margintune::spiral::best {candidates} {
     set chosen ""
     foreach candidate $candidates {
@@ -607,7 +613,7 @@ proc ::margintune::spiral::summary {result} {
     return [join $lines \n]
 }
 
-# the SPICE form; every stack figure is written as a number from the process file
+# the SPICE form, with every stack figure written as a number
 proc ::margintune::spiral::library {geometry frequency stack source} {
     variable process
     variable eps0
@@ -616,17 +622,11 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
     variable mu0
     variable pi
     set figures [figures $stack]
-    foreach name {TopMetal1 TopMetal2} {
-        set typical [conductor $stack $name rpsq]
-        if {$typical <= [dict get $process $name rpsq_min] || $typical >= [dict get $process $name rpsq_max]} {
-            fail "$name sheet resistance $typical of the process file lies outside the process specification"
-        }
-    }
+    lassign [sheet_range $stack TopMetal1] low1 typical1 high1
+    lassign [sheet_range $stack TopMetal2] low2 typical2 high2
     set numbers [dict create \
         THICKNESS1 [conductor $stack TopMetal1 thickness] THICKNESS2 [conductor $stack TopMetal2 thickness] \
-        TYPICAL1 [conductor $stack TopMetal1 rpsq] TYPICAL2 [conductor $stack TopMetal2 rpsq] \
-        LOW1 [dict get $process TopMetal1 rpsq_min] LOW2 [dict get $process TopMetal2 rpsq_min] \
-        HIGH1 [dict get $process TopMetal1 rpsq_max] HIGH2 [dict get $process TopMetal2 rpsq_max] \
+        TYPICAL1 $typical1 TYPICAL2 $typical2 LOW1 $low1 LOW2 $low2 HIGH1 $high1 HIGH2 $high2 \
         TC1 [dict get $process TopMetal1 tc1] TC2 [dict get $process TopMetal2 tc1] \
         REFERENCE [dict get $process reference_temp] \
         CROSSING [dict get $figures crossing_area_cap] OXIDE [dict get $figures oxide_area_cap] \
@@ -683,8 +683,9 @@ C5 x2 B {csub}
 }]
 }
 
-# AC bench of the SPICE form: 1 A between the ends, substrate grounded. The
-# ends have no DC path to ground of their own, hence the 1 Tohm resistors.
+# AC bench of the SPICE form with 1 A between the ends and the substrate
+# grounded. The ends have no DC path to ground of their own, hence the 1 Tohm
+# resistors.
 proc ::margintune::spiral::bench {geometry corner frequency library} {
     set level [res_level $corner]
     dict with geometry {}
@@ -712,7 +713,7 @@ proc ::margintune::spiral::deviation {expected found} {
     return [expr {abs($found - $expected) / abs($expected)}]
 }
 
-# Tcl and SPICE forms at one corner; fails past the agreement limit
+# Tcl and SPICE forms at one corner
 proc ::margintune::spiral::agreement {geometry corner frequency rundir library} {
     variable agreement_limit
     if {![file readable $library]} {
