@@ -209,10 +209,19 @@ corner      ``spiral_res``       res corner, -1 for bcs, 0 for typ, 1 for wcs
 ==========  ===================  =================================================
 
 The series resistor's value is an expression of ``temper``, so it follows
-``.temp`` and the temperature option. The library sets ``.param spiral_res =
-0``. A bench at another res corner sets it after the include, because a later
-``.param`` replaces an earlier one. ``::margintune::spiral::spice_parameter
-corner`` returns that line for a corner of the specification.
+``.temp`` and the temperature option.
+
+``spiral_res`` follows ``rsh_rsil``, the sheet resistance that the kit's
+``cornerRES.lib`` sets for each res corner. Its two thresholds lie halfway
+between the values of res_bcs, res_typ and res_wcs, which the step reads from
+that file when it writes the library. A bench that loads the kit's res corner,
+as every bench built on ``::margintune::spec::libraries`` does, gets the metal
+corner of the same name with no further line. A deck without ``cornerRES.lib``
+fails on the undefined ``rsh_rsil``.
+
+A bench that wants another corner sets ``spiral_res`` after the include,
+because a later ``.param`` replaces an earlier one.
+``::margintune::spiral::spice_parameter corner`` returns that line.
 
 The resistance is fixed at ``freq`` for every analysis. DC and transient runs
 far from that frequency see the skin-effect resistance all the same.
@@ -233,6 +242,7 @@ procedure                                               returns
 ``load out``                                            the dict that design wrote
 ``agreement geometry corner frequency rundir library``  Tcl and ngspice impedance and their deviations
 ``spice_parameter corner``                              the ``.param spiral_res`` line
+``kit_res_values ?path?``                               rsh_rsil of the kit's res_bcs, res_typ and res_wcs
 ======================================================  =============================================================
 
 Geometry is a dict of ``w``, ``s``, ``d`` and ``nr_r`` in metres, and corner a
@@ -248,9 +258,11 @@ Verification
 ``agreement`` runs the SPICE form in an ngspice AC run and fails when it
 differs from the Tcl form by more than 1 % in impedance magnitude or phase.
 
-``tclsh tests/all.tcl spiral.test`` runs 37 cases. They run ``agreement`` at
-tt, ss_hot and ff_cold, and a copy of the library with its inductance raised
-by 2 % must fail that comparison. A separate call of ``agreement`` at the same
+``tclsh tests/all.tcl spiral.test`` runs 42 cases. They run ``agreement`` at
+tt, ss_hot and ff_cold with the corner taken from the kit's res library, and
+once at ss_hot with res_typ loaded and ``spiral_res`` set after the include. A
+copy of the library with its inductance raised by 2 % must fail that
+comparison, and so must a deck without ``cornerRES.lib``. A separate call of ``agreement`` at the same
 corners gave relative deviations under 3e-7. Other cases cover the resistance rise with temperature
 at 1 kHz against the two coefficients, the order of bcs, typ and wcs, the
 inductance spread, and the failures above.

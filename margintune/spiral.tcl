@@ -191,9 +191,44 @@ proc ::margintune::spiral::res_level {corner} {
     return [dict get $res_corners $res]
 }
 
-# the line a bench adds after including spiral.lib
+# the line that sets a res corner other than the kit library's
 proc ::margintune::spiral::spice_parameter {corner} {
     return ".param spiral_res = [res_level $corner]"
+}
+
+# rsh_rsil of the kit's res_bcs, res_typ and res_wcs sections
+proc ::margintune::spiral::kit_res_values {{path ""}} {
+    if {$path eq ""} {
+        set path [file join [::margintune::ngspice::kit_root] libs.tech ngspice models cornerRES.lib]
+    }
+    if {![file readable $path]} {
+        fail "kit library $path cannot be read"
+    }
+    set values [dict create]
+    set section ""
+    foreach line [split [::margintune::util::read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
+            set section [string tolower $name]
+        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
+            set section ""
+        } elseif {$section in {res_bcs res_typ res_wcs}
+                  && [regexp {^\s*\.param\s+rsh_rsil\s*=\s*(\S+)\s*$} $line -> value]} {
+            if {![string is double -strict $value]} {
+                fail "$path: rsh_rsil of $section is '$value'"
+            }
+            dict set values $section $value
+        }
+    }
+    foreach section {res_bcs res_typ res_wcs} {
+        if {![dict exists $values $section]} {
+            fail "$path: no rsh_rsil in $section"
+        }
+    }
+    dict with values {}
+    if {!($res_bcs < $res_typ && $res_typ < $res_wcs)} {
+        fail "$path: rsh_rsil does not rise from res_bcs to res_wcs"
+    }
+    return [list $res_bcs $res_typ $res_wcs]
 }
 
 # least, typical and greatest sheet resistance of one metal
@@ -622,6 +657,7 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
     variable mu0
     variable pi
     set figures [figures $stack]
+    lassign [kit_res_values] kit_low kit_typical kit_high
     lassign [sheet_range $stack TopMetal1] low1 typical1 high1
     lassign [sheet_range $stack TopMetal2] low2 typical2 high2
     set numbers [dict create \
@@ -634,7 +670,8 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
         SUBSTRATE_RES [expr {[dict get $process substrate_resistivity] * $substrate_depth}] \
         MU0 $mu0 PI $pi \
         W [dict get $geometry w] S [dict get $geometry s] D [dict get $geometry d] NR [dict get $geometry nr_r] \
-        FREQ $frequency]
+        FREQ $frequency \
+        KIT_LOW [expr {($kit_low + $kit_typical) / 2.0}] KIT_HIGH [expr {($kit_typical + $kit_high) / 2.0}]]
     set map {}
     dict for {key value} $numbers {
         lappend map @$key@ [format %.10g $value]
@@ -644,9 +681,11 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
 * Symmetric octagonal spiral, TopMetal2 windings shunted by TopMetal1, as the
 * pi model of margintune/spiral.tcl. d is the inner diameter across the flats.
 * The series resistance holds the skin effect at freq and follows temper.
-* spiral_res is -1, 0 or 1 for the res corners bcs, typ and wcs. A bench sets
-* it after including this file, since a later .param replaces an earlier one.
-.param spiral_res = 0
+* spiral_res is -1, 0 or 1 for the res corners bcs, typ and wcs. It follows
+* the res corner of the kit's cornerRES.lib, which a deck must load. A bench
+* that wants another sets it after including this file, since a later .param
+* replaces an earlier one.
+.param spiral_res = {rsh_rsil < @KIT_LOW@ ? -1 : (rsh_rsil > @KIT_HIGH@ ? 1 : 0)}
 
 .subckt inductor2 P M B w=@W@ s=@S@ d=@D@ nr_r=@NR@ freq=@FREQ@ corner={spiral_res}
 .param mu0 = @MU0@
@@ -685,14 +724,23 @@ C5 x2 B {csub}
 
 # AC bench of the SPICE form with 1 A between the ends and the substrate
 # grounded. The ends have no DC path to ground of their own, hence the 1 Tohm
-# resistors.
-proc ::margintune::spiral::bench {geometry corner frequency library} {
-    set level [res_level $corner]
+# resistors. kit_res names the kit's res library, and spiral_res is set only
+# where it differs from the corner's.
+proc ::margintune::spiral::bench {geometry corner frequency library {kit_res ""}} {
+    variable res_corners
+    res_level $corner
+    if {$kit_res eq ""} {
+        set kit_res [dict get $corner res]
+    }
+    if {![dict exists $res_corners $kit_res]} {
+        fail "kit res library '$kit_res' is none of [join [dict keys $res_corners] {, }]"
+    }
+    set lines [list "spiral agreement bench" ".include [file normalize $library]" ".lib cornerRES.lib res_$kit_res"]
+    if {$kit_res ne [dict get $corner res]} {
+        lappend lines [spice_parameter $corner]
+    }
     dict with geometry {}
-    return [join [list "spiral agreement bench" \
-        ".include [file normalize $library]" \
-        ".param spiral_res = $level" \
-        ".temp [dict get $corner temp]" \
+    lappend lines ".temp [dict get $corner temp]" \
         "X1 p m 0 inductor2 w=$w s=$s d=$d nr_r=$nr_r freq=$frequency" \
         "I1 m p dc 0 ac 1" \
         "R1 p 0 1e12" \
@@ -703,7 +751,8 @@ proc ::margintune::spiral::bench {geometry corner frequency library} {
         "let zphase = ph(v(p) - v(m))" \
         "print zmag zphase" \
         ".endc" \
-        ".end" ""] \n]
+        ".end" ""
+    return [join $lines \n]
 }
 
 proc ::margintune::spiral::deviation {expected found} {
@@ -714,13 +763,14 @@ proc ::margintune::spiral::deviation {expected found} {
 }
 
 # Tcl and SPICE forms at one corner
-proc ::margintune::spiral::agreement {geometry corner frequency rundir library} {
+proc ::margintune::spiral::agreement {geometry corner frequency rundir library {kit_res ""}} {
     variable agreement_limit
     if {![file readable $library]} {
         fail "spiral library $library is missing"
     }
     set figures [model $geometry $corner $frequency]
-    set values [::margintune::ngspice::run $rundir [bench $geometry $corner $frequency $library] {zmag zphase}]
+    set deck [bench $geometry $corner $frequency $library $kit_res]
+    set values [::margintune::ngspice::run $rundir $deck {zmag zphase}]
     set result [dict create tcl_mag [dict get $figures z_mag] spice_mag [dict get $values zmag] \
         tcl_phase [dict get $figures z_phase] spice_phase [dict get $values zphase]]
     dict set result mag_error [deviation [dict get $figures z_mag] [dict get $values zmag]]
