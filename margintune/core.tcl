@@ -125,13 +125,21 @@ proc ::margintune::core::spiral_at {spiral corner frequency} {
     return [::margintune::spiral::model [dict get $spiral geometry] $corner $frequency]
 }
 
+# The spiral model leaves out current crowding between turns and eddy loss in
+# the substrate, so it reads a Q near 20 where the plan budgets 10. Sizing takes
+# the lower of the model's Rp and the Rp of the budget Q; benches use the model.
+proc ::margintune::core::sizing_rp {model frequency} {
+    set budget [expr {[::margintune::tank::budget spiral_q] * [::margintune::tank::omega $frequency] * [dict get $model L]}]
+    return [expr {min([dict get $model Rp], $budget)}]
+}
+
 # worst differential Rp of the tank over the two code ends, with the budget parts
 proc ::margintune::core::worst_rp {spiral plan corner} {
     set worst Inf
     foreach end {high low} {
         set frequency [dict get $plan $end]
         set model [spiral_at $spiral $corner $frequency]
-        set rp [::margintune::tank::rp [dict get $model Rp] $plan $end]
+        set rp [::margintune::tank::rp [sizing_rp $model $frequency] $plan $end]
         dict set result rp_$end $rp
         set worst [expr {min($worst, $rp)}]
     }
