@@ -317,8 +317,9 @@ proc ::margintune::core::tail_capacitor {spec out sizes current} {
     lassign [tables $out $corner] ntable ptable
     set point [operate $sizes [list $ntable $ptable] $current [dict get $corner vdd]]
     set vgs [expr {min([dict get $point vtail], [lindex [dict get $ntable vgs] end])}]
-    set gate [::margintune::gmid::at_vgs $ntable $tail_length [lindex [dict get $ntable vds] 0] 0 $vgs]
-    return [dict create w [expr {$tail_capacitance / [dict get $gate cgg_w]}] l $tail_length]
+    set length [expr {min($tail_length, [lindex [dict get $ntable l] end])}]
+    set gate [::margintune::gmid::at_vgs $ntable $length [lindex [dict get $ntable vds] 0] 0 $vgs]
+    return [dict create w [expr {$tail_capacitance / [dict get $gate cgg_w]}] l $length]
 }
 
 # budgets that must close, each a failure naming the figure

@@ -1,0 +1,143 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set spec_path [file join $::test_root tests cases core three_corners.yaml]
+set out [file join $::test_build core]
+if {![info exists ::env(MARGINTUNE_WORKERS)]} {
+    set ::env(MARGINTUNE_WORKERS) 2
+}
+
+# reduced tables and the spiral for the sizing cases
+proc prepared {} {
+    global spec_path out
+    set spec [::margintune::spec::read $spec_path]
+    ::margintune::gmid::build $spec $out 1
+    ::margintune::spiral::design $spec $out
+    return $spec
+}
+
+# a design dict with the figures that budgets reads, each point at a safe value
+proc synthetic {args} {
+    set point [dict create g_over_c 15e9 node 0.8e-12 ratio 0.28 dac_margin 0.2]
+    set design [dict create plan [dict create device_limit 1.0e-12] \
+        points [dict create ss_hot $point ss_cold [dict replace $point dac_margin 0.06]]]
+    foreach {path value} $args {
+        dict set design {*}$path $value
+    }
+    return $design
+}
+
+test core-budgets-1 {a design inside every budget has no problem} -body {
+    ::margintune::core::budgets [synthetic]
+} -result {}
+
+test core-budgets-2 {G/C just under 10 mS/pF at ss_hot fails} -body {
+    ::margintune::core::budgets [synthetic {points ss_hot g_over_c} 9.99e9]
+} -match glob -result "*G/C at ss_hot is 9.99 mS/pF, under 10*"
+
+test core-budgets-3 {G/C just under 10 mS/pF at ss_cold fails, the other order} -body {
+    ::margintune::core::budgets [synthetic {points ss_cold g_over_c} 9.99e9 {points ss_hot g_over_c} 30e9]
+} -match glob -result "*G/C at ss_cold is 9.99 mS/pF, under 10*"
+
+test core-budgets-4 {G/C just over 10 mS/pF passes} -body {
+    ::margintune::core::budgets [synthetic {points ss_hot g_over_c} 10.01e9 {points ss_cold g_over_c} 10.01e9]
+} -result {}
+
+test core-budgets-5 {devices just over half of the top-code capacitance fail} -body {
+    ::margintune::core::budgets [synthetic {points ss_cold node} 1.001e-12]
+} -match glob -result "*devices put 1001 fF on each output at ss_cold*"
+
+test core-budgets-6 {a coupling ratio past 0.3 fails} -body {
+    ::margintune::core::budgets [synthetic {points ss_hot ratio} 0.32]
+} -match glob -result "*gm_n/gds_c at ss_hot is 0.32, over 0.3*"
+
+test core-budgets-7 {a DAC margin just under the allowance at ss_hot fails} -body {
+    ::margintune::core::budgets [synthetic {points ss_hot dac_margin} 0.149]
+} -match glob -result "*the DAC keeps 0.149 V at ss_hot*"
+
+test core-budgets-8 {a DAC margin under the triode floor at ss_cold fails} -body {
+    ::margintune::core::budgets [synthetic {points ss_cold dac_margin} 0.04]
+} -match glob -result "*the DAC keeps 0.040 V at ss_cold*"
+
+test core-within-1 {just inside and just past a tolerance, in both senses} -body {
+    list [::margintune::core::within 1.049 1.0 0.05] [::margintune::core::within 1.051 1.0 0.05] \
+        [::margintune::core::within 0.951 1.0 0.05] [::margintune::core::within 0.949 1.0 0.05]
+} -result {1 0 1 0}
+
+test core-within-2 {a zero ngspice figure never passes} -body {
+    ::margintune::core::within 0 0 0.15
+} -result 0
+
+test core-compare-1 {a loop gain 16 % off is a miss, 14 % is not} -body {
+    set spec [dict create corners {tt}]
+    set code [dict create frequency 2.4e9 loop_gain 3.0]
+    set predictions [dict create current 1e-3 corner [dict create tt [dict create code [dict create 0 $code 15 $code 16 $code 31 $code]]]]
+    set bench [dict create tank_frequency 2.4e9 loop_gain 3.0]
+    set measured [dict create tt [dict create tb_core_vtail [dict create core_current 1e-3] \
+        ac0 [dict replace $bench loop_gain [expr {3.0 / 1.16}]] ac15 [dict replace $bench loop_gain [expr {3.0 / 1.14}]] ac16 $bench ac31 $bench]]
+    set rows [::margintune::core::compare $spec $predictions $measured]
+    lmap row $rows {if {[dict get $row figure] ne "loop_gain"} continue; dict get $row pass}
+} -result {0 1 1 1}
+
+test core-compare-2 {a core current 11 % off is a miss} -body {
+    set spec [dict create corners {tt}]
+    set code [dict create frequency 2.4e9 loop_gain 3.0]
+    set predictions [dict create current 1.11e-3 corner [dict create tt [dict create code [dict create 0 $code 15 $code 16 $code 31 $code]]]]
+    set bench [dict create tank_frequency 2.4e9 loop_gain 3.0]
+    set measured [dict create tt [dict create tb_core_vtail [dict create core_current 1e-3] ac0 $bench ac15 $bench ac16 $bench ac31 $bench]]
+    dict get [lindex [::margintune::core::compare $spec $predictions $measured] 0] pass
+} -result 0
+
+test core-compare-3 {a missing bench figure fails} -body {
+    set spec [dict create corners {tt}]
+    set predictions [dict create current 1e-3 corner [dict create tt [dict create code {}]]]
+    failure {::margintune::core::compare $spec $predictions [dict create tt {}]}
+} -match glob -result "*key*not known*"
+
+test core-sizes-1 {sizes without a key fail naming it} -body {
+    set folder [file join $::test_build core_sizes]
+    ::margintune::util::write_file [file join $folder size sizes.tcl] "# test\ncore {pmos {w 1e-5 l 1.3e-7 ng 2} nmos {w 1e-5 l 1.3e-7} coupling {w 1e-5 l 1.3e-7 ng 2} tailcap {w 1e-5 l 1e-6 ng 2}}\n"
+    failure {::margintune::core::read_sizes $folder}
+} -match glob -result "*have no nmos ng*"
+
+test core-sizes-2 {garbled sizes fail} -body {
+    set folder [file join $::test_build core_sizes]
+    ::margintune::util::write_file [file join $folder size sizes.tcl] "core \{pmos \{\n"
+    failure {::margintune::core::read_sizes $folder}
+} -match glob -result "*garbled*"
+
+test core-fingers-1 {fingers are even and the width stays on the grid} -body {
+    lassign [::margintune::core::fingers 37.3e-6] width count
+    list $count [format %.3f [expr {$width * 1e6}]]
+} -result {8 37.320}
+
+# The reduced tables hold only the two shortest lengths, whose capacitance does
+# not fit the device share at the default 25 % margin; this case asks 15 %.
+test core-size-1 {sizing from reduced tables closes with the loop-gain target at both slow points} -body {
+    set spec [prepared]
+    set design [::margintune::core::size $spec $out]
+    set gains [lmap name {ss_hot ss_cold} {expr {[dict get $design points $name loop_gain] >= [dict get $design target] * 0.999}}]
+    list {*}$gains [file exists [file join $out size sizes.tcl]] [file exists [file join $out size predictions.tcl]]
+} -result {1 1 1 1}
+
+test core-size-2 {a loop-gain target that needs too much capacitance stops with a clear message} -body {
+    set text [::margintune::util::read_file $spec_path]
+    set path [file join $::test_build core_margin.yaml]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 15%" "loop_gain_margin: 400%"} $text]
+    set spec [::margintune::spec::read $path]
+    failure {::margintune::core::size $spec $out}
+} -match glob -result "*size: a budget does not close: *devices put*"
+
+test core-operate-1 {the table operating point agrees with a hand sum of the stack} -body {
+    set spec [prepared]
+    set design [::margintune::core::read_dict [file join $out size design.tcl] design]
+    set point [dict get $design points ss_hot]
+    near [dict get $point vtail] [expr {[dict get $point vsg] + [dict get $point vgs] + [dict get $point vs]}] 1e-6
+} -result 1
+
+test core-diode-1 {a current density beyond the table fails} -body {
+    set spec [prepared]
+    set table [::margintune::gmid::table $out nmos [::margintune::spec::corner $spec tt]]
+    failure {::margintune::core::diode $table 1.3e-7 0 1e6}
+} -match glob -result "*needs more than*"
+
+cleanupTests

@@ -1,0 +1,46 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The invariants of the specification on the default specification's build. A
+# build left by 'make build' is read; without one the whole run is made here.
+set out [file join $::test_root build qvco]
+set spec_path [file join $::test_root specs qvco_2g45.yaml]
+set path [file join $out check invariants.tcl]
+if {![file exists $path]} {
+    exec [info nameofexecutable] [file join $::test_root bin margintune] run --spec $spec_path --out $out >@ stdout 2>@ stderr
+}
+set spec [::margintune::spec::read $spec_path]
+set rows [dict get [::margintune::core::read_dict $path invariants] rows]
+
+proc misses {corner figure} {
+    set found {}
+    foreach row $::rows {
+        if {[dict get $row corner] eq $corner && [dict get $row figure] eq $figure && ![dict get $row pass]} {
+            lappend found [format "code %s: predicted %.4g, ngspice %.4g" [dict get $row code] [dict get $row predicted] [dict get $row measured]]
+        }
+    }
+    return $found
+}
+
+proc count {corner figure} {
+    set total 0
+    foreach row $::rows {
+        if {[dict get $row corner] eq $corner && [dict get $row figure] eq $figure} {
+            incr total
+        }
+    }
+    return $total
+}
+
+foreach corner [dict get $spec corners] {
+    test invariant-frequency-$corner "tank frequency within 5 % at $corner, codes 0, 15, 16 and 31" -body {
+        list [count $corner tank_frequency] [misses $corner tank_frequency]
+    } -result {4 {}}
+    test invariant-current-$corner "core current within 10 % at $corner" -body {
+        list [count $corner core_current] [misses $corner core_current]
+    } -result {1 {}}
+    test invariant-loop-gain-$corner "small-signal loop gain within 15 % at $corner, codes 0, 15, 16 and 31" -body {
+        list [count $corner loop_gain] [misses $corner loop_gain]
+    } -result {4 {}}
+}
+
+cleanupTests
