@@ -260,7 +260,7 @@ proc ::margintune::core::design {spec out spiral} {
     # headroom-limited bias at ss, -40 C
     set cold [::margintune::spec::corner $spec ss_cold]
     lassign [tables $out $cold] ntable ptable
-    set available [expr {[dict get $cold vdd] - [::margintune::tank::budget dac_triode]}]
+    set available [expr {[dict get $cold vdd] - [::margintune::tank::budget dac_triode] - [::margintune::tank::budget headroom_margin]}]
     set vs 0.015
     for {set pass 0} {$pass < 3} {incr pass} {
         set choice [choose_lengths $ntable $ptable $available $vs]
@@ -536,10 +536,11 @@ proc ::margintune::core::benches {spiral} {
 op
 let core_current = -i(vsupply)
 let v_tail = v(tail)
-let dac_margin = v(vdd) - v(tail)
+let dac_headroom = v(vdd) - v(tail)
+let dac_margin = dac_headroom - dac_allowance
 let v_out = v(outp)
 let v_source = v(x1.sp)
-print core_current v_tail dac_margin v_out v_source
+print core_current v_tail dac_headroom dac_margin v_out v_source
 .endc
 }
     lappend benches [list tb_core_op [bench_common $spiral current] [list control $op]]
@@ -619,7 +620,17 @@ proc ::margintune::core::corner_include {spec out corner prediction code plan fi
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e vtail_forced=%.6f cbank=%.6e" \
         [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $fill $load $code]]
+    lappend lines [format ".csparam dac_allowance=%.3f" [dac_allowance $corner]]
     return "[join $lines \n]\n"
+}
+
+# The DAC stays in saturation with its allowance at every corner but the cold
+# slow one, where the plan lets it enter triode down to its floor.
+proc ::margintune::core::dac_allowance {corner} {
+    if {[dict get $corner process] eq "ss" && [dict get $corner temp] < 0} {
+        return [::margintune::tank::budget dac_triode]
+    }
+    return [::margintune::tank::budget dac_allowance]
 }
 
 proc ::margintune::core::read_dict {path what} {
@@ -653,7 +664,7 @@ proc ::margintune::core::check {spec out reduced} {
     foreach name [dict get $spec corners] {
         set corner [::margintune::spec::corner $spec $name]
         set prediction [dict get $predictions corner $name]
-        foreach {bench expect} {tb_core_op {core_current v_tail dac_margin} tb_core_vtail {core_current}} {
+        foreach {bench expect} {tb_core_op {core_current v_tail dac_headroom dac_margin} tb_core_vtail {core_current}} {
             set deck [::margintune::util::read_file [file join $decks $bench.spice]]
             set rundir [file join $folder runs $name.$bench]
             lappend jobs [list $rundir $deck $expect]

@@ -124,9 +124,10 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     dict for {name point} [dict get $predictions corner] {
         set bench [dict get $measured $name tb_core_op]
         lappend rows [list $name [format %.3f [dict get $point vtail]] [format %.3f [dict get $bench v_tail]] \
-            [format %.3f [dict get $bench dac_margin]] [format %.3f [dict get $point vs]] [format %.1f [expr {[dict get $point g_over_c] * 1e-9}]]]
+            [format %.3f [dict get $bench dac_headroom]] [format %.3f [dict get $bench dac_margin]] [format %.3f [dict get $point vs]] [format %.1f [expr {[dict get $point g_over_c] * 1e-9}]]]
     }
-    append text [table {corner "V(TAIL) predicted/V" "V(TAIL) ngspice/V" "DAC margin ngspice/V" "VDS coupling/V" "G/C predicted mS/pF"} $rows] \n
+    append text "The DAC allowance is [::margintune::tank::budget dac_allowance] V in saturation, and its triode floor of [::margintune::tank::budget dac_triode] V at ss, -40 C. The margin is the headroom less the corner's allowance.\n\n"
+    append text [table {corner "V(TAIL) predicted/V" "V(TAIL) ngspice/V" "DAC headroom/V" "margin to allowance/V" "VDS coupling/V" "G/C predicted mS/pF"} $rows] \n
 
     # invariants
     set misses 0

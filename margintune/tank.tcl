@@ -14,6 +14,7 @@ namespace eval ::margintune::tank {
         device_share      0.5
         dac_allowance     0.15
         dac_triode        0.05
+        headroom_margin   0.01
         spiral_q          10
         inductance_min    3e-9
         inductance_max    4e-9
