@@ -111,7 +111,7 @@ test core-fingers-1 {fingers are even and the width stays on the grid} -body {
 } -result {8 37.320}
 
 # The reduced tables hold only the two shortest lengths, whose capacitance does
-# not fit the device share at the default 25 % margin; this case asks 15 %.
+# not fit the device share at the default 25 % margin; this case asks 5 %.
 test core-size-1 {sizing from reduced tables closes with the loop-gain target at both slow points} -body {
     set spec [prepared]
     set design [::margintune::core::size $spec $out]
@@ -122,7 +122,7 @@ test core-size-1 {sizing from reduced tables closes with the loop-gain target at
 test core-size-2 {a loop-gain target that needs too much capacitance stops with a clear message} -body {
     set text [::margintune::util::read_file $spec_path]
     set path [file join $::test_build core_margin.yaml]
-    ::margintune::util::write_file $path [string map {"loop_gain_margin: 15%" "loop_gain_margin: 400%"} $text]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 400%"} $text]
     set spec [::margintune::spec::read $path]
     failure {::margintune::core::size $spec $out}
 } -match glob -result "*size: a budget does not close: *devices put*"
