@@ -311,14 +311,20 @@ proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
         }
     }
 
-    # tracks
+    # tracks, with a substrate tap under each so no nMOS finger is far from one
+    set taps {}
     if {[dict exists $route track]} {
         set half [expr {[dict get $rule track_height] / 2}]
         dict for {net y} [dict get $route track] {
             lappend rails [list $net $x0 $x1 [expr {$y - $half}] [expr {$y + $half}]]
+            if {$kind eq "n"} {
+                rect psd $x0 [expr {$y - 200}] $x1 [expr {$y + 200}]
+                rect psc [expr {$x0 + 170}] [expr {$y - 80}] [expr {$x1 - 170}] [expr {$y + 80}]
+                lappend taps $y
+            }
         }
     }
-    return [dict create rails $rails x0 $x0 x1 $x1]
+    return [dict create rails $rails taps $taps x0 $x0 x1 $x1]
 }
 
 # one row of single-finger tail capacitor units, sources and drains on VSS,
@@ -499,12 +505,12 @@ proc ::margintune::magic::draw {sizes} {
     }
 
     # nMOS rows below the well: pair rows then coupling rows
-    set y [expr {$ny0 - $enclosure - [dict get $rule well_space] - [dict get $rule ring_width] - $margin}]
-    set nmos_top $y
+    set y [expr {$ny0 - $enclosure - [dict get $rule well_space]}]
     set nets_n {A {drain OUTP gate OUTN source SP} B {drain OUTN gate OUTP source SN}}
     set finger [dict get $device(nmos) finger]
     set row_x 0
     set nmos_rails {}
+    set taps {}
     foreach count $counts(nmos) {
         lassign [row_extent $finger 1 1] below above
         set y0 [expr {$y - $above}]
@@ -514,6 +520,7 @@ proc ::margintune::magic::draw {sizes} {
         set row [pair_row n [sequence $count] $nets_n {A top B bottom} $finger \
             [dict get $device(nmos) l] $y0 $route]
         lappend nmos_rails {*}[dict get $row rails]
+        lappend taps {*}[dict get $row taps]
         set row_x [expr {max($row_x, [dict get $row x1])}]
         set y [expr {$y0 + $below - $space}]
     }
@@ -528,6 +535,7 @@ proc ::margintune::magic::draw {sizes} {
         set row [pair_row n [sequence $count] $nets_c {A top B bottom} $finger \
             [dict get $device(coupling) l] $y0 $route]
         lappend nmos_rails {*}[dict get $row rails]
+        lappend taps {*}[dict get $row taps]
         set row_x [expr {max($row_x, [dict get $row x1])}]
         set y [expr {$y0 + $below - $space}]
     }
@@ -550,22 +558,23 @@ proc ::margintune::magic::draw {sizes} {
     }
     set straps_end [expr {$x - $strap_space}]
 
-    # tail capacitor units in rows on both sides, beside the nMOS rows
+    # tail capacitor units in rows on both sides, over the height of both blocks
     set finger_t [dict get $device(tailcap) finger]
     set l_t [dict get $device(tailcap) l]
     set count_t [dict get $device(tailcap) ng]
     set side_count [list [expr {($count_t + 1) / 2}] [expr {$count_t / 2}]]
     lassign [row_extent $finger_t] below_t above_t
     set height_t [expr {$above_t - $below_t}]
-    set room [expr {$nmos_top - $nmos_bottom}]
-    set rows_t [expr {max(1, ($room + $space) / ($height_t + $space))}]
+    set tail_top [expr {$ny1 + $enclosure}]
+    set room [expr {$tail_top - $nmos_bottom}]
+    set rows_t [expr {max(1, round(double($room + $space) / ($height_t + $space)))}]
     set rows_t [expr {min($rows_t, [lindex $side_count 0])}]
     set per_row [expr {int(ceil(double([lindex $side_count 0]) / $rows_t))}]
     set tail_x0 [expr {$straps_end + $margin}]
     set tail_width [expr {2 * 70 + 160 + $per_row * ($l_t + 160 + 2 * 110)}]
     set tail_rails {}
     foreach side {1 -1} units $side_count {
-        set y $nmos_top
+        set y $tail_top
         while {$units > 0} {
             set here [expr {min($units, $per_row)}]
             set y0 [expr {$y - $above_t}]
@@ -584,9 +593,10 @@ proc ::margintune::magic::draw {sizes} {
         set nmos_bottom [expr {min($nmos_bottom, $y + $space)}]
     }
 
-    # p+ ring on VSS around the nMOS rows, the straps and the tail capacitor
+    # p+ ring on VSS around the whole cell
     set px1 [expr {$tail_x0 + $tail_width + $margin}]
-    set pring [ring p [expr {-$px1}] [expr {$nmos_bottom - $margin}] $px1 [expr {$nmos_top + $margin}]]
+    set ring_top [expr {max($tail_top + $margin, $tail_top + [dict get $rule well_space])}]
+    set pring [ring p [expr {-$px1}] [expr {$nmos_bottom - $margin}] $px1 $ring_top]
     lassign $pring px0 py0 px1 py1
 
     # rails out to their straps, joined by via3
@@ -600,19 +610,36 @@ proc ::margintune::magic::draw {sizes} {
         lassign $rail side net x0 x1 low high
         lassign $strap($net,$side) s0 s1
         set ring_x [expr {$side > 0 ? $px1 - 300 : $px0 + 300}]
+
+        # gate rails go in to the TAIL strap, strips out to the ring
+        if {$net eq "VSS"} {
+            if {$side > 0} {
+                rect m3 $x0 $low [expr {$ring_x + 250}] $high
+            } else {
+                rect m3 [expr {$ring_x - 250}] $low $x1 $high
+            }
+            stack $ring_x [expr {($low + $high) / 2}]
+            continue
+        }
         if {$side > 0} {
-            set reach [expr {$net eq "VSS" ? $ring_x + 250 : $x1}]
-            rect m3 $s0 $low $reach $high
+            rect m3 $s0 $low $x1 $high
         } else {
-            set reach [expr {$net eq "VSS" ? $ring_x - 250 : $x0}]
-            rect m3 $reach $low $s1 $high
+            rect m3 $x0 $low $s1 $high
         }
         dict lappend joined $net [list $low $high]
+    }
 
-        # tail capacitor strips also tie the ring
-        if {$net eq "VSS"} {
-            stack $ring_x [expr {($low + $high) / 2}]
+    # row taps out to the VSS straps in metal1
+    foreach y $taps {
+        rect m1 [lindex $strap(VSS,-1) 0] [expr {$y - 200}] [lindex $strap(VSS,1) 1] [expr {$y + 200}]
+        foreach side {1 -1} {
+            lassign $strap(VSS,$side) a b
+            rect m2 $a [expr {$y - 200}] $b [expr {$y + 200}]
+            rect m3 $a [expr {$y - 200}] $b [expr {$y + 200}]
+            rect via1 [expr {$a + 60}] [expr {$y - 140}] [expr {$b - 60}] [expr {$y + 140}]
+            rect via2 [expr {$a + 60}] [expr {$y - 140}] [expr {$b - 60}] [expr {$y + 140}]
         }
+        dict lappend joined VSS [list [expr {$y - 200}] [expr {$y + 200}]]
     }
 
     # VSS straps down to the bottom of the p+ ring
@@ -651,8 +678,8 @@ proc ::margintune::magic::draw {sizes} {
         lappend labels [list $net $x0 $y0 $x1 $y1]
     }
 
-    set width [expr {max($px1, $nx1 + $enclosure) - min($px0, $nx0 - $enclosure)}]
-    set height [expr {$ny1 + $enclosure - $py0}]
+    set width [expr {$px1 - $px0}]
+    set height [expr {$py1 - $py0}]
     return [dict create labels $labels width $width height $height \
         rows [dict create pmos $rows(pmos) nmos $rows(nmos) coupling $rows(coupling) tailcap $rows_t]]
 }
