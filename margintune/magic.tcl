@@ -6,7 +6,6 @@ namespace eval ::margintune::magic {
         contact 160
         active_contact 70
         gate_contact 110
-        poly_contact 70
         gate_extension 180
         island_space 300
         bridge_gap 110
@@ -38,7 +37,6 @@ namespace eval ::margintune::magic {
 
     # the right side swaps each pair, so both nets of a pair run equal lengths
     variable mirror {OUTP OUTN OUTN OUTP SP SN SN SP CP CN CN CP VSS VSS TAIL TAIL}
-    variable devices {pmos nmos coupling tailcap}
     variable paired {pmos nmos coupling}
     variable order {
         nwell pdiff ndiff nsd psd pdc ndc nsc psc poly pc
@@ -543,6 +541,7 @@ proc ::margintune::magic::draw {sizes} {
 
     # straps on both sides, outside the rows and the n-well
     variable mirror
+    variable ports
     set strap_x [expr {max($row_x, $pmos_x) + $margin + [dict get $rule ring_width] + $enclosure}]
     set strap_x [expr {max($strap_x, $nx1 + $enclosure + [dict get $rule strap_space])}]
     set strap_space [dict get $rule strap_space]
@@ -672,7 +671,7 @@ proc ::margintune::magic::draw {sizes} {
 
     # port labels on the left straps
     set labels {}
-    foreach net {TAIL OUTP OUTN CP CN VSS} {
+    foreach net $ports {
         lassign $strap($net,-1) x0 x1
         lassign [dict get $label_y $net] y0 y1
         lappend labels [list $net $x0 $y0 $x1 $y1]
@@ -687,7 +686,6 @@ proc ::margintune::magic::draw {sizes} {
 proc ::margintune::magic::core_script {sizes} {
     variable order
     variable shapes
-    variable ports
     if {[catch {dict exists $sizes core} present] || !$present} {
         fail "layout: size key core is missing"
     }
