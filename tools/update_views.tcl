@@ -3,6 +3,7 @@ set out [lindex $argv 0]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pairs {
     views/xschem   design/qvco/xschem
+    views/netlist  design/qvco/xschem
     views/magic    design/qvco/magic
     spiral/models  design/qvco/models
 }
