@@ -601,10 +601,48 @@ print g_passive loop_gain g_over_c
     return $benches
 }
 
+# The sign-off's core bench: the same tank and drive, design values written in,
+# since signoff supplies the models, temperature and supply of each corner. It
+# runs on the extracted netlist, which holds the wiring, so the wiring budget
+# stays out of its bench capacitance.
+proc ::margintune::core::signoff_bench {spiral predictions plan} {
+    set load [expr {[dict get $predictions load] - [::margintune::tank::budget wiring]}]
+    set values [format ".param itail=%.6e cbank=%.6e" [dict get $predictions current] \
+        [bench_capacitance $plan [dict get $predictions fill] $load 15]]
+    set control {.control
+op
+let core_current = -i(vsupply)
+let dac_headroom = v(vdd) - v(tail)
+print core_current dac_headroom
+ac lin 2001 1.2e9 4.2e9
+let y = 1/(v(outp)-v(outn))
+let yr = real(y)
+let yi = imag(y)
+meas ac tank_frequency when yi=0 cross=1
+meas ac g_total find yr at=tank_frequency
+set f0 = "$&tank_frequency"
+set gt = "$&g_total"
+alter itail dc = 0
+ac lin 2001 1.2e9 4.2e9
+let yp = 1/(v(outp)-v(outn))
+let ypr = real(yp)
+meas ac g_passive find ypr at=$f0
+let loop_gain = (g_passive - $gt)/g_passive
+echo tank_frequency = $f0
+print loop_gain
+.endc
+}
+    set instances [bench_common $spiral current]
+    lappend instances [dict create symbol isource name Iac props {value {dc 0 ac 1}} pins {p outn m outp}]
+    return [list tb_core_signoff $instances [list values $values control $control]]
+}
+
 proc ::margintune::core::write_benches {spec out} {
     set spiral [spiral_design $out]
+    set design [read_dict [file join $out size design.tcl] design]
+    set predictions [read_dict [file join $out size predictions.tcl] predictions]
     set decks {}
-    foreach bench [benches $spiral] {
+    foreach bench [concat [benches $spiral] [list [signoff_bench $spiral $predictions [dict get $design plan]]]] {
         lassign $bench name instances code
         lappend decks [::margintune::xschem::bench_deck $out $name $instances $code]
     }

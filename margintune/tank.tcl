@@ -4,13 +4,15 @@ namespace eval ::margintune::tank {
 
     # The bank and varactor are not built yet, so their capacitance and loss
     # are the budget figures below, taken from the plan's tank and tuning budget.
+    # The wiring figure is what signoff's extraction of the core layout found on
+    # each output (163 fF), rounded up.
     variable budget {
         bank_q            30
         bank_off_fraction 0.18
         mim_spread        0.10
         varactor_mid      100e-15
         varactor_q        20
-        wiring            60e-15
+        wiring            170e-15
         device_share      0.5
         dac_allowance     0.15
         dac_triode        0.05
