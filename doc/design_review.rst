@@ -131,3 +131,56 @@ Second review
        developed.
      - not built yet
      - Rule in ``doc/methods.rst`` (Quadrature); pending row.
+
+Decisions
+---------
+
+The nMOS gate bias stays DC cross-coupled. The plan's rule level-shifts the
+nMOS gates only if G/C at ss, -40 C stays under 10 mS/pF. The run of ``make``
+on the default specification gives 17.4 mS/pF there from the tables and
+19.8 mS/pF in the core AC bench at code 15. The DAC keeps 0.060 V at ss,
+-40 C, inside the triode region the plan allows there, and 0.193 V at ss_hot
+against its 0.15 V allowance. The sizing report states these figures in its
+section on the nMOS gate bias.
+
+The spiral model reads a Q of 17 to 30 over the corners. It omits current
+crowding between turns and eddy loss in the substrate, so the sizing takes
+the lower of the model's Rp and that of the plan's Q of 10. The benches use
+the model unchanged, so the loop gains they read are above the sized 2.5.
+
+The pMOS pair's n-well is tied to TAIL, its source, which keeps the body effect
+out of the stack at ss, -40 C. The core cell therefore has no VDD port.
+
+Measurements
+------------
+
+These are benchmarks taken on this machine with ``taskset -c 0,1``, not timed
+tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - what
+     - seconds
+     - run
+   * - ``.ci/run``, install stage
+     - 0
+     - clean clone, empty HOME, packages already present
+   * - ``.ci/run``, build stage (``make build``)
+     - 22
+     - same run
+   * - ``.ci/run``, test stage (``make test``, 245 cases)
+     - 7
+     - same run
+   * - ``.ci/run``, sign-off stage
+     - 10
+     - same run
+   * - ``.ci/run``, whole
+     - 39
+     - same run
+   * - ``make`` from an empty ``build/``
+     - 23
+     - clean clone, ``taskset -c 0,1 make``
+   * - core bench transient, seconds per simulated ns
+     - 0.059 to 0.088
+     - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40`` and ``20``
