@@ -2,16 +2,38 @@
 
 margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 at 1.2 V, with its trim: a 5-bit MIM capacitor bank, MOS varactors, a 5-bit tail current DAC and a symmetric spiral. It is a Tcl tool. It builds gm/ID tables and the spiral model, sizes the cores, writes xschem schematics, symbols and testbenches through xschem's Tcl interface, writes Magic layout scripts that build the GDS, and compares every predicted figure with ngspice.
 
+## Design
+
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch, driven by the other core. The first cell built is the core cell, one core's active part.
+
+| port | function |
+|---|---|
+| TAIL | pMOS common source, fed by the tail DAC; the pMOS n-well is tied here |
+| OUTP, OUTN | tank nodes |
+| CP, CN | coupling gates, driven by the other core |
+| VSS | ground and substrate |
+
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the tank budget and every predicted figure beside its ngspice value are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+
 ## Set-up and use
 
 On a fresh machine with the tools below installed, two commands do all the set-up and work.
 
 ```
-make          # every step on specs/qvco_2g45.yaml, into build/qvco, then refreshes design/qvco
+make          # every step on specs/qvco_2g45.yaml into build/qvco, then refreshes design/qvco
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views, and `bin/margintune STEP --spec FILE --out DIR` runs one step (`gmid`, `spiral`, `size`, `views`, `check`, `report`, or `run` for all of them). The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `spiral`, `size`, `views`, `check` or `report`, or `run` for all of them in that order. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+
+| step | writes | what it does |
+|---|---|---|
+| gmid | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
+| spiral | `spiral/` | spiral geometry for the plan's inductance, its closed-form model and the `inductor2` subcircuit |
+| size | `size/` | pair lengths, widths, coupling device, tail capacitor, tank inductance and the predictions at every corner |
+| views | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
+| check | `check/` | the core benches at every corner and the predicted figures against ngspice |
+| report | `report/` | the sizing report |
 
 ## Tools
 
@@ -20,17 +42,19 @@ make test     # the tool's tests; the last line reads 'N passed, N failed'
 | tclsh with tcllib | 8.6, tcllib 2.0 | the tool itself, the YAML reader, tcltest |
 | ngspice | 45 | every simulation |
 | xschem | 3.4 | schematics, symbols, testbench netlists |
-| Magic | 8.3 | layout and extraction |
+| Magic | 8.3 | layout, and extraction inside the sign-off |
 | netgen | 1.5 | LVS inside the sign-off |
 | KLayout | 0.30 | the kit's DRC deck inside the sign-off |
 | signoff | as installed | the project's sign-off |
 | IHP SG13G2 open kit | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | models, symbols, Magic and KLayout set-up |
 
-`.ci/run` installs the Debian packages it uses (tcl, tcllib, make, rsync) and checks that the other tools are on the path.
+`.ci/run` installs the Debian packages it uses (tcl, tcllib, make, rsync) and checks that the other tools are on the path. Every package the tool needs is served, so none is replaced by a neighbour.
 
 ## Sign-off
 
-The block is signed off by `signoff run signoff/qvco.toml`, which runs the kit's DRC deck, LVS, parasitic extraction and the project's benches at the corners of the locked specification in `signoff/qvco.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. While parts are not built or not met, the run ends `SIGNOFF OPEN` and `signoff/pending` lists every open item with its reason.
+The block is signed off by `signoff run signoff/qvco.toml`, which runs the kit's DRC deck, LVS, parasitic extraction and the project's benches at the corners of the locked specification in `signoff/qvco.limits.toml`. Only a last line of `SIGNOFF PASS` means signed off. While parts are not built or not met, the run ends `SIGNOFF OPEN`, and `signoff/pending` lists every open item with its reason. No release is cut while it holds a row.
+
+`signoff sim signoff/qvco.toml op --corner tt` runs the core's bench on its extracted netlist and prints its current, DAC headroom, tank frequency and loop gain. No row of the specification judges the core alone, so `signoff run` does not run that bench.
 
 ## Layout of the repository
 
@@ -39,7 +63,8 @@ The block is signed off by `signoff run signoff/qvco.toml`, which runs the kit's
 | `bin/margintune` | command line |
 | `margintune/` | the Tcl package |
 | `specs/` | specifications, the default first |
-| `design/qvco/` | generated views that are committed: xschem, Magic scripts, spiral model |
+| `design/qvco/` | generated views that are committed: xschem, Magic script, spiral model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tcltest files, inputs in `tests/cases`, fault patches in `tests/faults` |
-| `doc/` | design review table and method notes |
+| `tests/` | tcltest files, inputs in `tests/cases`, listed misses in `tests/misses` |
+| `tools/` | the view copier and the core transient benchmark |
+| `doc/` | design review table, spiral model, methods of the parts not built yet |
