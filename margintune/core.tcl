@@ -505,6 +505,29 @@ proc ::margintune::core::predict {spec out spiral design} {
     return $result
 }
 
+# The loop gain's control section: the tank frequency where the admittance is
+# real, then the passive reference at zero tail current at that frequency.
+proc ::margintune::core::loop_gain_control {devices figures {before {}}} {
+    return ".control
+${before}ac lin 2001 1.2e9 4.2e9
+let y = 1/(v(outp)-v(outn))
+let yr = real(y)
+let yi = imag(y)
+meas ac tank_frequency when yi=0 cross=1
+meas ac g_total find yr at=tank_frequency
+set f0 = \"\$&tank_frequency\"
+set gt = \"\$&g_total\"
+${devices}alter itail dc = 0
+ac lin 2001 1.2e9 4.2e9
+let yp = 1/(v(outp)-v(outn))
+let ypr = real(yp)
+meas ac g_passive find ypr at=\$f0
+let loop_gain = (g_passive - \$gt)/g_passive
+echo tank_frequency = \$f0
+${figures}.endc
+"
+}
+
 # bench instances shared by the core benches: supply, tail source, core, tank
 proc ::margintune::core::bench_common {spiral tail} {
     dict with spiral {}
@@ -556,15 +579,7 @@ print core_current
 
     # A second spiral beside the tank gives the spiral's own admittance, so the
     # devices' conductance and capacitance are separated in the same run.
-    set ac {.include corner.inc
-.control
-ac lin 2001 1.2e9 4.2e9
-let w = 2*pi*frequency
-let y = 1/(v(outp)-v(outn))
-let yr = real(y)
-let yi = imag(y)
-meas ac tank_frequency when yi=0 cross=1
-meas ac g_total find yr at=tank_frequency
+    set devices {let w = 2*pi*frequency
 let ys = 1/(v(sa)-v(sb))
 let cb = @c1[capacitance]
 let yd = y - ys - j(w*cb/2)
@@ -572,24 +587,16 @@ let gd = real(yd)
 let cd = imag(yd)/w
 meas ac g_devices find gd at=tank_frequency
 meas ac c_devices find cd at=tank_frequency
-set f0 = "$&tank_frequency"
-set gt = "$&g_total"
 set gdv = "$&g_devices"
 set cdv = "$&c_devices"
-alter itail dc = 0
-ac lin 2001 1.2e9 4.2e9
-let yp = 1/(v(outp)-v(outn))
-let ypr = real(yp)
-meas ac g_passive find ypr at=$f0
-let loop_gain = (g_passive - $gt)/g_passive
-let g_over_c = -$gdv/$cdv
-echo tank_frequency = $f0
+}
+    set figures {let g_over_c = -$gdv/$cdv
 echo g_total = $gt
 echo g_devices = $gdv
 echo c_devices = $cdv
 print g_passive loop_gain g_over_c
-.endc
 }
+    set ac ".include corner.inc\n[loop_gain_control $devices $figures]"
     set instances [bench_common $spiral current]
     lappend instances [dict create symbol isource name Iac props {value {dc 0 ac 1}} pins {p outn m outp}] \
         [dict create symbol spiral name XL2 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
@@ -609,29 +616,13 @@ proc ::margintune::core::signoff_bench {spiral predictions plan} {
     set load [expr {[dict get $predictions load] - [::margintune::tank::budget wiring]}]
     set values [format ".param itail=%.6e cbank=%.6e" [dict get $predictions current] \
         [bench_capacitance $plan [dict get $predictions fill] $load 15]]
-    set control {.control
-op
+    set operating {op
 let core_current = -i(vsupply)
 let dac_headroom = v(vdd) - v(tail)
 print core_current dac_headroom
-ac lin 2001 1.2e9 4.2e9
-let y = 1/(v(outp)-v(outn))
-let yr = real(y)
-let yi = imag(y)
-meas ac tank_frequency when yi=0 cross=1
-meas ac g_total find yr at=tank_frequency
-set f0 = "$&tank_frequency"
-set gt = "$&g_total"
-alter itail dc = 0
-ac lin 2001 1.2e9 4.2e9
-let yp = 1/(v(outp)-v(outn))
-let ypr = real(yp)
-meas ac g_passive find ypr at=$f0
-let loop_gain = (g_passive - $gt)/g_passive
-echo tank_frequency = $f0
-print loop_gain
-.endc
 }
+    set control [loop_gain_control {} {print loop_gain
+} $operating]
     set instances [bench_common $spiral current]
     lappend instances [dict create symbol isource name Iac props {value {dc 0 ac 1}} pins {p outn m outp}]
     return [list tb_core_signoff $instances [list values $values control $control]]

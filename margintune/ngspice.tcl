@@ -65,16 +65,7 @@ proc ::margintune::ngspice::parse {text} {
 
 proc ::margintune::ngspice::errors {text} {
     variable error_patterns
-    set found {}
-    foreach line [split $text \n] {
-        foreach pattern $error_patterns {
-            if {[regexp $pattern $line]} {
-                lappend found [string trim $line]
-                break
-            }
-        }
-    }
-    return $found
+    return [::margintune::util::matching_lines $text $error_patterns]
 }
 
 proc ::margintune::ngspice::judge {rundir log status expect} {

@@ -77,3 +77,17 @@ proc ::margintune::util::interpolate {xs ys x} {
         }
     }
 }
+
+# lines of a text that match any of the patterns
+proc ::margintune::util::matching_lines {text patterns} {
+    set found {}
+    foreach line [split $text \n] {
+        foreach pattern $patterns {
+            if {[regexp $pattern $line]} {
+                lappend found [string trim $line]
+                break
+            }
+        }
+    }
+    return $found
+}

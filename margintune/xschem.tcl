@@ -69,16 +69,7 @@ proc ::margintune::xschem::attributes {pairs} {
 
 proc ::margintune::xschem::log_problems {log} {
     variable log_errors
-    set found {}
-    foreach line [split $log \n] {
-        foreach pattern $log_errors {
-            if {[regexp $pattern $line]} {
-                lappend found [string trim $line]
-                break
-            }
-        }
-    }
-    return $found
+    return [::margintune::util::matching_lines $log $log_errors]
 }
 
 proc ::margintune::xschem::execute {folder settings arguments} {
