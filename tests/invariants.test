@@ -43,4 +43,22 @@ foreach corner [dict get $spec corners] {
     } -result {4 {}}
 }
 
+# G/C and the tail voltage are reported figures that no row judges; each is
+# held here against the other calculation, the tables' prediction.
+set measured [::margintune::core::read_dict [file join $out check measured.tcl] measured]
+set predictions [::margintune::core::read_dict [file join $out size predictions.tcl] predictions]
+
+foreach corner [dict get $spec corners] {
+    test figure-g-over-c-$corner "bench G/C at $corner within 25 % of the tables, code 15" -body {
+        set bench [dict get $measured $corner ac15 g_over_c]
+        set table [dict get $predictions corner $corner g_over_c]
+        list [expr {$bench > 0}] [::margintune::core::within $table $bench 0.25]
+    } -result {1 1}
+    test figure-tail-$corner "tail voltage at $corner within 10 mV of the tables" -body {
+        set bench [dict get $measured $corner tb_core_op v_tail]
+        set table [dict get $predictions corner $corner vtail]
+        expr {abs($bench - $table) <= 0.010}
+    } -result 1
+}
+
 cleanupTests
