@@ -13,6 +13,7 @@ namespace eval ::margintune::magic {
         column_end 20
         bar_start 180
         bar_height 400
+        metal1_space 180
         rail_height 800
         track_height 600
         metal3_space 300
@@ -107,6 +108,12 @@ proc ::margintune::magic::sequence {count} {
     return $result
 }
 
+# a dummy unit at each end of a row, so the outer units see the same
+# neighbours as the inner ones
+proc ::margintune::magic::dummied {units} {
+    return [list D {*}$units D]
+}
+
 # split count units into rows of at most limit, as evenly as the count allows
 proc ::margintune::magic::share {count rows} {
     set result {}
@@ -127,6 +134,7 @@ proc ::margintune::magic::columns {units nets l} {
     set sources {}
     set drains {}
     set gates {}
+    set spans {}
     set x 0
     set start 0
     set previous ""
@@ -147,14 +155,16 @@ proc ::margintune::magic::columns {units nets l} {
         set drain [expr {$gate1 + $l + $space}]
         set gate2 [expr {$drain + $contact + $space}]
         set column [expr {$gate2 + $l + $space}]
+        set first [lindex $sources end 0]
         lappend gates [list $gate1 $gate2 $drain $unit]
         lappend drains [list $drain $unit]
         lappend sources [list $column $unit]
+        lappend spans [list $unit $first $column]
         set previous $source
     }
     lappend islands [list $start [expr {$column + $contact + $edge}]]
     return [dict create islands $islands sources $sources drains $drains gates $gates \
-        width [expr {$column + $contact + $edge}]]
+        spans $spans width [expr {$column + $contact + $edge}]]
 }
 
 # contact, metal1 and via1 of one source or drain column
@@ -219,9 +229,13 @@ proc ::margintune::magic::bar {side y0 finger} {
 # one row of two-finger units of a pair. Each device's gates are joined over
 # its drain and contacted on the side given in 'gate', and the bar on that
 # side is the gate net. Drains reach the bar of their own net, sources a strip
-# over the fingers or tracks beyond the bars. Returns the rails for strapping.
+# over the fingers or tracks beyond the bars. A dummy unit D has its gate
+# contact, drain and sources joined by a metal1 plate, which reaches the
+# substrate tap beyond its gate side where its net's route is 'tap'. Returns
+# the rails for strapping.
 proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
     variable rule
+    set contact [dict get $rule contact]
     set layout [columns $units $nets $l]
     set x0 [expr {-[dict get $layout width] / 2}]
     set x1 [expr {$x0 + [dict get $layout width]}]
@@ -260,15 +274,56 @@ proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
         rect poly $gate2 $low [expr {$gate2 + $l}] $high
     }
 
+    # dummy plates, with the gate bars stopping short of them
+    set metal1_space [dict get $rule metal1_space]
+    set bar_x0 $x0
+    set bar_x1 $x1
+    set dummies {}
+    foreach span [dict get $layout spans] {
+        lassign $span unit first last
+        if {$unit ne "D"} {
+            continue
+        }
+        set first [expr {$x0 + $first}]
+        set last [expr {$x0 + $last}]
+        lappend dummies [list $first $last]
+        set left [expr {$first - 25}]
+        set right [expr {$last + $contact + 25}]
+        set side [dict get $gate D]
+        set reach [expr {$side eq "top" ? $finger + 390 : -390}]
+        if {[dict get $route source [dict get $nets D source]] eq "tap"} {
+            set reach ""
+            dict for {net y} [dict get $route track] {
+                if {($side eq "top") == ($y > $y0)} {
+                    set reach [expr {$y - $y0 + ($side eq "top" ? 200 : -200)}]
+                }
+            }
+            if {$reach eq ""} {
+                fail "layout: a dummy row has no tap on its gate side"
+            }
+        }
+        if {$side eq "top"} {
+            rect m1 $left [expr {$y0 + $finger - 100}] $right [expr {$y0 + $reach}]
+        } else {
+            rect m1 $left [expr {$y0 + $reach}] $right [expr {$y0 + 100}]
+        }
+        if {$right < 0} {
+            set bar_x0 [expr {max($bar_x0, $right + $metal1_space)}]
+        } else {
+            set bar_x1 [expr {min($bar_x1, $left - $metal1_space)}]
+        }
+    }
+
     # gate bars with their rails
     foreach side {top bottom} {
         set heights [bar $side $y0 $finger]
         set net [dict get $route $side]
-        rect m1 $x0 {*}[lindex [dict get $heights m1] 0] $x1 [lindex [dict get $heights m1] 1]
+        rect m1 $bar_x0 {*}[lindex [dict get $heights m1] 0] $bar_x1 [lindex [dict get $heights m1] 1]
         lappend rails [list $net $x0 $x1 {*}[dict get $heights m3]]
     }
 
-    # drains to the bar of their own net, or to a track
+    # drains to the bar of their own net, to the strip or to a track
+    set strip ""
     foreach item [dict get $layout drains] {
         lassign $item x unit
         set x [expr {$x0 + $x}]
@@ -276,13 +331,15 @@ proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
         set target [dict get $route drain $net]
         if {$target in {top bottom}} {
             riser $x $y0 $finger [dict get [bar $target $y0 $finger] via] {via1 via2}
-        } else {
+        } elseif {$target eq "strip"} {
+            rect via2 [expr {$x - 20}] [expr {$y0 + 115}] [expr {$x + 180}] [expr {$y0 + $finger - 115}]
+            set strip $net
+        } elseif {$target ne "tap"} {
             riser $x $y0 $finger [dict get $route track $target]
         }
     }
 
     # sources to the strip over the fingers, or to a track
-    set strip ""
     foreach item [dict get $layout sources] {
         lassign $item x unit
         set x [expr {$x0 + $x}]
@@ -291,7 +348,7 @@ proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
         if {$target eq "strip"} {
             rect via2 [expr {$x - 20}] [expr {$y0 + 115}] [expr {$x + 180}] [expr {$y0 + $finger - 115}]
             set strip $net
-        } else {
+        } elseif {$target ne "tap"} {
             riser $x $y0 $finger [dict get $route track $target]
         }
     }
@@ -300,11 +357,22 @@ proc ::margintune::magic::pair_row {kind units nets gate finger l y0 route} {
     }
 
     # bars whose gates no drain reaches get via stacks over the sources
+    # that no dummy plate covers
     foreach side {top bottom} {
         if {[dict get $route $side] in [dict get $route stacked]} {
             set y [dict get [bar $side $y0 $finger] via]
             foreach item [dict get $layout sources] {
-                stack [expr {$x0 + [lindex $item 0] + 80}] $y
+                set x [expr {$x0 + [lindex $item 0]}]
+                set covered 0
+                foreach dummy $dummies {
+                    lassign $dummy first last
+                    if {$x >= $first && $x <= $last} {
+                        set covered 1
+                    }
+                }
+                if {!$covered} {
+                    stack [expr {$x + 80}] $y
+                }
             }
         }
     }
@@ -465,18 +533,26 @@ proc ::margintune::magic::draw {sizes} {
         set counts($name) [share $count $rows($name)]
     }
 
-    # pMOS pair: MP1 is A, MP2 is B
-    set nets_p {A {drain OUTP gate OUTN source TAIL} B {drain OUTN gate OUTP source TAIL}}
-    set route_p {top OUTN bottom OUTP drain {OUTP bottom OUTN top} source {TAIL strip} stacked {}}
+    # pMOS pair: MP1 is A, MP2 is B, dummies D on the well's net
+    set nets_p {
+        A {drain OUTP gate OUTN source TAIL} B {drain OUTN gate OUTP source TAIL}
+        D {drain TAIL gate TAIL source TAIL}
+    }
+    set route_p {
+        top OUTN bottom OUTP drain {OUTP bottom OUTN top TAIL strip} source {TAIL strip} stacked {}
+    }
     set finger [dict get $device(pmos) finger]
     set y 0
     set rails {}
     set row_x 0
+    set orders {}
     foreach count [lreverse $counts(pmos)] {
         lassign [row_extent $finger] below above
         set y0 [expr {$y - $below}]
-        set row [pair_row p [sequence $count] $nets_p {A top B bottom} $finger \
+        set units [dummied [sequence $count]]
+        set row [pair_row p $units $nets_p {A top B bottom D top} $finger \
             [dict get $device(pmos) l] $y0 $route_p]
+        lappend orders [list pmos $units]
         lappend rails {*}[dict get $row rails]
         set row_x [expr {max($row_x, [dict get $row x1])}]
         set y [expr {$y0 + $above + $space}]
@@ -502,9 +578,14 @@ proc ::margintune::magic::draw {sizes} {
         }
     }
 
-    # nMOS rows below the well: pair rows then coupling rows
+    # nMOS rows below the well: pair rows then coupling rows. The pair's
+    # dummies stand on their own diffusion, as each A and B group there does,
+    # because their VSS sources cannot share a column with SP or SN.
     set y [expr {$ny0 - $enclosure - [dict get $rule well_space]}]
-    set nets_n {A {drain OUTP gate OUTN source SP} B {drain OUTN gate OUTP source SN}}
+    set nets_n {
+        A {drain OUTP gate OUTN source SP} B {drain OUTN gate OUTP source SN}
+        D {drain VSS gate VSS source VSS}
+    }
     set finger [dict get $device(nmos) finger]
     set row_x 0
     set nmos_rails {}
@@ -512,26 +593,33 @@ proc ::margintune::magic::draw {sizes} {
     foreach count $counts(nmos) {
         lassign [row_extent $finger 1 1] below above
         set y0 [expr {$y - $above}]
-        set route [dict create top OUTN bottom OUTP drain {OUTP bottom OUTN top} \
-            source {SP SP SN SN} stacked {} track [dict create \
+        set route [dict create top OUTN bottom OUTP drain {OUTP bottom OUTN top VSS tap} \
+            source {SP SP SN SN VSS tap} stacked {} track [dict create \
             SN [track_centres $y0 $finger top 1] SP [track_centres $y0 $finger bottom 1]]]
-        set row [pair_row n [sequence $count] $nets_n {A top B bottom} $finger \
+        set units [dummied [sequence $count]]
+        set row [pair_row n $units $nets_n {A top B bottom D top} $finger \
             [dict get $device(nmos) l] $y0 $route]
+        lappend orders [list nmos $units]
         lappend nmos_rails {*}[dict get $row rails]
         lappend taps {*}[dict get $row taps]
         set row_x [expr {max($row_x, [dict get $row x1])}]
         set y [expr {$y0 + $below - $space}]
     }
-    set nets_c {A {drain SP gate CP source VSS} B {drain SN gate CN source VSS}}
+    set nets_c {
+        A {drain SP gate CP source VSS} B {drain SN gate CN source VSS}
+        D {drain VSS gate VSS source VSS}
+    }
     set finger [dict get $device(coupling) finger]
     foreach count $counts(coupling) {
         lassign [row_extent $finger 1 1] below above
         set y0 [expr {$y - $above}]
-        set route [dict create top CP bottom CN drain {SP SP SN SN} source {VSS strip} \
+        set route [dict create top CP bottom CN drain {SP SP SN SN VSS strip} source {VSS strip} \
             stacked {CP CN} track [dict create \
             SP [track_centres $y0 $finger top 1] SN [track_centres $y0 $finger bottom 1]]]
-        set row [pair_row n [sequence $count] $nets_c {A top B bottom} $finger \
+        set units [dummied [sequence $count]]
+        set row [pair_row n $units $nets_c {A top B bottom D top} $finger \
             [dict get $device(coupling) l] $y0 $route]
+        lappend orders [list coupling $units]
         lappend nmos_rails {*}[dict get $row rails]
         lappend taps {*}[dict get $row taps]
         set row_x [expr {max($row_x, [dict get $row x1])}]
@@ -679,7 +767,7 @@ proc ::margintune::magic::draw {sizes} {
 
     set width [expr {$px1 - $px0}]
     set height [expr {$py1 - $py0}]
-    return [dict create labels $labels width $width height $height \
+    return [dict create labels $labels width $width height $height orders $orders \
         rows [dict create pmos $rows(pmos) nmos $rows(nmos) coupling $rows(coupling) tailcap $rows_t]]
 }
 
@@ -698,6 +786,10 @@ proc ::margintune::magic::core_script {sizes} {
 
     set text "# generated by margintune from the core sizes; do not edit\n"
     append text "# core: [um [dict get $cell width]] um by [um [dict get $cell height]] um\n"
+    foreach row [dict get $cell orders] {
+        lassign $row name units
+        append text "# $name row: [join $units]\n"
+    }
     append text "drc off\n"
     append text "cellname rename (UNNAMED) core\n"
     append text "units microns\n"
