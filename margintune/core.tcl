@@ -11,6 +11,8 @@ namespace eval ::margintune::core {
     variable tail_length 1e-06
     variable slow_points {ss_hot ss_cold}
     variable codes {0 15 16 31}
+    variable quadrature_corners {tt ss_hot ff_cold}
+    variable quadrature_codes {0 15 31}
 }
 
 # gate voltage of a device whose drain sits at its gate, for a current density
@@ -67,6 +69,7 @@ proc ::margintune::core::node_capacitance {point} {
 proc ::margintune::core::operate {sizes tables current vdd} {
     lassign $tables ntable ptable
     set side [expr {$current / 2.0}]
+    set bias [coupling_bias $vdd]
     foreach device {pmos nmos coupling} {
         foreach key {w l} {
             set $device.$key [dict get $sizes $device $key]
@@ -81,7 +84,7 @@ proc ::margintune::core::operate {sizes tables current vdd} {
     for {set step 0} {$step < 30} {incr step} {
         set vgs [diode $ntable ${nmos.l} $vs [expr {$side / ${nmos.w}}]]
         set vout [expr {$vgs + $vs}]
-        set next [triode $ntable ${coupling.l} $vout [expr {$side / ${coupling.w}}]]
+        set next [triode $ntable ${coupling.l} $bias [expr {$side / ${coupling.w}}]]
         if {abs($next - $vs) < 1e-5} {
             set vs $next
             break
@@ -94,7 +97,7 @@ proc ::margintune::core::operate {sizes tables current vdd} {
 
     set p [::margintune::gmid::at_vgs $ptable ${pmos.l} $vsg 0 $vsg]
     set n [::margintune::gmid::at_vgs $ntable ${nmos.l} $vgs $vs $vgs]
-    set c [::margintune::gmid::at_vgs $ntable ${coupling.l} $vs 0 $vout]
+    set c [::margintune::gmid::at_vgs $ntable ${coupling.l} $vs 0 $bias]
 
     set gm_p [expr {[dict get $p gm_id] * $side}]
     set gds_p [expr {[dict get $p gds_id] * $side}]
@@ -107,13 +110,31 @@ proc ::margintune::core::operate {sizes tables current vdd} {
     set negative [expr {($gm_n_eff + $gm_p - $gds_n_eff - $gds_p) / 2.0}]
     set node [expr {${pmos.w} * [node_capacitance $p] + ${nmos.w} * [node_capacitance $n]}]
     set coupling_gate [expr {${coupling.w} * [dict get $c cgg_w]}]
+    set coupling_load [series_load $coupling_gate]
 
     return [dict create current $current vdd $vdd vtail $vtail vout $vout vs $vs vsg $vsg vgs $vgs \
         dac_margin [expr {$vdd - $vtail}] \
         gm_p $gm_p gds_p $gds_p gm_n $gm_n gmb_n $gmb_n gds_n $gds_n gds_c $gds_c \
         gm_n_eff $gm_n_eff gds_n_eff $gds_n_eff ratio [expr {$gm_n / $gds_c}] \
         negative $negative node $node g_over_c [expr {2.0 * $negative / $node}] \
-        coupling_gate $coupling_gate vdsat_p [dict get $p vdsat] vdsat_n [dict get $n vdsat]]
+        coupling_gate $coupling_gate coupling_load $coupling_load coupling_bias $bias vdsat_p [dict get $p vdsat] vdsat_n [dict get $n vdsat]]
+}
+
+# The coupling gates are AC-coupled to the other core through MIM capacitors
+# and biased from a divider of the supply, because the outputs' common mode
+# near 0.5 V leaves the coupling too weak to hold the cores in quadrature.
+proc ::margintune::core::coupling_bias {vdd} {
+    return [expr {[::margintune::tank::budget coupling_bias] * $vdd}]
+}
+
+# the MIM capacitor for a gate, and the gate's load through it on the other core
+proc ::margintune::core::coupling_capacitor {gate} {
+    return [expr {[::margintune::tank::budget coupling_ratio] * $gate}]
+}
+
+proc ::margintune::core::series_load {gate} {
+    set mim [coupling_capacitor $gate]
+    return [expr {$mim * $gate / ($mim + $gate)}]
 }
 
 proc ::margintune::core::tables {out corner} {
@@ -197,7 +218,7 @@ proc ::margintune::core::choose_lengths {ntable ptable available vs} {
 }
 
 # coupling device: drain voltage for the ratio, then the length with least gate
-proc ::margintune::core::choose_coupling {ntable vout gm_id_n side} {
+proc ::margintune::core::choose_coupling {ntable bias gm_id_n side} {
     variable lengths
     variable coupling_ratio
     set best ""
@@ -205,7 +226,7 @@ proc ::margintune::core::choose_coupling {ntable vout gm_id_n side} {
         set drains [dict get $ntable vds]
         set low [lindex $drains 0]
         set high 0.1
-        if {[catch {::margintune::gmid::at_vgs $ntable $lc $low 0 $vout} point]} {
+        if {[catch {::margintune::gmid::at_vgs $ntable $lc $low 0 $bias} point]} {
             continue
         }
 
@@ -216,14 +237,14 @@ proc ::margintune::core::choose_coupling {ntable vout gm_id_n side} {
         }
         for {set step 0} {$step < 40} {incr step} {
             set middle [expr {($low + $high) / 2.0}]
-            set point [::margintune::gmid::at_vgs $ntable $lc $middle 0 $vout]
+            set point [::margintune::gmid::at_vgs $ntable $lc $middle 0 $bias]
             if {[dict get $point gds_id] >= $need} {
                 set low $middle
             } else {
                 set high $middle
             }
         }
-        set point [::margintune::gmid::at_vgs $ntable $lc $low 0 $vout]
+        set point [::margintune::gmid::at_vgs $ntable $lc $low 0 $bias]
         set width [expr {$side / [dict get $point id_w]}]
         set gate [expr {$width * [dict get $point cgg_w]}]
         if {$best eq "" || $gate < [dict get $best gate]} {
@@ -231,9 +252,19 @@ proc ::margintune::core::choose_coupling {ntable vout gm_id_n side} {
         }
     }
     if {$best eq ""} {
-        fail "no coupling length reaches gm_n/gds_c of $coupling_ratio at a gate of [format %.3f $vout] V"
+        fail "no coupling length reaches gm_n/gds_c of $coupling_ratio at a gate of [format %.3f $bias] V"
     }
     return $best
+}
+
+# The ratio rule gives the least coupling width. Two cores held by devices of
+# that width alone settle near 30 to 70 degrees at the top codes, so the width
+# is at least a set multiple of the nMOS switch's, which sets the coupling
+# factor (two-core bench in the sizing report).
+proc ::margintune::core::coupling_width {coupling current side density_n} {
+    set by_ratio [expr {[dict get $coupling w] * $current / 2e-3}]
+    set by_factor [expr {[::margintune::tank::budget coupling_width] * $side / $density_n}]
+    return [expr {max($by_ratio, $by_factor)}]
 }
 
 proc ::margintune::core::rounded {sizes} {
@@ -264,8 +295,7 @@ proc ::margintune::core::design {spec out spiral} {
     set vs 0.015
     for {set pass 0} {$pass < 3} {incr pass} {
         set choice [choose_lengths $ntable $ptable $available $vs]
-        set vout [expr {[dict get $choice vgs] + $vs}]
-        set coupling [choose_coupling $ntable $vout [dict get $choice gm_id_n] 1e-3]
+        set coupling [choose_coupling $ntable [coupling_bias [dict get $cold vdd]] [dict get $choice gm_id_n] 1e-3]
         set vs [dict get $coupling vds]
     }
 
@@ -278,7 +308,7 @@ proc ::margintune::core::design {spec out spiral} {
         set sizes [dict create \
             pmos [dict create w [expr {$side / [dict get $choice density_p]}] l [dict get $choice lp]] \
             nmos [dict create w [expr {$side / [dict get $choice density_n]}] l [dict get $choice ln]] \
-            coupling [dict create w [expr {[dict get $coupling w] * $current / 2e-3}] l [dict get $coupling l]] \
+            coupling [dict create w [coupling_width $coupling $current $side [dict get $choice density_n]] l [dict get $coupling l]] \
             tailcap [dict create w 1e-6 l 1e-6]]
         set sizes [rounded $sizes]
 
@@ -407,7 +437,7 @@ proc ::margintune::core::spiral_of {geometry} {
 proc ::margintune::core::fixed_capacitance {spec out design spiral} {
     set corner [::margintune::spec::corner $spec tt]
     set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
-    set parts [dict create devices [dict get $point node] coupling_gate [dict get $point coupling_gate] \
+    set parts [dict create devices [dict get $point node] coupling_gate [dict get $point coupling_load] \
         spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
     set total 0.0
     foreach value [dict values $parts] {
@@ -534,9 +564,8 @@ proc ::margintune::core::bench_common {spiral tail} {
     set geometry [dict get $spiral geometry]
     set instances [list \
         [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
-        [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cm CN cm VSS 0}] \
-        [dict create symbol res name Rcm1 props {value 1e6} pins {P outp M cm}] \
-        [dict create symbol res name Rcm2 props {value 1e6} pins {P outn M cm}] \
+        [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cb CN cb VSS 0}] \
+        [dict create symbol vsource name Vcoupling props {value {{vcb}}} pins {p cb m 0}] \
         [dict create symbol spiral name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
             pins {P outp M outn B 0}] \
         [dict create symbol capa name C1 props {value {{cbank}}} pins {p outp m 0}] \
@@ -614,8 +643,8 @@ print g_passive loop_gain g_over_c
 # stays out of its bench capacitance.
 proc ::margintune::core::signoff_bench {spiral predictions plan} {
     set load [expr {[dict get $predictions load] - [::margintune::tank::budget wiring]}]
-    set values [format ".param itail=%.6e cbank=%.6e" [dict get $predictions current] \
-        [bench_capacitance $plan [dict get $predictions fill] $load 15]]
+    set values [format ".param itail=%.6e cbank=%.6e vcb={%.4f*vdd}" [dict get $predictions current] \
+        [bench_capacitance $plan [dict get $predictions fill] $load 15] [::margintune::tank::budget coupling_bias]]
     set operating {op
 let core_current = -i(vsupply)
 let dac_headroom = v(vdd) - v(tail)
@@ -628,12 +657,52 @@ print core_current dac_headroom
     return [list tb_core_signoff $instances [list values $values control $control]]
 }
 
+# Two cores coupled as in the QVCO, each with its own tail source, spiral and
+# bench capacitors, started by decaying current kicks in the stated sequence or
+# the reverse one. The I core's coupling gates take Q+ and Q-, the Q core's I-
+# and I+, each through a MIM capacitor with a bias resistor to the coupling bias.
+proc ::margintune::core::quadrature_bench {spiral} {
+    set geometry [dict get $spiral geometry]
+    set shape [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]]
+    set instances [list \
+        [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
+        [dict create symbol core name XI pins {TAIL ti OUTP ip OUTN in CP gip CN gin VSS 0}] \
+        [dict create symbol core name XQ pins {TAIL tq OUTP qp OUTN qn CP gqp CN gqn VSS 0}] \
+        [dict create symbol vsource name Vcoupling props {value {{vcb}}} pins {p cb m 0}] \
+        [dict create symbol isource name ItailI props {value {{itail}}} pins {p vdd m ti}] \
+        [dict create symbol isource name ItailQ props {value {{itail}}} pins {p vdd m tq}] \
+        [dict create symbol spiral name XLI props $shape pins {P ip M in B 0}] \
+        [dict create symbol spiral name XLQ props $shape pins {P qp M qn B 0}]]
+    foreach node {ip in qp qn} {
+        lappend instances [dict create symbol capa name C_$node props {value {{cquad}}} pins [list p $node m 0]]
+    }
+
+    # coupling through MIM capacitors, gates biased through resistors
+    foreach {gate drive} {gip qp gin qn gqp in gqn ip} {
+        lappend instances [dict create symbol capa name Cm_$gate props {value {{cmim}}} pins [list p $drive m $gate]] \
+            [dict create symbol res name Rb_$gate props {value {{rbias}}} pins [list P $gate M cb]]
+    }
+    lappend instances \
+        [dict create symbol isource name IkickI props {value {sin(0 {kick} {fkick} 0 2e9 0)}} pins {p in m ip}] \
+        [dict create symbol isource name IkickQ props {value {sin(0 {kick} {fkick} 0 2e9 {kphase})}} pins {p qn m qp}]
+    set control {.include corner.inc
+.control
+tran 5p 80n 0 5p
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+wrdata quadrature.dat vi vq
+echo quadrature_done = 1
+.endc
+}
+    return [list tb_core_quadrature $instances [list control $control]]
+}
+
 proc ::margintune::core::write_benches {spec out} {
     set spiral [spiral_design $out]
     set design [read_dict [file join $out size design.tcl] design]
     set predictions [read_dict [file join $out size predictions.tcl] predictions]
     set decks {}
-    foreach bench [concat [benches $spiral] [list [signoff_bench $spiral $predictions [dict get $design plan]]]] {
+    foreach bench [concat [benches $spiral] [list [signoff_bench $spiral $predictions [dict get $design plan]] [quadrature_bench $spiral]]] {
         lassign $bench name instances code
         lappend decks [::margintune::xschem::bench_deck $out $name $instances $code]
     }
@@ -649,6 +718,7 @@ proc ::margintune::core::corner_include {spec out corner prediction code plan fi
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e vtail_forced=%.6f cbank=%.6e" \
         [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $fill $load $code]]
+    lappend lines [format ".param vcb=%.4f" [coupling_bias [dict get $corner vdd]]]
     lappend lines [format ".csparam dac_allowance=%.3f" [dac_allowance $corner]]
     return "[join $lines \n]\n"
 }
@@ -712,6 +782,13 @@ proc ::margintune::core::check {spec out reduced} {
     foreach key $keys result $results {
         dict set measured {*}$key $result
     }
+
+    # two cores in quadrature
+    lassign [quadrature_jobs $spec $out $predictions $plan $folder] quadrature_jobs quadrature_keys
+    ::margintune::ngspice::run_pool $quadrature_jobs
+    set quadrature [quadrature_rows $spec $quadrature_keys]
+    ::margintune::util::write_file [file join $folder quadrature.tcl] "# generated by margintune check\n[list rows $quadrature]\n"
+    puts [quadrature_table $quadrature]
     set invariants [compare $spec $predictions $measured]
     ::margintune::util::write_file [file join $folder measured.tcl] "# generated by margintune check\n$measured\n"
     ::margintune::util::write_file [file join $folder invariants.tcl] "# generated by margintune check\n[list rows $invariants]\n"
@@ -732,6 +809,57 @@ proc ::margintune::core::run_benches {jobs keys spec out predictions plan} {
         lappend prepared [list $rundir $deck $expect [dict create corner.inc $include]]
     }
     return [::margintune::ngspice::run_pool $prepared]
+}
+
+# two-core starts: the three locked corners, three codes, both sequences
+proc ::margintune::core::quadrature_jobs {spec out predictions plan folder} {
+    variable quadrature_corners
+    variable quadrature_codes
+    set deck [::margintune::util::read_file [file join $out views decks tb_core_quadrature.spice]]
+    set stated [::margintune::quad::target [dict get $spec sequence]]
+    set jobs {}
+    set keys {}
+    foreach name $quadrature_corners {
+        set corner [::margintune::spec::corner $spec $name]
+        set prediction [dict get $predictions corner $name]
+        foreach code $quadrature_codes {
+            set load [::margintune::tank::budget wiring]
+            set capacitance [bench_capacitance $plan [dict get $predictions fill] $load $code]
+            set frequency [dict get $prediction code $code frequency]
+            foreach {start phase} [list stated [expr {-$stated}] reverse $stated] {
+                set include [corner_include $spec $out $corner $prediction $code $plan [dict get $predictions fill] [dict get $predictions load]]
+                append include [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3 cmim=%.6e rbias=%.4g\n" $capacitance $frequency $phase \
+                    [coupling_capacitor [dict get $prediction coupling_gate]] [::margintune::tank::budget coupling_resistor]]
+                set rundir [file join $folder runs $name.quadrature$code.$start]
+                lappend jobs [list $rundir $deck {quadrature_done} [dict create corner.inc $include]]
+                lappend keys [list $name $code $start $rundir]
+            }
+        }
+    }
+    return [list $jobs $keys]
+}
+
+# phase in the last 20 ns and in the 20 ns before, to show that it has settled
+proc ::margintune::core::quadrature_rows {spec keys} {
+    set rows {}
+    foreach key $keys {
+        lassign $key name code start rundir
+        lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
+        set late [::margintune::quad::measure $times $in_phase $quadrature 60e-9 80e-9 [dict get $spec sequence]]
+        set early [::margintune::quad::measure $times $in_phase $quadrature 40e-9 60e-9 [dict get $spec sequence]]
+        lappend rows [dict merge [dict create corner $name code $code start $start \
+            drift [expr {abs([::margintune::quad::wrap [expr {[dict get $late phase] - [dict get $early phase]}]])}]] $late]
+    }
+    return $rows
+}
+
+proc ::margintune::core::quadrature_table {rows} {
+    set text "| corner | code | start | I-to-Q phase/deg | drift over 20 ns/deg | sense | amplitude error/dB | frequency/GHz |\n|---|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        dict with row {}
+        append text [format "| %s | %s | %s | %.2f | %.2f | %+d | %.2f | %.4f |\n" $corner $code $start $phase $drift $sense $amplitude_error [expr {$frequency * 1e-9}]]
+    }
+    return $text
 }
 
 proc ::margintune::core::within {predicted measured tolerance} {

@@ -32,13 +32,14 @@ proc ::margintune::report::write {spec out} {
     set invariants [dict get [::margintune::core::read_dict $invariants_path invariants] rows]
     set measured [::margintune::core::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
-    set text [body $spec $design $predictions $invariants $measured $spiral_result]
+    set quadrature [dict get [::margintune::core::read_dict [file join $out check quadrature.tcl] quadrature] rows]
+    set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature]
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
     return $path
 }
 
-proc ::margintune::report::body {spec design predictions invariants measured spiral_result} {
+proc ::margintune::report::body {spec design predictions invariants measured spiral_result quadrature} {
     set sizes [dict get $design sizes]
     set plan [dict get $design plan]
     set fixed [dict get $design fixed]
@@ -93,7 +94,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text [format "The tank inductance is %s (differential). The coarse range runs from %s to %s, which needs %s on each output at the top code and %s at the bottom code.\n\n" \
         [si [dict get $spiral inductance] H] [si [dict get $plan low] Hz 4] [si [dict get $plan high] Hz 4] [si [dict get $plan total_high] F] [si [dict get $plan total_low] F]]
     set rows {}
-    foreach {key label source} {devices "pairs of this core at tt" tables coupling_gate "coupling gates of the other core at tt" tables spiral "spiral pi model" "spiral model" wiring "wiring" "budget" fill "fixed MIM fill" "what is left"} {
+    foreach {key label source} {devices "pairs of this core at tt" tables coupling_gate "coupling gates of the other core through their MIM, at tt" tables spiral "spiral pi model" "spiral model" wiring "wiring" "budget" fill "fixed MIM fill" "what is left"} {
         lappend rows [list $label [format %.0f [expr {[dict get $fixed $key] * 1e15}]] $source]
     }
     lappend rows [list "bank at code 0" [format %.0f [expr {[dict get $plan bank_off] * 1e15}]] "plan budget, bank not built"]
@@ -128,6 +129,15 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     }
     append text "The DAC allowance is [::margintune::tank::budget dac_allowance] V in saturation, and its triode floor of [::margintune::tank::budget dac_triode] V at ss, -40 C. The margin is the headroom less the corner's allowance.\n\n"
     append text [table {corner "V(TAIL) predicted/V" "V(TAIL) ngspice/V" "DAC headroom/V" "margin to allowance/V" "VDS coupling/V" "G/C predicted mS/pF"} $rows] \n
+
+    # coupling and quadrature
+    append text "## Coupling and quadrature\n\n"
+    append text [format "The coupling gates are driven from the other core through MIM capacitors of %s times their gate capacitance and biased at %.2f times the supply through %s resistors. The outputs' common mode near 0.5 V, which DC coupling would put on those gates, left the two-core bench locked near 0 or 180 degrees at every corner and code. Each coupling device is %.1f um by %.2f um, %.2f times the nMOS switch's width, and loads the other core's outputs with %.0f fF through its MIM at tt. The ratio rule gm_n/gds_c of at most 0.3 sets the least width, and the width is at least %.1f times the switch's, since devices at the least width left two cores at tt near 31 degrees at code 0 and 58 degrees at code 15.\n\n" \
+        [::margintune::tank::budget coupling_ratio] [::margintune::tank::budget coupling_bias] [si [::margintune::tank::budget coupling_resistor] ohm] \
+        [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
+        [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
+    append text "Two cores with ideal tail sources, the spiral model and the bench capacitors run 80 ns from decaying current kicks in the stated sequence and in the reverse one. The phase is the fundamental's over the whole periods of the last 20 ns, and the drift is its change from the 20 ns before.\n\n"
+    append text [::margintune::core::quadrature_table $quadrature] \n
 
     # invariants
     set misses 0

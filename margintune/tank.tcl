@@ -5,7 +5,7 @@ namespace eval ::margintune::tank {
     # The bank and varactor are not built yet, so their capacitance and loss
     # are the budget figures below, taken from the plan's tank and tuning budget.
     # The wiring figure is what signoff's extraction of the core layout found on
-    # each output (163 fF), rounded up.
+    # each output (168 fF with dummies), rounded up.
     variable budget {
         bank_q            30
         bank_off_fraction 0.18
@@ -18,6 +18,10 @@ namespace eval ::margintune::tank {
         dac_triode        0.05
         headroom_margin   0.01
         spiral_q          10
+        coupling_bias     0.58
+        coupling_ratio    5
+        coupling_resistor 20e3
+        coupling_width    2.5
         inductance_min    3e-9
         inductance_max    4e-9
     }

@@ -34,10 +34,10 @@ test report-build-1 {the default build's report states every section and no miss
     }
     set text [::margintune::util::read_file $path]
     set found {}
-    foreach heading {"## Device sizes" "## nMOS gate bias" "## Slow points" "## Capacitance budget on each output" "## Spiral" "## Operating point at every corner" "## Predicted against ngspice"} {
+    foreach heading {"## Device sizes" "## nMOS gate bias" "## Slow points" "## Capacitance budget on each output" "## Spiral" "## Operating point at every corner" "## Coupling and quadrature" "## Predicted against ngspice"} {
         lappend found [expr {[string first $heading $text] >= 0}]
     }
     list {*}$found [regexp {0 of \d+ comparisons miss} $text]
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 cleanupTests

@@ -1,0 +1,146 @@
+namespace eval ::margintune::quad {
+    namespace import ::margintune::util::fail
+    variable pi 3.14159265358979
+    variable points 64
+}
+
+# rising zero crossings, linear between samples
+proc ::margintune::quad::crossings {times values} {
+    set found {}
+    set previous_time ""
+    set previous ""
+    foreach time $times value $values {
+        if {$previous ne "" && $previous < 0 && $value >= 0} {
+            lappend found [expr {$previous_time + ($time - $previous_time) * (-$previous) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# mean period between the first and the last rising crossing in a window
+proc ::margintune::quad::period {times values from to} {
+    set inside {}
+    foreach crossing [crossings $times $values] {
+        if {$crossing >= $from && $crossing <= $to} {
+            lappend inside $crossing
+        }
+    }
+    if {[llength $inside] < 3} {
+        fail "quadrature: [llength $inside] rising crossings between $from and $to s, too few for a period"
+    }
+    return [list [lindex $inside 0] [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}] [expr {[llength $inside] - 1}]]
+}
+
+proc ::margintune::quad::sample {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        fail "quadrature: time $time lies outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# amplitude and phase in degrees of A cos(w t + phase) over whole periods
+proc ::margintune::quad::fundamental {times values start period count} {
+    variable pi
+    variable points
+    set total [expr {$points * $count}]
+    set real 0.0
+    set imaginary 0.0
+    for {set index 0} {$index < $total} {incr index} {
+        set time [expr {$start + $period * $index / double($points)}]
+        set value [sample $times $values $time]
+        set angle [expr {2.0 * $pi * ($time - $start) / $period}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+    }
+    set real [expr {2.0 * $real / $total}]
+    set imaginary [expr {2.0 * $imaginary / $total}]
+    return [list [expr {hypot($real, $imaginary)}] [expr {atan2($imaginary, $real) * 180.0 / $pi}]]
+}
+
+proc ::margintune::quad::wrap {degrees} {
+    set wrapped [expr {fmod($degrees, 360.0)}]
+    if {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    } elseif {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return $wrapped
+}
+
+proc ::margintune::quad::target {sequence} {
+    switch -- $sequence {
+        i_leads_q { return 90.0 }
+        q_leads_i { return -90.0 }
+        default { fail "quadrature: unknown sequence '$sequence'" }
+    }
+}
+
+# +1 within 45 degrees of the stated sequence, -1 of the opposite one, 0 otherwise
+proc ::margintune::quad::sense {phase sequence} {
+    set stated [target $sequence]
+    if {abs([wrap [expr {$phase - $stated}]]) <= 45.0} {
+        return 1
+    }
+    if {abs([wrap [expr {$phase + $stated}]]) <= 45.0} {
+        return -1
+    }
+    return 0
+}
+
+proc ::margintune::quad::error {phase sequence} {
+    return [expr {abs([wrap [expr {$phase - [target $sequence]}]])}]
+}
+
+proc ::margintune::quad::amplitude_error {in_phase quadrature} {
+    if {$in_phase <= 0 || $quadrature <= 0} {
+        fail "quadrature: amplitudes must be positive, got $in_phase and $quadrature"
+    }
+    return [expr {abs(20.0 * log10($quadrature / $in_phase))}]
+}
+
+# I-to-Q phase, amplitudes and errors over the last whole periods of a window
+proc ::margintune::quad::measure {times in_phase quadrature from to sequence} {
+    lassign [period $times $in_phase $from $to] start period count
+    lassign [fundamental $times $in_phase $start $period $count] amplitude_i phase_i
+    lassign [fundamental $times $quadrature $start $period $count] amplitude_q phase_q
+    set phase [wrap [expr {$phase_i - $phase_q}]]
+    return [dict create phase $phase frequency [expr {1.0 / $period}] periods $count \
+        amplitude_i $amplitude_i amplitude_q $amplitude_q sense [sense $phase $sequence] \
+        phase_error [error $phase $sequence] amplitude_error [amplitude_error $amplitude_i $amplitude_q]]
+}
+
+# wrdata columns: time, I differential, time, Q differential
+proc ::margintune::quad::read_waves {path} {
+    set rows [::margintune::ngspice::read_wrdata $path]
+    set times {}
+    set in_phase {}
+    set quadrature {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            fail "quadrature: $path has a row of [llength $row] columns, expected 4"
+        }
+        lappend times [lindex $row 0]
+        lappend in_phase [lindex $row 1]
+        lappend quadrature [lindex $row 3]
+    }
+    return [list $times $in_phase $quadrature]
+}
