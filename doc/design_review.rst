@@ -137,11 +137,24 @@ Decisions
 
 The nMOS gate bias stays DC cross-coupled. The plan's rule level-shifts the
 nMOS gates only if G/C at ss, -40 C stays under 10 mS/pF. The run of ``make``
-on the default specification gives 17.4 mS/pF there from the tables and
-19.8 mS/pF in the core AC bench at code 15. The DAC keeps 0.060 V at ss,
--40 C, inside the triode region the plan allows there, and 0.193 V at ss_hot
+on the default specification gives 18.8 mS/pF there from the tables and
+19.6 mS/pF in the core AC bench at code 15. The DAC keeps 0.076 V at ss,
+-40 C, inside the triode region the plan allows there, and 0.214 V at ss_hot
 against its 0.15 V allowance. The sizing report states these figures in its
 section on the nMOS gate bias.
+
+The coupling gates are AC-coupled to the other core through MIM capacitors of
+five times their gate capacitance and biased at 0.58 times the supply through
+20 kohm resistors. With the gates DC-connected to the other core's outputs
+they sit at the outputs' common mode near 0.5 V, and the two-core bench
+locked between 4 and 33 degrees or between 147 and 176 degrees at tt,
+ss_hot and ff_cold and codes 0, 15 and 31, from both starts. The coupling
+width is at least 2.5 times the nMOS switch's. At the ratio rule's least
+width (72 um) two cores at tt settled near 31 degrees at code 0 and 58
+degrees at code 15, and at 1.5 times the switch's width ss_hot code 0
+wandered between 53 and 65 degrees over 200 ns. At 2.5 times every stated
+start settles within 0.8 degrees of 90. The bias divider, the MIM capacitors
+and the resistors belong to the qvco cell and are not built yet.
 
 The spiral model reads a Q of 17 to 30 over the corners. It omits current
 crowding between turns and eddy loss in the substrate, so the sizing takes
@@ -150,6 +163,64 @@ the model unchanged, so the loop gains they read are above the sized 2.5.
 
 The pMOS pair's n-well is tied to TAIL, its source, which keeps the body effect
 out of the stack at ss, -40 C. The core cell therefore has no VDD port.
+
+Review of the changes
+---------------------
+
+One reviewer, given the specification, the plan and a list of the changes
+made while the core was built, reported seven findings. The state of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 4 56
+
+   * - #
+     - finding
+     - sev
+     - state
+   * - 1
+     - Two cores with DC-coupled coupling gates lock near 35 or 145 degrees
+       at the top code, and at 0.8 mA per core mid band is bistable.
+     - B
+     - Fixed for the stated start by the AC-coupled, biased coupling gates
+       and the coupling width above. Reverse starts still hold the opposite
+       sequence at seven of nine points: listed misses
+       ``quadrature-*-reverse`` in ``tests/misses`` and a pending row.
+   * - 2
+     - Benches use the spiral model's Q of 17 to 30 while sizing assumes 10,
+       so a calibration on the benches would pick too little current.
+     - F
+     - Open. Calibration is not built. Its pending row says it runs on the
+       spiral with the budget loss.
+   * - 3
+     - Quadrature samples shorter than the phase settling time, 12 ns to
+       40 ns at the corners.
+     - F
+     - Not built yet. The settling rule stands in ``doc/methods.rst``.
+   * - 4
+     - The passive reference at zero tail current is read at another
+       frequency, and the coupling gates float at AC.
+     - F
+     - Already handled. The benches read G_passive at the biased bench's
+       zero-phase frequency, and the coupling gates are now held by the
+       coupling bias source.
+   * - 5
+     - G/C leaves out the coupling gates' load, which was about 0.9 pF per
+       output with DC coupling.
+     - F
+     - The load through the MIM is now 0.43 pF at tt and is counted in the
+       fixed capacitance and the bench load. G/C stays a figure of the pairs,
+       as the plan's rule is written.
+   * - 6
+     - The DAC runs in triode at ss, -40 C, so its code 31 current there
+       bounds the reachable loop gain.
+     - B
+     - Not built yet. A pending row carries it as a DAC sizing constraint.
+   * - 7
+     - gm_n/gds_c read 0.37 to 0.41 on an operating point, not 0.3.
+     - F
+     - The coupling is now 2.5 times the switch's width and the tables give
+       0.07 to 0.10 at the slow points.
 
 Measurements
 ------------

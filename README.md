@@ -4,7 +4,7 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch, driven by the other core. The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and biased from a divider of the supply. The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
