@@ -237,21 +237,24 @@ tests.
    * - ``.ci/run``, install stage
      - 0
      - clean clone, empty HOME, packages already present
-   * - ``.ci/run``, build stage (``make build``)
-     - 22
+   * - ``.ci/run``, build stage (``make build``, with the 18 two-core runs)
+     - 84
      - same run
-   * - ``.ci/run``, test stage (``make test``, 245 cases)
-     - 7
-     - same run
-   * - ``.ci/run``, sign-off stage
+   * - ``.ci/run``, test stage (``make test``, 291 cases and 9 listed misses)
      - 10
      - same run
+   * - ``.ci/run``, sign-off stage
+     - 11
+     - same run
    * - ``.ci/run``, whole
-     - 39
+     - 105
      - same run
    * - ``make`` from an empty ``build/``
      - 23
-     - clean clone, ``taskset -c 0,1 make``
+     - clean clone, ``taskset -c 0,1 make``, before the two-core bench was added
    * - core bench transient, seconds per simulated ns
      - 0.059 to 0.088
      - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40`` and ``20``
+   * - two-core bench transient, seconds per simulated ns
+     - 0.076
+     - one 160 ns run of tb_core_quadrature at tt, code 15, on one core
