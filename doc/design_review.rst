@@ -250,8 +250,8 @@ tests.
      - 105
      - same run
    * - ``make`` from an empty ``build/``
-     - 23
-     - clean clone, ``taskset -c 0,1 make``, before the two-core bench was added
+     - 93
+     - clean clone, ``taskset -c 0,1 make``; the committed views came out unchanged
    * - core bench transient, seconds per simulated ns
      - 0.059 to 0.088
      - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40`` and ``20``
