@@ -102,8 +102,8 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     lappend rows [list "bank range, all codes" [format %.0f [expr {[dict get $plan bank_on] * 1e15}]] "plan budget with the MIM spread"]
     append text [table {part fF source} $rows] \n
     append text [format "The pairs may take at most half of the top-code capacitance, %.0f fF. The inductance is held within the plan's 3 nH to 4 nH, and what the devices leave of the fixed budget becomes a fixed MIM fill, to be built with the bank.\n\n" [expr {[dict get $plan device_limit] * 1e15}]]
-    append text [format "Bank and varactor losses are the budget figures Q = %s (bank) and Q = %s (varactor) at the tank frequency, since neither is built yet.\n\n" \
-        [::margintune::tank::budget bank_q] [::margintune::tank::budget varactor_q]]
+    append text [format "Bank and varactor losses are the budget figures Q = %s (bank) and Q = %s (varactor) at the tank frequency, since neither is built yet. The sizing takes the spiral's Rp from the model or from the plan's spiral Q of %s, whichever is lower, and the benches take the model's.\n\n" \
+        [::margintune::tank::budget bank_q] [::margintune::tank::budget varactor_q] [::margintune::tank::budget spiral_q]]
 
     # spiral
     append text "## Spiral\n\n"
@@ -132,7 +132,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
 
     # coupling and quadrature
     append text "## Coupling and quadrature\n\n"
-    append text [format "The coupling gates are driven from the other core through MIM capacitors of %s times their gate capacitance and biased at %.2f times the supply through %s resistors. The outputs' common mode near 0.5 V, which DC coupling would put on those gates, left the two-core bench locked near 0 or 180 degrees at every corner and code. Each coupling device is %.1f um by %.2f um, %.2f times the nMOS switch's width, and loads the other core's outputs with %.0f fF through its MIM at tt. The ratio rule gm_n/gds_c of at most 0.3 sets the least width, and the width is at least %.1f times the switch's, since devices at the least width left two cores at tt near 31 degrees at code 0 and 58 degrees at code 15.\n\n" \
+    append text [format "The coupling gates are driven from the other core through MIM capacitors of %s times their gate capacitance and biased at %.2f times the supply through %s resistors. Each coupling device is %.1f um by %.2f um, %.2f times the nMOS switch's width, and loads the other core's outputs with %.0f fF through its MIM at tt. The ratio rule gm_n/gds_c of at most 0.3 sets the least width, and the width is at least %.1f times the switch's, for the coupling that holds two cores in quadrature. doc/design_review.rst gives the runs behind both choices.\n\n" \
         [::margintune::tank::budget coupling_ratio] [::margintune::tank::budget coupling_bias] [si [::margintune::tank::budget coupling_resistor] ohm] \
         [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
         [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
