@@ -100,37 +100,54 @@ First review
 Second review
 -------------
 
+Each case was checked by the shortest run that shows it where a built part
+allows one.
+
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 12 44
+   :widths: 4 30 10 56
 
    * - #
      - case
      - state
-     - where
+     - run and where
    * - 1
      - The DAC search runs after the bank search and its range check, so the
        calibrated pair can miss 2.45 GHz.
      - not built yet
-     - Rule in ``doc/methods.rst`` (Calibration); pending row.
+     - The case holds. Three transients of the core bench at tt, code 15,
+       with 0.78, 0.823 and 0.87 mA of tail current gave 2.3616, 2.3557 and
+       2.3494 GHz, a pushing of about -135 MHz/mA, far above the case's
+       30 MHz/mA. The rule stands in ``doc/methods.rst`` (Calibration) and
+       in a pending row.
    * - 2
      - Phase noise takes the ISF only at an output and misses bias noise at
        the tails.
      - not built yet
-     - Rule in ``doc/methods.rst`` (Phase noise); pending row.
+     - The case holds with more weight. At the pushing above, 5 pA/rtHz of
+       reference noise with the core's gain of about 16 gives about
+       11 Hz/rtHz of frequency noise, near -102 dBc/Hz at 1 MHz, before
+       flicker noise (hand, from the run's pushing). The rule stands in
+       ``doc/methods.rst`` (Phase noise) and in a pending row.
    * - 3
      - Spiral resistance ignored temperature and the res corner, so the loop
        gain at ss_hot was overstated.
      - fixed
      - The spiral model's Tcl and SPICE forms take both metals' temperature
        coefficients and the res corner's sheet resistance
-       (``doc/spiral.rst``); ``tests/spiral.test`` covers both. The sizing
-       also caps the spiral's Q at the plan's 10.
+       (``doc/spiral.rst``). The spiral step's run gives a series resistance
+       of 1.76 ohm at tt and 2.40 ohm at ss_hot, and ``tests/spiral.test``
+       holds both forms to each other there. The sizing also caps the
+       spiral's Q at the plan's 10.
    * - 4
      - Quadrature samples of fixed length can end before the phase error has
        developed.
      - not built yet
-     - Rule in ``doc/methods.rst`` (Quadrature); pending row.
+     - The case holds. The first review of the changes measured phase time
+       constants of about 12 ns at tt and 40 ns at ff_cold in a two-core run.
+       The core's two-core bench reads the phase in two successive 20 ns
+       windows. The rule for the quad bench stands in ``doc/methods.rst``
+       (Quadrature) and in a pending row.
 
 Decisions
 ---------
