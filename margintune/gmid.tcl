@@ -67,7 +67,6 @@ proc ::margintune::gmid::gate_points {vdd step} {
 proc ::margintune::gmid::deck {device corner sweep} {
     variable width
     variable fingers
-    variable parameters
     set model [model $device]
     set sign [expr {$device eq "nmos" ? 1 : -1}]
     set gates [gate_points [dict get $corner vdd] [dict get $sweep step]]
@@ -83,14 +82,8 @@ proc ::margintune::gmid::deck {device corner sweep} {
     }
 
     lappend lines .control
-    set index 0
-    foreach l [dict get $sweep l] {
-        incr index
-        set vectors {}
-        foreach parameter $parameters {
-            lappend vectors "@n.xm$index.n$model\[$parameter\]"
-        }
-        lappend lines "save v(d) v(b) [join $vectors]"
+    for {set index 1} {$index <= [llength [dict get $sweep l]]} {incr index} {
+        lappend lines "save v(d) v(b) [vectors $model $index]"
     }
     lappend lines "set wr_singlescale" "set appendwrite"
     set drains {}
@@ -108,18 +101,22 @@ proc ::margintune::gmid::deck {device corner sweep} {
     lappend lines "    dc vg 0 [expr {$sign * [lindex $gates end]}] [expr {$sign * [dict get $sweep step]}]"
 
     # one file per length keeps each wrdata line short
-    set index 0
-    foreach l [dict get $sweep l] {
-        incr index
-        set vectors {}
-        foreach parameter $parameters {
-            lappend vectors "@n.xm$index.n$model\[$parameter\]"
-        }
-        lappend lines "    wrdata sweep_$index.dat v(d) v(b) [join $vectors]"
+    for {set index 1} {$index <= [llength [dict get $sweep l]]} {incr index} {
+        lappend lines "    wrdata sweep_$index.dat v(d) v(b) [vectors $model $index]"
     }
     lappend lines "    destroy all" "  end" "end"
     lappend lines "echo gmid_done = 1" .endc .end
     return "[join $lines \n]\n"
+}
+
+# the saved operating-point vectors of the device on one length
+proc ::margintune::gmid::vectors {model index} {
+    variable parameters
+    set vectors {}
+    foreach parameter $parameters {
+        lappend vectors "@n.xm$index.n$model\[$parameter\]"
+    }
+    return [join $vectors]
 }
 
 proc ::margintune::gmid::digest {path} {
