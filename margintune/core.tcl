@@ -154,6 +154,16 @@ proc ::margintune::core::sizing_rp {model frequency} {
     return [expr {min([dict get $model Rp], $budget)}]
 }
 
+# The benches read the loop gain as the plan's loop-gain measurement defines it,
+# with the pairs' output conductance taken off their negative conductance.
+# Sizing counts that conductance into Rp instead, as the plan's tank equation
+# does, which reads about a tenth lower for the same devices.
+proc ::margintune::core::sizing_loop_gain {point rp} {
+    set gm [expr {([dict get $point gm_n_eff] + [dict get $point gm_p]) / 2.0}]
+    set gds [expr {([dict get $point gds_n_eff] + [dict get $point gds_p]) / 2.0}]
+    return [expr {$gm / (1.0 / $rp + $gds)}]
+}
+
 # worst differential Rp of the tank over the two code ends, with the budget parts
 proc ::margintune::core::worst_rp {spiral plan corner} {
     set worst Inf
@@ -320,7 +330,7 @@ proc ::margintune::core::design {spec out spiral} {
             set point [operate $sizes [tables $out $corner] $current [dict get $corner vdd]]
             set rp [dict get [worst_rp $spiral $plan $corner] rp]
             dict set point rp $rp
-            dict set point loop_gain [expr {[dict get $point negative] * $rp}]
+            dict set point loop_gain [sizing_loop_gain $point $rp]
             dict set points $name $point
             set worst [expr {min($worst, [dict get $point loop_gain])}]
         }

@@ -122,7 +122,7 @@ test core-size-1 {sizing from reduced tables closes with the loop-gain target at
 test core-size-2 {a loop-gain target that needs too much capacitance stops with a clear message} -body {
     set text [::margintune::util::read_file $spec_path]
     set path [file join $::test_build core_margin.yaml]
-    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 400%"} $text]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 150%"} $text]
     set spec [::margintune::spec::read $path]
     failure {::margintune::core::size $spec $out}
 } -match glob -result "*size: a budget does not close: *devices put*"
@@ -133,6 +133,14 @@ test core-operate-1 {the table operating point agrees with a hand sum of the sta
     set point [dict get $design points ss_hot]
     near [dict get $point vtail] [expr {[dict get $point vsg] + [dict get $point vgs] + [dict get $point vs]}] 1e-6
 } -result 1
+
+test core-size-3 {a loop-gain target past what the pairs' output conductance allows stops with a clear message} -body {
+    set text [::margintune::util::read_file $spec_path]
+    set path [file join $::test_build core_unreachable.yaml]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 400%"} $text]
+    set spec [::margintune::spec::read $path]
+    failure {::margintune::core::size $spec $out}
+} -match glob -result "*the loop gain budget does not close: * against 10.0 at the slow points*"
 
 test core-diode-1 {a current density beyond the table fails} -body {
     set spec [prepared]
