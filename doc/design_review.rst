@@ -170,8 +170,15 @@ width is at least 2.5 times the nMOS switch's. At the ratio rule's least
 width (72 um) two cores at tt settled near 31 degrees at code 0 and 58
 degrees at code 15, and at 1.5 times the switch's width ss_hot code 0
 wandered between 53 and 65 degrees over 200 ns. At 2.5 times every stated
-start settles within 0.8 degrees of 90. The bias divider, the MIM capacitors
-and the resistors belong to the qvco cell and are not built yet.
+start settles within 0.5 degrees of 90 in the run of ``make`` on the default
+specification. The bias divider, the MIM capacitors and the resistors belong
+to the qvco cell and are not built yet.
+
+The sizing counts the pairs' output conductance into Rp, as the plan's tank
+equation does, while the benches read the loop gain as the plan's loop-gain
+measurement defines it, with that conductance taken off the negative
+conductance. The sizing form reads about a tenth lower for the same devices,
+so the 2.5 target holds on the stricter of the two.
 
 The spiral model reads a Q of 17 to 30 over the corners. It omits current
 crowding between turns and eddy loss in the substrate, so the sizing takes
@@ -238,6 +245,52 @@ made while the core was built, reported seven findings. The state of each:
      - F
      - The coupling is now 2.5 times the switch's width and the tables give
        0.07 to 0.10 at the slow points.
+
+A second reviewer, given the same documents after the coupling change,
+reported five findings from a two-core bench of its own (ideal coil of Q 10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 4 56
+
+   * - #
+     - finding
+     - sev
+     - state
+   * - 1
+     - Quadrature error under transistor mismatch: 12 samples at tt read
+       0.6 to 12.1 degrees, 9 of them over 2.5 degrees, mostly from the
+       coupling devices. The coupling ratio is near 0.03.
+     - B
+     - Open. The quad_phase row belongs to the qvco cell, which is not
+       built. The coupling width must come from a 30-sample quadrature
+       Monte Carlo at tt and ss_hot, and the coupling made stronger until
+       the worst sample stays under 2.5 degrees (pending row).
+   * - 2
+     - Either sequence is stable from a start in it. Neutral starts settle
+       in the stated sequence, and the swapped-coupling fault passes from a
+       stated start.
+     - F
+     - Open. The core's two-core bench shows the same (listed misses). The
+       quad bench must read the sense from a neutral start and the fault
+       must flip it (pending row).
+   * - 3
+     - The coupling-gate bias node settles with about 56 ns, so the
+       frequency drifts by about a quarter of a coarse step during a bench.
+     - F
+     - Open with the coupling bias parts of the qvco cell. Benches must preset
+       the node or check their drift before they read (pending row).
+   * - 4
+     - The bias resistors and the divider add low-frequency noise that moves
+       the frequency at about 100 MHz/V of gate bias, near -124 dBc/Hz
+       (resistors) and -114 dBc/Hz (an unbypassed divider) at 1 MHz.
+     - F
+     - Open with phase noise (pending row).
+   * - 5
+     - The loop gain the benches read leaves the pairs' output conductance
+       out of Rp, which reads about a tenth high against the tank equation.
+     - F
+     - Fixed. The sizing now holds 2.5 on the tank equation's form.
 
 Measurements
 ------------
