@@ -115,9 +115,9 @@ allows one.
      - The DAC search runs after the bank search and its range check, so the
        calibrated pair can miss 2.45 GHz.
      - not built yet
-     - The case holds. Three transients of the core bench at tt, code 15,
-       with 0.78, 0.823 and 0.87 mA of tail current gave 2.3616, 2.3557 and
-       2.3494 GHz, a pushing of about -135 MHz/mA, far above the case's
+     - The case holds. Three 40 ns transients of the core bench at tt, code
+       15, with 0.87, 0.918 and 0.97 mA of tail current gave 2.3475, 2.3406
+       and 2.3333 GHz, a pushing of about -142 MHz/mA, far above the case's
        30 MHz/mA. The rule stands in ``doc/methods.rst`` (Calibration) and
        in a pending row.
    * - 2
@@ -125,8 +125,8 @@ allows one.
        the tails.
      - not built yet
      - The case holds with more weight. At the pushing above, 5 pA/rtHz of
-       reference noise with the core's gain of about 16 gives about
-       11 Hz/rtHz of frequency noise, near -102 dBc/Hz at 1 MHz, before
+       reference noise with the core's gain of about 18 gives about
+       13 Hz/rtHz of frequency noise, near -101 dBc/Hz at 1 MHz, before
        flicker noise (hand, from the run's pushing). The rule stands in
        ``doc/methods.rst`` (Phase noise) and in a pending row.
    * - 3
