@@ -308,23 +308,25 @@ tests.
      - 0
      - clean clone, empty HOME, packages already present
    * - ``.ci/run``, build stage (``make build``, with the 18 two-core runs)
-     - 84
+     - 105
      - same run
-   * - ``.ci/run``, test stage (``make test``, 291 cases and 9 listed misses)
-     - 10
+   * - ``.ci/run``, test stage (``make test``, 292 cases and 9 listed misses)
+     - 12
      - same run
    * - ``.ci/run``, sign-off stage
-     - 11
+     - 9
      - same run
    * - ``.ci/run``, whole
-     - 105
+     - 126
      - same run
    * - ``make`` from an empty ``build/``
      - 93
-     - clean clone, ``taskset -c 0,1 make``; the committed views came out unchanged
+     - clean clone, ``taskset -c 0,1 make`` at the sizes before the sizing
+       loop gain changed; the committed views came out unchanged
    * - core bench transient, seconds per simulated ns
-     - 0.059 to 0.088
-     - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40`` and ``20``
+     - 0.116
+     - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40``
    * - two-core bench transient, seconds per simulated ns
      - 0.076
-     - one 160 ns run of tb_core_quadrature at tt, code 15, on one core
+     - one 160 ns run of tb_core_quadrature at tt, code 15, on one core, at
+       the sizes of the first coupling width
