@@ -404,14 +404,8 @@ proc ::margintune::core::read_sizes {out} {
     if {![file readable $path]} {
         fail "sizes $path are missing, run 'margintune size' first"
     }
-    set text [::margintune::util::read_file $path]
-    set body ""
-    foreach line [split $text \n] {
-        if {[string index [string trim $line] 0] ne "#"} {
-            append body $line\n
-        }
-    }
-    if {[catch {dict get $body core} body]} {
+    set body [::margintune::util::read_dict $path sizes]
+    if {[catch {dict get $body core} body] || [catch {dict size $body}]} {
         fail "sizes $path are garbled"
     }
     foreach device {pmos nmos coupling tailcap} {
@@ -504,7 +498,7 @@ proc ::margintune::core::size {spec out} {
 }
 
 proc ::margintune::core::spiral_design {out} {
-    set design [read_dict [file join $out size design.tcl] design]
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     return [dict get $design spiral]
 }
 
@@ -709,8 +703,8 @@ echo quadrature_done = 1
 
 proc ::margintune::core::write_benches {spec out} {
     set spiral [spiral_design $out]
-    set design [read_dict [file join $out size design.tcl] design]
-    set predictions [read_dict [file join $out size predictions.tcl] predictions]
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set decks {}
     foreach bench [concat [benches $spiral] [list [signoff_bench $spiral $predictions [dict get $design plan]] [quadrature_bench $spiral]]] {
         lassign $bench name instances code
@@ -742,27 +736,12 @@ proc ::margintune::core::dac_allowance {corner} {
     return [::margintune::tank::budget dac_allowance]
 }
 
-proc ::margintune::core::read_dict {path what} {
-    if {![file readable $path]} {
-        fail "$what $path is missing"
-    }
-    set text ""
-    foreach line [split [::margintune::util::read_file $path] \n] {
-        if {[string index [string trim $line] 0] ne "#"} {
-            append text $line\n
-        }
-    }
-    if {[catch {dict size $text}]} {
-        fail "$what $path is garbled"
-    }
-    return $text
-}
 
 # run the core benches at every corner and compare with the predictions
 proc ::margintune::core::check {spec out reduced} {
     variable codes
-    set predictions [read_dict [file join $out size predictions.tcl] predictions]
-    set design [read_dict [file join $out size design.tcl] design]
+    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     set plan [dict get $design plan]
     set decks [file join $out views decks]
     set folder [file join $out check]

@@ -822,36 +822,6 @@ proc ::margintune::magic::core_script {sizes} {
 }
 
 # the sizes file is a Tcl dict, or a script that sets one
-proc ::margintune::magic::read_sizes {path} {
-    if {![file readable $path]} {
-        fail "layout: sizes file $path cannot be read"
-    }
-    set text [::margintune::util::read_file $path]
-    set body [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {![catch {dict exists $body core} present] && $present} {
-        return $body
-    }
-    set interp [interp create -safe]
-    set code [catch {$interp eval $text} message]
-    set found ""
-    if {!$code} {
-        foreach name [$interp eval {info vars}] {
-            if {[$interp eval [list array exists $name]]} {
-                continue
-            }
-            set value [$interp eval [list set $name]]
-            if {![catch {dict exists $value core} present] && $present} {
-                set found $value
-                break
-            }
-        }
-    }
-    interp delete $interp
-    if {$found eq ""} {
-        fail "layout: $path holds no sizes dict with the key core"
-    }
-    return $found
-}
 
 proc ::margintune::magic::kit_rc {spec} {
     if {[dict exists $spec kit]} {
@@ -903,7 +873,7 @@ proc ::margintune::magic::run {script rc folder} {
 }
 
 proc ::margintune::magic::views {spec out} {
-    set sizes [read_sizes [file join $out size sizes.tcl]]
+    set sizes [dict create core [::margintune::core::read_sizes $out]]
     set text [core_script $sizes]
     set script [::margintune::util::write_file [file join $out views magic core.tcl] $text]
     return [run [file normalize $script] [kit_rc $spec] [file join $out views gds]]

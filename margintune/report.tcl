@@ -23,16 +23,16 @@ proc ::margintune::report::table {header rows} {
 }
 
 proc ::margintune::report::write {spec out} {
-    set design [::margintune::core::read_dict [file join $out size design.tcl] design]
-    set predictions [::margintune::core::read_dict [file join $out size predictions.tcl] predictions]
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set invariants_path [file join $out check invariants.tcl]
     if {![file readable $invariants_path]} {
         fail "report: $invariants_path is missing, run 'margintune check' first"
     }
-    set invariants [dict get [::margintune::core::read_dict $invariants_path invariants] rows]
-    set measured [::margintune::core::read_dict [file join $out check measured.tcl] measured]
+    set invariants [dict get [::margintune::util::read_dict $invariants_path invariants] rows]
+    set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
-    set quadrature [dict get [::margintune::core::read_dict [file join $out check quadrature.tcl] quadrature] rows]
+    set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
     set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature]
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text

@@ -611,14 +611,8 @@ proc ::margintune::spiral::load {out} {
     if {![file readable $path]} {
         fail "spiral result $path is missing, run the spiral step first"
     }
-    set lines {}
-    foreach line [split [::margintune::util::read_file $path] \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            lappend lines $line
-        }
-    }
-    set result [join $lines \n]
-    if {[catch {dict size $result}] || ![dict exists $result geometry]} {
+    set result [::margintune::util::read_dict $path "spiral result"]
+    if {![dict exists $result geometry]} {
         fail "spiral result $path is not a dict with a geometry"
     }
     return $result

@@ -91,3 +91,16 @@ proc ::margintune::util::matching_lines {text patterns} {
     }
     return $found
 }
+
+# a dict written after comment lines, as every step writes its results
+proc ::margintune::util::read_dict {path what} {
+    if {![file readable $path]} {
+        fail "$what $path is missing"
+    }
+    set lines [lsearch -all -inline -not -regexp [split [read_file $path] \n] {^\s*#}]
+    set text [join $lines \n]
+    if {[catch {dict size $text}]} {
+        fail "$what $path is garbled"
+    }
+    return $text
+}

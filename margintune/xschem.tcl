@@ -518,27 +518,8 @@ proc ::margintune::xschem::bench_deck {out name instances code} {
     return [deck $sch [file join $out views decks $name.spice]]
 }
 
-# the sizing step's dict, as plain dict text or as a script that returns it
-proc ::margintune::xschem::read_sizes {path} {
-    if {![file readable $path]} {
-        fail "sizes are missing: $path (run the size step first)"
-    }
-    set text [::margintune::util::read_file $path]
-    set plain [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
-    if {![catch {dict size $plain}] && [dict exists $plain core]} {
-        return $plain
-    }
-    set sandbox [interp create -safe]
-    set code [catch {$sandbox eval $text} sizes]
-    interp delete $sandbox
-    if {$code || [catch {dict exists $sizes core} present] || !$present} {
-        fail "sizes in $path are not a dict with a 'core' key"
-    }
-    return $sizes
-}
-
 proc ::margintune::xschem::views {spec out} {
-    set sizes [read_sizes [file join $out size sizes.tcl]]
+    set sizes [dict create core [::margintune::core::read_sizes $out]]
     set folder [file join $out views xschem]
     set written [list [core_views $sizes $folder [file join $out views netlist core.spice]]]
     lappend written [file join $folder core.sym] [file join $folder core.sch]

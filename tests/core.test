@@ -129,7 +129,7 @@ test core-size-2 {a loop-gain target that needs too much capacitance stops with 
 
 test core-operate-1 {the table operating point agrees with a hand sum of the stack} -body {
     set spec [prepared]
-    set design [::margintune::core::read_dict [file join $out size design.tcl] design]
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     set point [dict get $design points ss_hot]
     near [dict get $point vtail] [expr {[dict get $point vsg] + [dict get $point vgs] + [dict get $point vs]}] 1e-6
 } -result 1

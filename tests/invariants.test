@@ -9,7 +9,7 @@ if {![file exists $path]} {
     exec [info nameofexecutable] [file join $::test_root bin margintune] run --spec $spec_path --out $out >@ stdout 2>@ stderr
 }
 set spec [::margintune::spec::read $spec_path]
-set rows [dict get [::margintune::core::read_dict $path invariants] rows]
+set rows [dict get [::margintune::util::read_dict $path invariants] rows]
 
 proc misses {corner figure} {
     set found {}
@@ -45,8 +45,8 @@ foreach corner [dict get $spec corners] {
 
 # G/C and the tail voltage are reported figures that no row judges; each is
 # held here against the other calculation, the tables' prediction.
-set measured [::margintune::core::read_dict [file join $out check measured.tcl] measured]
-set predictions [::margintune::core::read_dict [file join $out size predictions.tcl] predictions]
+set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
+set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
 
 foreach corner [dict get $spec corners] {
     test figure-g-over-c-$corner "bench G/C at $corner within 25 % of the tables, code 15" -body {
@@ -63,7 +63,7 @@ foreach corner [dict get $spec corners] {
 
 # Two cores in quadrature from the stated and the reverse start: the sense must
 # read +1 and the phase must hold within 1 degree over the last 20 ns.
-set quadrature [dict get [::margintune::core::read_dict [file join $out check quadrature.tcl] quadrature] rows]
+set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
 foreach row $quadrature {
     dict with row {
         test quadrature-$corner-$code-$start "two cores at $corner, code $code, $start start, settle in the stated sequence" -body [list \

@@ -14,8 +14,8 @@ set control ".control\ntran 2p ${length}n uic\nlet differential = v(outp) - v(ou
 set deck "[string range $deck 0 [expr {$start - 1}]]$control[string range $deck $end end]"
 set deck [string map {".include corner.inc" ".include corner.inc\n.ic v(outp)=0.7 v(outn)=0.4"} $deck]
 
-set predictions [::margintune::core::read_dict [file join $out size predictions.tcl] predictions]
-set design [::margintune::core::read_dict [file join $out size design.tcl] design]
+set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
+set design [::margintune::util::read_dict [file join $out size design.tcl] design]
 set corner [::margintune::spec::corner $spec tt]
 set include [::margintune::core::corner_include $spec $out $corner [dict get $predictions corner tt] 15 \
     [dict get $design plan] [dict get $predictions fill] [dict get $predictions load]]
