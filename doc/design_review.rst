@@ -306,18 +306,18 @@ tests.
      - run
    * - ``.ci/run``, install stage
      - 0
-     - clean clone, empty HOME, packages already present
+     - clean clone, empty HOME, packages already present, last run on main
    * - ``.ci/run``, build stage (``make build``, with the 18 two-core runs)
-     - 105
+     - 79
      - same run
-   * - ``.ci/run``, test stage (``make test``, 292 cases and 9 listed misses)
-     - 12
+   * - ``.ci/run``, test stage (``make test``, 291 cases and 9 listed misses)
+     - 11
      - same run
    * - ``.ci/run``, sign-off stage
-     - 9
+     - 10
      - same run
    * - ``.ci/run``, whole
-     - 126
+     - 101
      - same run
    * - ``make`` from an empty ``build/``
      - 93
