@@ -15,11 +15,15 @@ proc ::margintune::util::read_file {path} {
     return $text
 }
 
+# written under a temporary name and renamed, so an interrupt leaves the old
+# file or the new one, never a part
 proc ::margintune::util::write_file {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
+    set partial $path.partial[pid]
+    set channel [open $partial w]
     puts -nonewline $channel $text
     close $channel
+    file rename -force $partial $path
     return $path
 }
 
@@ -103,4 +107,49 @@ proc ::margintune::util::read_dict {path what} {
         fail "$what $path is garbled"
     }
     return $text
+}
+
+# sha256 of each file, in the order given
+proc ::margintune::util::digests {paths} {
+    if {![llength $paths]} {
+        return {}
+    }
+    if {[catch {exec sha256sum -- {*}$paths} text]} {
+        fail "cannot hash [llength $paths] files: $text"
+    }
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^([0-9a-f]{64})\s+\*?(.*)$} $line -> digest path]} {
+            lappend result $digest
+        }
+    }
+    if {[llength $result] != [llength $paths]} {
+        fail "sha256sum returned [llength $result] digests for [llength $paths] files"
+    }
+    return $result
+}
+
+proc ::margintune::util::digest_text {text} {
+    package require sha256
+    return [::sha2::sha256 -hex -- $text]
+}
+
+# listed misses: a name and its reason on each line, # for comments
+proc ::margintune::util::listed {path} {
+    if {![file readable $path]} {
+        fail "the list of misses $path cannot be read"
+    }
+    set listed [dict create]
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S.*)$} $line -> name reason]} {
+            fail "$path line $number: a listed miss needs a name and a reason"
+        }
+        dict set listed $name $reason
+    }
+    return $listed
 }
