@@ -1,6 +1,5 @@
 namespace eval ::margintune::cli {
     namespace import ::margintune::util::fail
-    variable steps {gmid spiral size views check report}
     variable later {
         pelgrom   {the Pelgrom fit is not written yet}
         calibrate {calibration is not written yet}
@@ -11,7 +10,7 @@ namespace eval ::margintune::cli {
 
 proc ::margintune::cli::usage {} {
     return "usage: margintune STEP --spec FILE ?--out DIR? ?--reduced?
-steps: gmid spiral size views check report run"
+steps: [join $::margintune::steps::order { }] run"
 }
 
 proc ::margintune::cli::options {arguments} {
@@ -47,41 +46,57 @@ proc ::margintune::cli::options {arguments} {
 proc ::margintune::cli::step {name spec options} {
     set out [dict get $options out]
     set reduced [dict get $options reduced]
+    ::margintune::steps::require $spec $out $name
+    ::margintune::steps::begin $out $name
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
-        spiral { ::margintune::spiral::design $spec $out }
         size   { ::margintune::core::size $spec $out }
+        spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
             ::margintune::core::write_benches $spec $out
             ::margintune::magic::views $spec $out
         }
-        check  { ::margintune::core::check $spec $out $reduced }
+        check  { set result [::margintune::core::check $spec $out $reduced] }
         report { ::margintune::report::write $spec $out }
+    }
+    ::margintune::steps::record $spec $out $name
+
+    # a miss that is not listed fails the step after its results are kept
+    if {$name eq "check"} {
+        set unlisted [::margintune::core::unlisted $result [listed_misses]]
+        if {[llength $unlisted]} {
+            fail "check: [llength $unlisted] comparisons miss and are not listed in tests/misses: [join $unlisted {; }]"
+        }
     }
 }
 
+proc ::margintune::cli::listed_misses {} {
+    return [::margintune::util::listed [file join $::margintune::root tests misses]]
+}
+
 proc ::margintune::cli::main {arguments} {
-    variable steps
     variable later
     if {![llength $arguments] || [lindex $arguments 0] in {-h --help help}} {
         puts [usage]
         return [expr {[llength $arguments] ? 0 : 2}]
     }
     set command [lindex $arguments 0]
+    set lock ""
     set code [catch {
         if {[dict exists $later $command]} {
             fail "'$command': [dict get $later $command]"
         }
-        if {$command ni [concat $steps run]} {
+        if {$command ni [concat $::margintune::steps::order run]} {
             fail "unknown step '$command'\n[usage]"
         }
         set options [options [lrange $arguments 1 end]]
 
         # the whole specification is read before anything is written
         set spec [::margintune::spec::read [dict get $options spec]]
+        set lock [::margintune::steps::lock [dict get $options out] "margintune $arguments"]
         if {$command eq "run"} {
-            foreach name $steps {
+            foreach name $::margintune::steps::order {
                 puts "margintune: $name"
                 step $name $spec $options
             }
@@ -89,6 +104,9 @@ proc ::margintune::cli::main {arguments} {
             step $command $spec $options
         }
     } message options]
+    if {$lock ne ""} {
+        ::margintune::steps::unlock $lock
+    }
     if {$code} {
         if {[dict get $options -errorcode] eq "MARGINTUNE"} {
             puts stderr $message
