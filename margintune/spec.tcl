@@ -199,7 +199,109 @@ proc ::margintune::spec::check {path lines raw} {
     if {[llength [dict get $spec corners]] == 0} {
         complain $path $lines corners "lists no corner"
     }
+    ranges $path $lines $spec
+    foreach key [dict keys $raw] {
+        dict set spec lines $key [line_of $lines $key]
+    }
     return $spec
+}
+
+# values that read as numbers with units and still make no sense
+proc ::margintune::spec::ranges {path lines spec} {
+    set centre [dict get $spec centre_frequency]
+    if {$centre <= 0} {
+        complain $path $lines centre_frequency "must be above 0 Hz"
+    }
+    lassign [dict get $spec band] low high
+    if {$low <= 0} {
+        complain $path $lines band "must lie above 0 Hz"
+    }
+    set span [dict get $spec coarse_span]
+    if {$span <= 0 || $span >= 100} {
+        complain $path $lines coarse_span "must lie between 0 % and 100 % of the centre"
+    }
+    set half [expr {$centre * $span / 200.0}]
+    if {$low < $centre - $half || $high > $centre + $half} {
+        complain $path $lines band [format "%.4f GHz to %.4f GHz does not lie inside the coarse span of %.4f GHz to %.4f GHz around the centre" \
+            [expr {$low * 1e-9}] [expr {$high * 1e-9}] [expr {($centre - $half) * 1e-9}] [expr {($centre + $half) * 1e-9}]]
+    }
+    foreach key {core_current_max iref} {
+        if {[dict get $spec $key] <= 0} {
+            complain $path $lines $key "must be above 0 A"
+        }
+    }
+    if {[dict get $spec loop_gain_min] < 1} {
+        complain $path $lines loop_gain_min "must be at least 1, where an oscillator starts"
+    }
+    if {[dict get $spec phase_noise dbc] >= 0} {
+        complain $path $lines phase_noise "the level must lie below 0 dBc/Hz"
+    }
+    if {[dict get $spec phase_noise offset] <= 0} {
+        complain $path $lines phase_noise "the offset must be above 0 Hz"
+    }
+
+    # the kit's characterised range of its core devices
+    if {[catch {kit_range [dict get $spec kit] [dict get $spec supply]} range]} {
+        complain $path $lines kit $range
+    }
+    lassign $range vdd_low vdd_high temp_low temp_high
+    set supply [dict get $spec supply]
+    if {$supply < $vdd_low || $supply > $vdd_high} {
+        complain $path $lines supply [format "%.3f V lies outside the kit's range of %.2f V to %.2f V" $supply $vdd_low $vdd_high]
+    }
+    set start [line_of $lines corner]
+    dict for {name corner} [dict get $spec corner] {
+        set from [line_of $lines $name $start]
+        set vdd [dict get $corner vdd]
+        if {$vdd < $vdd_low || $vdd > $vdd_high} {
+            complain $path $lines vdd [format "corner '%s': %.3f V lies outside the kit's range of %.2f V to %.2f V" $name $vdd $vdd_low $vdd_high] $from
+        }
+        set temp [dict get $corner temp]
+        if {$temp < $temp_low || $temp > $temp_high} {
+            complain $path $lines temp [format "corner '%s': %.1f C lies outside the kit's range of %.0f C to %.0f C" $name $temp $temp_low $temp_high] $from
+        }
+    }
+}
+
+# Supply and temperature range of the kit's core devices, from the corners at
+# which its standard cells are characterised: the slow and fast supplies
+# around the typical one nearest the specification's supply.
+proc ::margintune::spec::kit_range {kit supply} {
+    set folder [file join $kit libs.ref sg13g2_stdcell lib]
+    set found [dict create slow {} typ {} fast {}]
+    set temps {}
+    foreach path [glob -nocomplain -directory $folder *.lib] {
+        if {[regexp {_(slow|typ|fast)_(\d+)p(\d+)V_(m?)(\d+)C\.lib$} [file tail $path] -> kind volts fraction minus degrees]} {
+            dict lappend found $kind [expr {double("$volts.$fraction")}]
+            lappend temps [expr {($minus eq "m" ? -1 : 1) * double($degrees)}]
+        }
+    }
+    foreach kind {slow typ fast} {
+        if {![llength [dict get $found $kind]]} {
+            return -code error "no $kind corner of the kit's standard cells in $folder gives its supply range"
+        }
+    }
+    set typical [lindex [lsort -real -command [list ::margintune::spec::nearer $supply] [dict get $found typ]] 0]
+    set low [lindex [lsort -real [lmap value [dict get $found slow] {expr {$value < $typical ? $value : [continue]}}]] end]
+    set high [lindex [lsort -real [lmap value [dict get $found fast] {expr {$value > $typical ? $value : [continue]}}]] 0]
+    if {$low eq "" || $high eq ""} {
+        return -code error "the kit's standard cells in $folder give no range around [format %.2f $typical] V"
+    }
+    return [list $low $high [tcl::mathfunc::min {*}$temps] [tcl::mathfunc::max {*}$temps]]
+}
+
+proc ::margintune::spec::nearer {target a b} {
+    set difference [expr {abs($a - $target) - abs($b - $target)}]
+    return [expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}]
+}
+
+# a specification that the design cannot meet, named by its key and line
+proc ::margintune::spec::unmet {spec key message} {
+    set line 0
+    if {[dict exists $spec lines $key]} {
+        set line [dict get $spec lines $key]
+    }
+    return "[file tail [dict get $spec file]] line $line: key '$key': $message"
 }
 
 proc ::margintune::spec::check_corners {path lines value} {
