@@ -526,14 +526,16 @@ proc ::margintune::spiral::best {candidates} {
 }
 
 # geometries over turns, width and spacing that reach the target inductance
-proc ::margintune::spiral::search {spec} {
+proc ::margintune::spiral::search {spec {inductance ""}} {
     variable target
     variable width_max
     set stack [kit_stack]
     set figures [figures $stack]
     set frequency [dict get $spec centre_frequency]
     set corner [typical_corner $spec]
-    set inductance [dict get $target inductance]
+    if {$inductance eq ""} {
+        set inductance [dict get $target inductance]
+    }
     set outer_max [dict get $target outer_max]
     set space_min [dict get $figures space_min]
     set candidates {}
@@ -582,11 +584,15 @@ proc ::margintune::spiral::inductances {geometry} {
     return $values
 }
 
+# The size step chooses the geometry, because the inductance follows from the
+# fixed capacitance that the core's devices put on the tank. This step states
+# that geometry's model at every corner and writes its SPICE form.
 proc ::margintune::spiral::design {spec out} {
-    variable target
     set frequency [dict get $spec centre_frequency]
     set stack [kit_stack]
-    lassign [search $spec] geometry tried
+    set chosen [::margintune::core::spiral_design $out]
+    set geometry [dict get $chosen geometry]
+    set tried [dict get $chosen tried]
 
     set corners [dict create]
     foreach name [dict get $spec corners] {

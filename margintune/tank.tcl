@@ -54,10 +54,11 @@ proc ::margintune::tank::frequency {inductance capacitance} {
     return [expr {1.0 / (2.0 * $pi * sqrt($inductance * $capacitance / 2.0))}]
 }
 
-# edges of the coarse range around the centre for the stated span
-proc ::margintune::tank::edges {spec} {
+# edges of the coarse range around the centre for the stated span, widened
+# by a factor where the corners need it
+proc ::margintune::tank::edges {spec {widen 1.0}} {
     set centre [dict get $spec centre_frequency]
-    set half [expr {[dict get $spec coarse_span] / 200.0}]
+    set half [expr {$widen * [dict get $spec coarse_span] / 200.0}]
     return [list [expr {$centre * (1.0 - $half)}] [expr {$centre * (1.0 + $half)}]]
 }
 
@@ -82,8 +83,8 @@ proc ::margintune::tank::loss {capacitance q frequency} {
 }
 
 # capacitance plan for one output: what the bank, varactor and the rest may take
-proc ::margintune::tank::plan {spec inductance} {
-    lassign [edges $spec] low high
+proc ::margintune::tank::plan {spec inductance {widen 1.0}} {
+    lassign [edges $spec $widen] low high
     set total_high [capacitance $inductance $high]
     set total_low [capacitance $inductance $low]
     set spread [budget mim_spread]
@@ -122,4 +123,33 @@ proc ::margintune::tank::degenerated {gm gmb gds_coupling} {
 # loop gain: differential negative conductance over the tank's conductance
 proc ::margintune::tank::loop_gain {gm_n_eff gds_n_eff gm_p gds_p rp} {
     return [expr {($gm_n_eff + $gm_p - $gds_n_eff - $gds_p) / 2.0 * $rp}]
+}
+
+# MIM capacitance factor of a cap corner, from the kit's corner library
+proc ::margintune::tank::mim_factor {kit corner} {
+    variable mim_factors
+    set path [file join $kit libs.tech ngspice models cornerCAP.lib]
+    if {![info exists mim_factors($path)]} {
+        if {![file readable $path]} {
+            fail "the kit's MIM corners $path cannot be read"
+        }
+        set section ""
+        set found [dict create]
+        foreach line [split [::margintune::util::read_file $path] \n] {
+            if {[regexp -nocase {^\s*\.lib\s+cap_(\w+)\s*$} $line -> section]} {
+                continue
+            }
+            if {$section ne "" && [regexp -nocase {^\s*\.param\s+cap_cpara\s*=\s*([0-9.eE+-]+)\s*$} $line -> value]} {
+                dict set found $section $value
+            }
+            if {[regexp -nocase {^\s*\.endl} $line]} {
+                set section ""
+            }
+        }
+        set mim_factors($path) $found
+    }
+    if {![dict exists $mim_factors($path) $corner] || ![string is double -strict [dict get $mim_factors($path) $corner]]} {
+        fail "the kit's MIM corners $path give no factor for cap_$corner"
+    }
+    return [expr {double([dict get $mim_factors($path) $corner])}]
 }
