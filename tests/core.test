@@ -127,12 +127,53 @@ test core-size-2 {a loop-gain target that needs too much capacitance stops with 
     failure {::margintune::core::size $spec $out}
 } -match glob -result "*size: a budget does not close: *devices put*"
 
-test core-operate-1 {the table operating point agrees with a hand sum of the stack} -body {
-    set spec [prepared]
+# The tables' operating point against ngspice's for the same sizes, current
+# and corner. Swapping the pair widths moves V(OUT) by about 30 mV, and half
+# the current or half the coupling width moves every figure past its limit.
+proc core_deck {sizes corner current} {
+    set deck "* core operating point\n[::margintune::spec::libraries $corner]\n.temp [dict get $corner temp]\n"
+    append deck [join [::margintune::xschem::core_expected [dict create core $sizes]] \n] \n
+    append deck "X1 tail outp outn cb cb 0 core\n"
+    append deck "Vsupply vdd 0 [dict get $corner vdd]\nItail vdd tail $current\n"
+    append deck "Vcoupling cb 0 [::margintune::core::coupling_bias [dict get $corner vdd]]\n"
+
+    # the spiral's DC path, which makes each pair a diode as the tables assume
+    append deck "Rtank outp outn 1\n"
+    append deck ".control\nop\nlet v_tail = v(tail)\nlet v_out = v(outp)\nlet v_source = v(x1.sp)\n"
+    append deck "print v_tail v_out v_source\n.endc\n.end\n"
+    return $deck
+}
+
+proc operate_misses {name} {
+    global spec_path out
+    set spec [::margintune::spec::read $spec_path]
+    set corner [::margintune::spec::corner $spec $name]
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
-    set point [dict get $design points ss_hot]
-    near [dict get $point vtail] [expr {[dict get $point vsg] + [dict get $point vgs] + [dict get $point vs]}] 1e-6
-} -result 1
+    set sizes [dict get $design sizes]
+    set current [dict get $design current]
+    set point [::margintune::core::operate $sizes [::margintune::core::tables $out $corner] $current [dict get $corner vdd]]
+    set deck [core_deck $sizes $corner $current]
+    set spice [::margintune::ngspice::run [file join $::test_build core_operate $name] $deck {v_tail v_out v_source}]
+
+    # 10 mV on the stack's voltages, 10 % on the coupling device's few millivolts
+    set misses {}
+    foreach {figure key printed limit scale} {V(TAIL) vtail v_tail 0.010 0 V(OUT) vout v_out 0.010 0 VDS(MC1) vs v_source 0.10 1} {
+        set table [dict get $point $key]
+        set found [dict get $spice $printed]
+        set error [expr {abs($table - $found) / ($scale ? abs($found) : 1.0)}]
+        if {$error > $limit} {
+            lappend misses [format "%s tables %.5f V, ngspice %.5f V" $figure $table $found]
+        }
+    }
+    return $misses
+}
+
+foreach name {ss_hot tt} {
+    test core-operate-$name "the tables' operating point at $name agrees with ngspice's" -body {
+        prepared
+        operate_misses $name
+    } -result {}
+}
 
 test core-size-3 {a loop-gain target past what the pairs' output conductance allows stops with a clear message} -body {
     set text [::margintune::util::read_file $spec_path]
