@@ -510,7 +510,7 @@ proc ::margintune::magic::bounds {rails} {
     return [list $y0 $y1]
 }
 
-# the geometry of the cell, left in the shapes variable; returns ports and area
+# the geometry of the cell, left in the shapes variable; returns ports, outline and area
 proc ::margintune::magic::draw {sizes} {
     variable rule
     variable straps
@@ -767,7 +767,7 @@ proc ::margintune::magic::draw {sizes} {
 
     set width [expr {$px1 - $px0}]
     set height [expr {$py1 - $py0}]
-    return [dict create labels $labels width $width height $height orders $orders \
+    return [dict create labels $labels box [list $px0 $py0 $px1 $py1] width $width height $height orders $orders \
         rows [dict create pmos $rows(pmos) nmos $rows(nmos) coupling $rows(coupling) tailcap $rows_t]]
 }
 
