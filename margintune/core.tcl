@@ -13,6 +13,14 @@ namespace eval ::margintune::core {
     variable codes {0 15 16 31}
     variable quadrature_corners {tt ss_hot ff_cold}
     variable quadrature_codes {0 15 31}
+    variable quadrature_drift 1.0
+
+    # label, unit and scale of each compared figure; the loop gain is a ratio
+    variable figures {
+        core_current   {"core current" mA 1e3}
+        tank_frequency {"tank frequency" GHz 1e-9}
+        loop_gain      {"loop gain" - 1}
+    }
 }
 
 # gate voltage of a device whose drain sits at its gate, for a current density
@@ -842,11 +850,19 @@ proc ::margintune::core::quadrature_rows {spec keys} {
     return $rows
 }
 
+# a start has settled in the stated sequence when its sense reads +1 and its
+# phase moved by no more than the drift limit over the last 20 ns
+proc ::margintune::core::settled {row} {
+    variable quadrature_drift
+    return [expr {[dict get $row sense] == 1 && [dict get $row drift] <= $quadrature_drift}]
+}
+
 proc ::margintune::core::quadrature_table {rows} {
-    set text "| corner | code | start | I-to-Q phase/deg | drift over 20 ns/deg | sense | amplitude error/dB | frequency/GHz |\n|---|---|---|---|---|---|---|---|\n"
+    set text "| corner | code | start | I-to-Q phase/deg | drift over 20 ns/deg | sense | amplitude error/dB | frequency/GHz | settled in stated sequence |\n|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
+        set verdict [expr {[settled $row] ? "yes" : "no"}]
         dict with row {}
-        append text [format "| %s | %s | %s | %.2f | %.2f | %+d | %.2f | %.4f |\n" $corner $code $start $phase $drift $sense $amplitude_error [expr {$frequency * 1e-9}]]
+        append text [format "| %s | %s | %s | %.2f | %.2f | %+d | %.2f | %.4f | %s |\n" $corner $code $start $phase $drift $sense $amplitude_error [expr {$frequency * 1e-9}] $verdict]
     }
     return $text
 }
@@ -883,12 +899,14 @@ proc ::margintune::core::compare {spec predictions measured} {
 }
 
 proc ::margintune::core::invariant_table {rows} {
-    set text "| corner | code | figure | predicted | ngspice | error | limit | result |\n|---|---|---|---|---|---|---|---|\n"
+    variable figures
+    set text "| corner | code | figure | unit | predicted | ngspice | error | limit | result |\n|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
         dict with row {}
-        set error [expr {$measured == 0 ? "n/a" : [format %+.1f%% [expr {100.0 * ($predicted - $measured) / $measured}]]}]
-        append text [format "| %s | %s | %s | %.4g | %.4g | %s | %.0f %% | %s |\n" $corner $code $figure \
-            $predicted $measured $error [expr {100 * $tolerance}] [expr {$pass ? "pass" : "miss"}]]
+        lassign [dict get $figures $figure] label unit scale
+        set error [expr {$measured == 0 ? "n/a" : [format "%+.1f %%" [expr {100.0 * ($predicted - $measured) / $measured}]]}]
+        append text [format "| %s | %s | %s | %s | %.3f | %.3f | %s | %.0f %% | %s |\n" $corner $code $label $unit \
+            [expr {$predicted * $scale}] [expr {$measured * $scale}] $error [expr {100 * $tolerance}] [expr {$pass ? "pass" : "miss"}]]
     }
     return $text
 }
