@@ -22,6 +22,33 @@ proc ::margintune::report::table {header rows} {
     return $text
 }
 
+proc ::margintune::report::specification_table {spec} {
+    lassign [dict get $spec band] low high
+    set noise [dict get $spec phase_noise]
+    set sequence [dict get {i_leads_q "I leads Q" q_leads_i "Q leads I"} [dict get $spec sequence]]
+    set rows [list \
+        [list "centre frequency" [si [dict get $spec centre_frequency] Hz 5]] \
+        [list band "[si $low Hz 5] to [si $high Hz 5]"] \
+        [list "coarse span, share of the centre frequency" "[format %g [dict get $spec coarse_span]] %"] \
+        [list "core current budget, both cores" [si [dict get $spec core_current_max] A]] \
+        [list "loop gain, least" [format %g [dict get $spec loop_gain_min]]] \
+        [list "loop gain margin" "[format %g [dict get $spec loop_gain_margin]] %"] \
+        [list "phase noise" "[format %g [dict get $noise dbc]] dBc/Hz at [si [dict get $noise offset] Hz] offset"] \
+        [list sequence $sequence] \
+        [list supply [si [dict get $spec supply] V]]]
+    return [table {target value} $rows]
+}
+
+proc ::margintune::report::corner_table {spec} {
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        lappend rows [list $name [dict get $corner process] [format %.2f [dict get $corner vdd]] [format %g [dict get $corner temp]] \
+            [dict get $corner cap] [dict get $corner res]]
+    }
+    return [table {corner process supply/V "temperature/C" "MIM corner" "resistor corner"} $rows]
+}
+
 proc ::margintune::report::write {spec out} {
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
@@ -59,9 +86,16 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
             [format %.2f [expr {[dict get $entry w] / [dict get $entry ng] * 1e6}]]]
     }
     append text [table {device W/um L/um fingers "finger W/um"} $rows] \n
-    append text [format "The design current is %s per core, %s for both cores. The loop-gain target is %.2f, the specification's %.1f with %.0f %% of margin.\n\n" \
-        [si [dict get $design current] A] [si [expr {2 * [dict get $design current]}] A] [dict get $design target] \
-        [dict get $spec loop_gain_min] [dict get $spec loop_gain_margin]]
+    append text [format "The design current is %s per core, %s for both cores. The loop-gain target of %.2f is the specification's least loop gain with its margin.\n\n" \
+        [si [dict get $design current] A] [si [expr {2 * [dict get $design current]}] A] [dict get $design target]]
+
+    # specification
+    append text "## Specification\n\n"
+    append text "These are the specification's targets for the whole QVCO. The core sizing works from the centre frequency, the coarse span and the loop gain, and the two-core check from the sequence. The band, the current budget and the phase noise are judged by the QVCO benches, which are not built yet. Each corner below sets its own supply.\n\n"
+    append text [specification_table $spec] \n
+    append text "## Corners\n\n"
+    append text "Every corner of the specification's list, in its order. The process names the MOS model corner, and the MIM and resistor columns name the kit's capacitor and resistor corners.\n\n"
+    append text [corner_table $spec] \n
 
     # method
     append text "## Method\n\n"
