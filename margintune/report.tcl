@@ -49,7 +49,30 @@ proc ::margintune::report::corner_table {spec} {
     return [table {corner process supply/V "temperature/C" "MIM corner" "resistor corner"} $rows]
 }
 
+# The pending list is the project's record of what is not built, so a report
+# without it would read as complete. It is read from the tool's own root.
+proc ::margintune::report::pending {root} {
+    set path [file join $root signoff pending]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "report: the pending list $path cannot be read, and the report states from it what is not built yet"
+    }
+    set rows {}
+    set number 0
+    foreach line [split [::margintune::util::read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S.*?)\s*$} $line -> item reason]} {
+            fail "report: $path line $number names an item without a reason"
+        }
+        lappend rows [list $item $reason]
+    }
+    return $rows
+}
+
 proc ::margintune::report::write {spec out} {
+    set pending [pending $::margintune::root]
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set invariants_path [file join $out check invariants.tcl]
@@ -60,13 +83,13 @@ proc ::margintune::report::write {spec out} {
     set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
     set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
-    set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature]
+    set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature $pending]
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
     return $path
 }
 
-proc ::margintune::report::body {spec design predictions invariants measured spiral_result quadrature} {
+proc ::margintune::report::body {spec design predictions invariants measured spiral_result quadrature pending} {
     set sizes [dict get $design sizes]
     set plan [dict get $design plan]
     set fixed [dict get $design fixed]
@@ -177,7 +200,21 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
         [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
         [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
     append text "Two cores with ideal tail sources, the spiral model and the bench capacitors run 80 ns from decaying current kicks in the stated sequence and in the reverse one. The phase is the fundamental's over the whole periods of the last 20 ns, and the drift is its change from the 20 ns before.\n\n"
+    append text [format "A start settles in the stated sequence when its sense reads +1 and its phase drifts by at most %.0f degree over the last 20 ns.\n\n" $::margintune::core::quadrature_drift]
     append text [::margintune::core::quadrature_table $quadrature] \n
+    set counts [dict create stated {0 0} reverse {0 0}]
+    foreach row $quadrature {
+        lassign [dict get $counts [dict get $row start]] total unsettled
+        dict set counts [dict get $row start] [list [incr total] [expr {$unsettled + ![::margintune::core::settled $row]}]]
+    }
+    lassign [dict get $counts stated] stated_total stated_unsettled
+    lassign [dict get $counts reverse] reverse_total reverse_unsettled
+    append text [format "%d of %d starts do not settle in the stated sequence, %d of the %d stated starts and %d of the %d reverse starts." \
+        [expr {$stated_unsettled + $reverse_unsettled}] [llength $quadrature] $stated_unsettled $stated_total $reverse_unsettled $reverse_total]
+    if {[lsearch -index 0 -glob $pending *:quadrature:*] >= 0} {
+        append text " The open quadrature items are listed under Not built yet."
+    }
+    append text \n\n
 
     # invariants
     set misses 0
@@ -189,6 +226,16 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text "## Predicted against ngspice\n\n"
     append text "The core benches run on the schematic netlist with an ideal tail current source at the design current, a bench tank of the spiral model and ideal capacitors for the bank, varactor, fill, wiring and the other core's coupling gates. Core current is read with TAIL held at its predicted voltage. Loop gain is the negative conductance of the devices over the passive tank's conductance at the frequency where the admittance is real, with the passive reference from the same bench at zero tail current.\n\n"
     append text [format "%d of %d comparisons miss their limit.\n\n" $misses [llength $invariants]]
-    append text [::margintune::core::invariant_table $invariants]
+    append text [::margintune::core::invariant_table $invariants] \n
+
+    # not built yet
+    append text "## Not built yet\n\n"
+    append text "The project's pending list names every part, bench and step that is not built yet. Items under qvco are sign-off items that fail while they are open, and items under margintune are parts of the specification that the tool does not cover yet.\n\n"
+    if {[llength $pending]} {
+        append text [format "The list holds %d items.\n\n" [llength $pending]]
+        append text [table {item reason} [lmap row $pending {lmap cell $row {string map {| \\|} $cell}}]]
+    } else {
+        append text "The list holds no item.\n"
+    }
     return $text
 }
