@@ -71,6 +71,33 @@ proc ::margintune::report::pending {root} {
     return $rows
 }
 
+# Loop gain of every corner four ways at the code of the sizing's worse end:
+# the sizing's form at its tank and at the bench's tank, the prediction in the
+# benches' form and the bench's reading.
+proc ::margintune::report::reconciliation {spec design predictions measured} {
+    set codes $::margintune::core::codes
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        set point [dict get $predictions corner $name]
+        set tank [::margintune::core::worst_rp [dict get $design spiral] [dict get $design plan] $corner]
+
+        # the high end of the coarse range is code 0, the low end the top code
+        set code [lindex $codes end]
+        if {[dict get $tank rp_high] < [dict get $tank rp_low]} {
+            set code [lindex $codes 0]
+        }
+        set sizing_rp [dict get $tank rp]
+        set bench_rp [dict get $point code $code rp]
+        lappend rows [dict create corner $name code $code sizing_rp $sizing_rp bench_rp $bench_rp \
+            sizing [::margintune::core::sizing_loop_gain $point $sizing_rp] \
+            method [::margintune::core::sizing_loop_gain $point $bench_rp] \
+            predicted [dict get $point code $code loop_gain] \
+            measured [dict get $measured $name ac$code loop_gain]]
+    }
+    return $rows
+}
+
 proc ::margintune::report::write {spec out} {
     set pending [pending $::margintune::root]
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
@@ -227,6 +254,26 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text "The core benches run on the schematic netlist with an ideal tail current source at the design current, a bench tank of the spiral model and ideal capacitors for the bank, varactor, fill, wiring and the other core's coupling gates. Core current is read with TAIL held at its predicted voltage. Loop gain is the negative conductance of the devices over the passive tank's conductance at the frequency where the admittance is real, with the passive reference from the same bench at zero tail current.\n\n"
     append text [format "%d of %d comparisons miss their limit.\n\n" $misses [llength $invariants]]
     append text [::margintune::core::invariant_table $invariants] \n
+
+    # loop gain in sizing and benches
+    set rows [reconciliation $spec $design $predictions $measured]
+    append text "## Loop gain in sizing and in the benches\n\n"
+    append text "With G = (gm_n_eff + gm_p) / 2 and G_ds = (gds_n_eff + gds_p) / 2 of a corner's operating point, the sizing reads the loop gain as G / (1/Rp + G_ds) and the benches as (G - G_ds) Rp. The sizing's Rp is the tank of the tank equations with the spiral at the budget Q, at the worse end of the coarse range. The bench's Rp is the spiral model's alone at the code's frequency, since the bench holds the bank and varactor as ideal capacitors. Each corner is taken at the code of the sizing's worse end.\n\n"
+    set table_rows {}
+    set ratios {}
+    set forms {}
+    set errors {}
+    foreach row $rows {
+        dict with row {}
+        lappend table_rows [list $corner $code [format %.0f $sizing_rp] [format %.2f $sizing] [format %.0f $bench_rp] \
+            [format %.2f $method] [format %.2f $predicted] [format %.2f $measured]]
+        lappend ratios [expr {$bench_rp / $sizing_rp}]
+        lappend forms [expr {100.0 * $method / $predicted}]
+        lappend errors [expr {100.0 * abs($predicted - $measured) / $measured}]
+    }
+    append text [table {corner code "sizing Rp/ohm" "sizing loop gain" "bench Rp/ohm" "sizing form at bench Rp" "predicted, bench form" ngspice} $table_rows] \n
+    append text [format "The bench's Rp is %.1f to %.1f times the sizing's. At the bench's Rp the sizing form reads %.0f %% to %.0f %% of the benches' form, because it counts the pairs' output conductance into Rp. The prediction in the benches' form reads within %.1f %% of ngspice, so the device figures hold, and the gap between the sizing's loop gain and the benches' is the tank's Rp and the form of the loop gain.\n\n" \
+        [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [tcl::mathfunc::min {*}$forms] [tcl::mathfunc::max {*}$forms] [tcl::mathfunc::max {*}$errors]]
 
     # not built yet
     append text "## Not built yet\n\n"
