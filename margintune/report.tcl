@@ -279,7 +279,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text "## Not built yet\n\n"
     append text "The project's pending list names every part, bench and step that is not built yet. Items under qvco are sign-off items that fail while they are open, and items under margintune are parts of the specification that the tool does not cover yet.\n\n"
     if {[llength $pending]} {
-        append text [format "The list holds %d items.\n\n" [llength $pending]]
+        append text [format "The list holds %d items. Their reasons are the list's own text, not this run's figures.\n\n" [llength $pending]]
         append text [table {item reason} [lmap row $pending {lmap cell $row {string map {| \\|} $cell}}]]
     } else {
         append text "The list holds no item.\n"

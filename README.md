@@ -13,7 +13,7 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the tank budget and every predicted figure beside its ngspice value are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 ## Set-up and use
 
