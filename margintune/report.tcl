@@ -22,7 +22,84 @@ proc ::margintune::report::table {header rows} {
     return $text
 }
 
+proc ::margintune::report::specification_table {spec} {
+    lassign [dict get $spec band] low high
+    set noise [dict get $spec phase_noise]
+    set sequence [dict get {i_leads_q "I leads Q" q_leads_i "Q leads I"} [dict get $spec sequence]]
+    set rows [list \
+        [list "centre frequency" [si [dict get $spec centre_frequency] Hz 5]] \
+        [list band "[si $low Hz 5] to [si $high Hz 5]"] \
+        [list "coarse span, share of the centre frequency" "[format %g [dict get $spec coarse_span]] %"] \
+        [list "core current budget, both cores" [si [dict get $spec core_current_max] A]] \
+        [list "loop gain, least" [format %g [dict get $spec loop_gain_min]]] \
+        [list "loop gain margin" "[format %g [dict get $spec loop_gain_margin]] %"] \
+        [list "phase noise" "[format %g [dict get $noise dbc]] dBc/Hz at [si [dict get $noise offset] Hz] offset"] \
+        [list sequence $sequence] \
+        [list supply [si [dict get $spec supply] V]]]
+    return [table {target value} $rows]
+}
+
+proc ::margintune::report::corner_table {spec} {
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        lappend rows [list $name [dict get $corner process] [format %.2f [dict get $corner vdd]] [format %g [dict get $corner temp]] \
+            [dict get $corner cap] [dict get $corner res]]
+    }
+    return [table {corner process supply/V "temperature/C" "MIM corner" "resistor corner"} $rows]
+}
+
+# The pending list is the project's record of what is not built, so a report
+# without it would read as complete. It is read from the tool's own root.
+proc ::margintune::report::pending {root} {
+    set path [file join $root signoff pending]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "report: the pending list $path cannot be read, and the report states from it what is not built yet"
+    }
+    set rows {}
+    set number 0
+    foreach line [split [::margintune::util::read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s+(\S.*?)\s*$} $line -> item reason]} {
+            fail "report: $path line $number names an item without a reason"
+        }
+        lappend rows [list $item $reason]
+    }
+    return $rows
+}
+
+# Loop gain of every corner four ways at the code of the sizing's worse end:
+# the sizing's form at its tank and at the bench's tank, the prediction in the
+# benches' form and the bench's reading.
+proc ::margintune::report::reconciliation {spec design predictions measured} {
+    set codes $::margintune::core::codes
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        set point [dict get $predictions corner $name]
+        set tank [::margintune::core::worst_rp [dict get $design spiral] [dict get $design plan] $corner]
+
+        # the high end of the coarse range is code 0, the low end the top code
+        set code [lindex $codes end]
+        if {[dict get $tank rp_high] < [dict get $tank rp_low]} {
+            set code [lindex $codes 0]
+        }
+        set sizing_rp [dict get $tank rp]
+        set bench_rp [dict get $point code $code rp]
+        lappend rows [dict create corner $name code $code sizing_rp $sizing_rp bench_rp $bench_rp \
+            sizing [::margintune::core::sizing_loop_gain $point $sizing_rp] \
+            method [::margintune::core::sizing_loop_gain $point $bench_rp] \
+            predicted [dict get $point code $code loop_gain] \
+            measured [dict get $measured $name ac$code loop_gain]]
+    }
+    return $rows
+}
+
 proc ::margintune::report::write {spec out} {
+    set pending [pending $::margintune::root]
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set invariants_path [file join $out check invariants.tcl]
@@ -33,13 +110,13 @@ proc ::margintune::report::write {spec out} {
     set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
     set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
-    set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature]
+    set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature $pending]
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
     return $path
 }
 
-proc ::margintune::report::body {spec design predictions invariants measured spiral_result quadrature} {
+proc ::margintune::report::body {spec design predictions invariants measured spiral_result quadrature pending} {
     set sizes [dict get $design sizes]
     set plan [dict get $design plan]
     set fixed [dict get $design fixed]
@@ -59,15 +136,30 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
             [format %.2f [expr {[dict get $entry w] / [dict get $entry ng] * 1e6}]]]
     }
     append text [table {device W/um L/um fingers "finger W/um"} $rows] \n
-    append text [format "The design current is %s per core, %s for both cores. The loop-gain target is %.2f, the specification's %.1f with %.0f %% of margin.\n\n" \
-        [si [dict get $design current] A] [si [expr {2 * [dict get $design current]}] A] [dict get $design target] \
-        [dict get $spec loop_gain_min] [dict get $spec loop_gain_margin]]
+    append text [format "The design current is %s per core, %s for both cores. The loop-gain target of %.2f is the specification's least loop gain with its margin.\n\n" \
+        [si [dict get $design current] A] [si [expr {2 * [dict get $design current]}] A] [dict get $design target]]
+
+    # specification
+    append text "## Specification\n\n"
+    append text "These are the specification's targets for the whole QVCO. The core sizing works from the centre frequency, the coarse span and the loop gain, and the two-core check from the sequence. The band, the current budget and the phase noise are judged by the QVCO benches, which are not built yet. Each corner below sets its own supply.\n\n"
+    append text [specification_table $spec] \n
+    append text "## Corners\n\n"
+    append text "Every corner of the specification's list, in its order. The process names the MOS model corner, and the MIM and resistor columns name the kit's capacitor and resistor corners.\n\n"
+    append text [corner_table $spec] \n
 
     # method
     append text "## Method\n\n"
+    append text "The sizing follows the gm/ID design methodology of Systematic Design of Analog CMOS Circuits (Jespers and Murmann, Cambridge University Press 2017). Its tables are operating-point sweeps of the kit's PSP models [join [dict keys $::margintune::gmid::models] { and }] at every corner of the list, over length, VGS, VDS and VSB, and give current density, gm/ID, gds/ID, gmb/ID and capacitance per width.\n\n"
     append text "The pair lengths and the split of the headroom between the pMOS and the nMOS pair are chosen at ss, -40 C and the corner's supply, with the DAC's triode floor of [format %.2f [::margintune::tank::budget dac_triode]] V and [format %.2f [::margintune::tank::budget headroom_margin]] V of margin taken off the supply, for the highest negative conductance per farad of the pairs' own capacitance. The coupling device's gate sits at the coupling bias. Its least width gives gm_n/gds_c = $::margintune::core::coupling_ratio at that bias, its length is the one with the least gate capacitance, and its width is at least [::margintune::tank::budget coupling_width] times the switch's. The widths follow from the current densities at that bias, and the current from the loop-gain target at the worse slow point, with the nMOS switch's transconductance degenerated by the coupling device as gm_eff = gm_n / (1 + (gm_n + gmb_n) / gds_c) (A Low Phase Noise Wide Tuning Range CMOS Quadrature VCO using Cascade Topology, section II, for the tank condition -gm = 4/Rp).\n\n"
     append text [format "Chosen at the headroom-limited bias: pMOS L %.2f um at VSG %.3f V, nMOS L %.2f um at VGS %.3f V, G/C %.1f mS/pF from the tables.\n\n" \
         [expr {[dict get $choice lp] * 1e6}] [dict get $choice vsg] [expr {[dict get $choice ln] * 1e6}] [dict get $choice vgs] [expr {[dict get $choice g_over_c] * 1e-9}]]
+
+    # tank equations
+    append text "## Tank equations\n\n"
+    append text "```\nf  = 1 / (2 pi sqrt(L C / 2))\nRp = Rp_spiral || 2 Q_bank / (w C_bank) || 2 Q_varactor / (w C_varactor)\n```\n\n"
+    append text "L is the spiral's differential inductance and C the whole capacitance on each output, so each output resonates L/2 against C, and w = 2 pi f. Each loss term is the differential parallel resistance of a capacitance on each output with its quality factor. C_bank is the bank's capacitance at the code, C_varactor the varactor's at VDD/2.\n\n"
+    append text [format "The bank and varactor are not built yet, so Q_bank = %s and Q_varactor = %s are budget figures. The sizing takes Rp_spiral as the lower of the spiral model's Rp and Q_spiral w L with the plan's budget Q_spiral = %s. The benches take the model's Rp and hold the bank and varactor as ideal capacitors.\n\n" \
+        [::margintune::tank::budget bank_q] [::margintune::tank::budget varactor_q] [::margintune::tank::budget spiral_q]]
 
     # gate bias decision
     set cold [dict get $design points ss_cold]
@@ -87,7 +179,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
             [format %.2f [dict get $point ratio]] [format %.1f [expr {[dict get $point g_over_c] * 1e-9}]] [format %.0f [dict get $point rp]] [format %.2f [dict get $point loop_gain]]]
     }
     append text [table {corner "V(TAIL)/V" "DAC margin/V" "VDS coupling/V" "gm_n/gds_c" "G/C mS/pF" "worst Rp/ohm" "loop gain"} $rows] \n
-    append text "Worst Rp is the least over the two ends of the coarse range of the spiral's Rp in parallel with the bank and varactor budget losses.\n\n"
+    append text "Worst Rp is the lower of the sizing's Rp at the two ends of the coarse range, from the tank equations.\n\n"
 
     # capacitance budget
     append text "## Capacitance budget on each output\n\n"
@@ -102,8 +194,6 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     lappend rows [list "bank range, all codes" [format %.0f [expr {[dict get $plan bank_on] * 1e15}]] "plan budget with the MIM spread"]
     append text [table {part fF source} $rows] \n
     append text [format "The pairs may take at most half of the top-code capacitance, %.0f fF. The inductance is held within the plan's 3 nH to 4 nH, and what the devices leave of the fixed budget becomes a fixed MIM fill, to be built with the bank.\n\n" [expr {[dict get $plan device_limit] * 1e15}]]
-    append text [format "Bank and varactor losses are the budget figures Q = %s (bank) and Q = %s (varactor) at the tank frequency, since neither is built yet. The sizing takes the spiral's Rp from the model or from the plan's spiral Q of %s, whichever is lower, and the benches take the model's.\n\n" \
-        [::margintune::tank::budget bank_q] [::margintune::tank::budget varactor_q] [::margintune::tank::budget spiral_q]]
 
     # spiral
     append text "## Spiral\n\n"
@@ -137,7 +227,21 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
         [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
         [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
     append text "Two cores with ideal tail sources, the spiral model and the bench capacitors run 80 ns from decaying current kicks in the stated sequence and in the reverse one. The phase is the fundamental's over the whole periods of the last 20 ns, and the drift is its change from the 20 ns before.\n\n"
+    append text [format "A start settles in the stated sequence when its sense reads +1 and its phase drifts by at most %.0f degree over the last 20 ns.\n\n" $::margintune::core::quadrature_drift]
     append text [::margintune::core::quadrature_table $quadrature] \n
+    set counts [dict create stated {0 0} reverse {0 0}]
+    foreach row $quadrature {
+        lassign [dict get $counts [dict get $row start]] total unsettled
+        dict set counts [dict get $row start] [list [incr total] [expr {$unsettled + ![::margintune::core::settled $row]}]]
+    }
+    lassign [dict get $counts stated] stated_total stated_unsettled
+    lassign [dict get $counts reverse] reverse_total reverse_unsettled
+    append text [format "%d of %d starts do not settle in the stated sequence, %d of the %d stated starts and %d of the %d reverse starts." \
+        [expr {$stated_unsettled + $reverse_unsettled}] [llength $quadrature] $stated_unsettled $stated_total $reverse_unsettled $reverse_total]
+    if {[lsearch -index 0 -glob $pending *:quadrature:*] >= 0} {
+        append text " The open quadrature items are listed under Not built yet."
+    }
+    append text \n\n
 
     # invariants
     set misses 0
@@ -149,6 +253,36 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text "## Predicted against ngspice\n\n"
     append text "The core benches run on the schematic netlist with an ideal tail current source at the design current, a bench tank of the spiral model and ideal capacitors for the bank, varactor, fill, wiring and the other core's coupling gates. Core current is read with TAIL held at its predicted voltage. Loop gain is the negative conductance of the devices over the passive tank's conductance at the frequency where the admittance is real, with the passive reference from the same bench at zero tail current.\n\n"
     append text [format "%d of %d comparisons miss their limit.\n\n" $misses [llength $invariants]]
-    append text [::margintune::core::invariant_table $invariants]
+    append text [::margintune::core::invariant_table $invariants] \n
+
+    # loop gain in sizing and benches
+    set rows [reconciliation $spec $design $predictions $measured]
+    append text "## Loop gain in sizing and in the benches\n\n"
+    append text "With G = (gm_n_eff + gm_p) / 2 and G_ds = (gds_n_eff + gds_p) / 2 of a corner's operating point, the sizing reads the loop gain as G / (1/Rp + G_ds) and the benches as (G - G_ds) Rp. The sizing's Rp is the tank of the tank equations with the spiral at the budget Q, at the worse end of the coarse range. The bench's Rp is the spiral model's alone at the code's frequency, since the bench holds the bank and varactor as ideal capacitors. Each corner is taken at the code of the sizing's worse end.\n\n"
+    set table_rows {}
+    set ratios {}
+    set forms {}
+    set errors {}
+    foreach row $rows {
+        dict with row {}
+        lappend table_rows [list $corner $code [format %.0f $sizing_rp] [format %.2f $sizing] [format %.0f $bench_rp] \
+            [format %.2f $method] [format %.2f $predicted] [format %.2f $measured]]
+        lappend ratios [expr {$bench_rp / $sizing_rp}]
+        lappend forms [expr {100.0 * $method / $predicted}]
+        lappend errors [expr {100.0 * abs($predicted - $measured) / $measured}]
+    }
+    append text [table {corner code "sizing Rp/ohm" "sizing loop gain" "bench Rp/ohm" "sizing form at bench Rp" "predicted, bench form" ngspice} $table_rows] \n
+    append text [format "The bench's Rp is %.1f to %.1f times the sizing's. At the bench's Rp the sizing form reads %.0f %% to %.0f %% of the benches' form, because it counts the pairs' output conductance into Rp. The prediction in the benches' form reads within %.1f %% of ngspice, so the device figures hold, and the gap between the sizing's loop gain and the benches' is the tank's Rp and the form of the loop gain.\n\n" \
+        [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [tcl::mathfunc::min {*}$forms] [tcl::mathfunc::max {*}$forms] [tcl::mathfunc::max {*}$errors]]
+
+    # not built yet
+    append text "## Not built yet\n\n"
+    append text "The project's pending list names every part, bench and step that is not built yet. Items under qvco are sign-off items that fail while they are open, and items under margintune are parts of the specification that the tool does not cover yet.\n\n"
+    if {[llength $pending]} {
+        append text [format "The list holds %d items. Their reasons are the list's own text, not this run's figures.\n\n" [llength $pending]]
+        append text [table {item reason} [lmap row $pending {lmap cell $row {string map {| \\|} $cell}}]]
+    } else {
+        append text "The list holds no item.\n"
+    }
     return $text
 }
