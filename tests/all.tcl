@@ -26,6 +26,32 @@ if {[file exists $misses_path]} {
 }
 
 set files [lsort [glob -nocomplain -directory $here $pattern]]
+
+# The default build is made once, before the files that read it start, so
+# that no two of them build it at once.
+set root [file dirname $here]
+set fixture_failed 0
+foreach file $files {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {[regexp {\[fixture\]} $text]} {
+        lappend auto_path [file join $root margintune]
+        package require margintune
+        set spec_path [file join $root specs qvco_2g45.yaml]
+        set spec [::margintune::spec::read $spec_path]
+        set out [file join $root build qvco]
+        set reason [::margintune::steps::stale $spec $out report 1]
+        if {$reason ne ""} {
+            puts "default build: $reason"
+            if {[catch {exec [info nameofexecutable] [file join $root bin margintune] run --spec $spec_path --out $out >@ stdout 2>@ stdout}]} {
+                puts "default build: margintune run failed"
+                set fixture_failed 1
+            }
+        }
+        break
+    }
+}
 set queue $files
 set running 0
 array set output {}
@@ -122,6 +148,10 @@ dict for {test reason} $misses {
     }
 }
 
+if {$fixture_failed} {
+    incr failed
+    lappend failures "the default build"
+}
 if {[llength $failures]} {
     puts "failing: [join $failures {, }]"
 }

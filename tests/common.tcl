@@ -17,3 +17,15 @@ proc failure {script} {
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
+
+# The default specification's build, which tests/all.tcl makes once before
+# the files that read it start. A missing or stale build fails the caller.
+proc fixture {} {
+    set out [file join $::test_root build qvco]
+    set spec [::margintune::spec::read [file join $::test_root specs qvco_2g45.yaml]]
+    set reason [::margintune::steps::stale $spec $out report 1]
+    if {$reason ne ""} {
+        error "the default build is not current: $reason; tests/all.tcl makes it"
+    }
+    return $out
+}

@@ -11,7 +11,6 @@ proc prepared {} {
     global spec_path out
     set spec [::margintune::spec::read $spec_path]
     ::margintune::gmid::build $spec $out 1
-    ::margintune::spiral::design $spec $out
     return $spec
 }
 

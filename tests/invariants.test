@@ -1,13 +1,9 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# The invariants of the specification on the default specification's build. A
-# build left by 'make build' is read; without one the whole run is made here.
-set out [file join $::test_root build qvco]
+# The invariants of the specification on the default specification's build.
+set out [fixture]
 set spec_path [file join $::test_root specs qvco_2g45.yaml]
 set path [file join $out check invariants.tcl]
-if {![file exists $path]} {
-    exec [info nameofexecutable] [file join $::test_root bin margintune] run --spec $spec_path --out $out >@ stdout 2>@ stderr
-}
 set spec [::margintune::spec::read $spec_path]
 set rows [dict get [::margintune::util::read_dict $path invariants] rows]
 

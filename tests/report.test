@@ -27,11 +27,7 @@ test report-garbled-1 {garbled predictions fail} -body {
 } -match glob -result "*predictions*garbled*"
 
 test report-build-1 {the default build's report states every section and no miss} -body {
-    set path [file join $::test_root build qvco report report.md]
-    if {![file exists $path]} {
-        exec [info nameofexecutable] [file join $::test_root bin margintune] run --spec [file join $::test_root specs qvco_2g45.yaml] \
-            --out [file join $::test_root build qvco] >@ stdout 2>@ stderr
-    }
+    set path [file join [fixture] report report.md]
     set text [::margintune::util::read_file $path]
     set found {}
     foreach heading {"## Device sizes" "## nMOS gate bias" "## Slow points" "## Capacitance budget on each output" "## Spiral" "## Operating point at every corner" "## Coupling and quadrature" "## Predicted against ngspice"} {
@@ -40,8 +36,8 @@ test report-build-1 {the default build's report states every section and no miss
     list {*}$found [regexp {0 of \d+ comparisons miss} $text]
 } -result {1 1 1 1 1 1 1 1 1}
 
-# The tests below read the build that report-build-1 finds or makes.
-set built [file join $::test_root build qvco]
+# the default build, made by tests/all.tcl
+set built [fixture]
 set spec_path [file join $::test_root specs qvco_2g45.yaml]
 
 proc report_text {} {
