@@ -25,21 +25,35 @@ proc ::margintune::ngspice::kit_root {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2]
 }
 
-# the kit's .spiceinit, then one thread and the fixed seed
-proc ::margintune::ngspice::spiceinit {{run_seed ""}} {
-    variable seed
-    if {$run_seed ne ""} {
-        set seed $run_seed
-    }
+# the kit's .spiceinit, then one thread
+proc ::margintune::ngspice::spiceinit {} {
     set text [::margintune::util::read_file [file join [kit_root] libs.tech ngspice .spiceinit]]
-    append text "\nset num_threads=1\nset rndseed=$seed\noption seed=$seed\n"
+    append text "\nset num_threads=1\n"
     return $text
 }
 
+# The seed goes into the deck itself. ngspice 45 draws the kit's mismatch
+# afresh on every run when the seed is set only in .spiceinit.
+proc ::margintune::ngspice::seeded {deck {run_seed ""}} {
+    variable seed
+    if {$run_seed eq ""} {
+        set run_seed $seed
+    }
+    if {![string is integer -strict $run_seed] || $run_seed < 0} {
+        fail "ngspice seed '$run_seed' is not a whole number"
+    }
+    set end [string first \n $deck]
+    if {$end < 0} {
+        return "$deck\n.options seed=$run_seed\n"
+    }
+    return "[string range $deck 0 $end].options seed=$run_seed\n[string range $deck [expr {$end + 1}] end]"
+}
+
 proc ::margintune::ngspice::prepare {rundir deck seed {files {}}} {
+    set deck [seeded $deck $seed]
     file delete -force $rundir
     file mkdir $rundir
-    ::margintune::util::write_file [file join $rundir .spiceinit] [spiceinit $seed]
+    ::margintune::util::write_file [file join $rundir .spiceinit] [spiceinit]
     ::margintune::util::write_file [file join $rundir deck.sp] $deck
     dict for {name text} $files {
         ::margintune::util::write_file [file join $rundir $name] $text
@@ -110,8 +124,9 @@ proc ::margintune::ngspice::run {rundir deck {expect {}} {seed ""} {files {}}} {
     return [judge $rundir $log $status $expect]
 }
 
-# many runs, at most 'workers' at a time; jobs are {rundir deck expect ?files?}
-# lists, where files maps names to texts written beside the deck
+# many runs, at most 'workers' at a time; jobs are {rundir deck expect ?files? ?seed?}
+# lists, where files maps names to texts written beside the deck and an empty
+# seed is the default one
 proc ::margintune::ngspice::run_pool {jobs {workers 0}} {
     variable pool
     if {$workers <= 0} {
@@ -126,8 +141,8 @@ proc ::margintune::ngspice::run_pool {jobs {workers 0}} {
     set pool(workers) $workers
     set pool(failure) ""
     foreach job $jobs {
-        lassign $job rundir deck expect files
-        prepare $rundir $deck "" $files
+        lassign $job rundir deck expect files seed
+        prepare $rundir $deck $seed $files
     }
     while {($pool(next) < [llength $jobs] || $pool(running) > 0)} {
         while {$pool(running) < $workers && $pool(next) < [llength $jobs] && $pool(failure) eq ""} {

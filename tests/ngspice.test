@@ -14,6 +14,24 @@ print id
 .end
 }
 
+set mismatch {ngspice seed test
+.lib cornerMOSlv.lib mos_tt_mismatch
+XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+Vd d 0 0.6
+Vg g 0 0.6
+.control
+op
+let vth = @n.xm1.nsg13_lv_nmos[vth]
+print vth
+.endc
+.end
+}
+
+# threshold of XM1 under the kit's mismatch
+proc threshold {rundir seed} {
+    dict get [::margintune::ngspice::run $rundir $::mismatch {vth} $seed] vth
+}
+
 test ngspice-parse-1 {name = value lines are read, other lines are not} -body {
     ::margintune::ngspice::parse "id = 2.5e-04\nnoise here\nfreq = 2.45e+09 at= 1\n@n.x\[gm\] = 3\nbad = x"
 } -result {id 0.00025 freq 2450000000.0}
@@ -27,8 +45,47 @@ test ngspice-run-2 {the run folder holds the deck, the log and a one-thread init
     set folder [file join $base one]
     set init [::margintune::util::read_file [file join $folder .spiceinit]]
     list [file exists [file join $folder deck.sp]] [file exists [file join $folder run.log]] \
-        [string match "*num_threads=1*" $init] [string match "*rndseed=*" $init]
-} -result {1 1 1 1}
+        [string match "*num_threads=1*" $init]
+} -result {1 1 1}
+
+test ngspice-run-3 {the stored deck holds the default seed after its title line} -body {
+    set stored [split [::margintune::util::read_file [file join $base one deck.sp]] \n]
+    list [lindex $stored 0] [lindex $stored 1] [lindex $stored 2]
+} -result [list {ngspice runner test} ".options seed=$::margintune::ngspice::seed" {.lib cornerMOSlv.lib mos_tt}]
+
+test ngspice-seed-1 {one seed run twice draws the same mismatch} -body {
+    set first [threshold [file join $base seed first] 7]
+    set again [threshold [file join $base seed again] 7]
+    expr {$first == $again}
+} -result 1
+
+test ngspice-seed-2 {two seeds draw different mismatch} -body {
+    set first [threshold [file join $base seed first] 7]
+    set other [threshold [file join $base seed other] 8]
+    expr {$first != $other}
+} -result 1
+
+test ngspice-seed-3 {runs without a seed replay the default one} -body {
+    set first [threshold [file join $base seed default_first] ""]
+    set again [threshold [file join $base seed default_again] ""]
+    set given [threshold [file join $base seed default_given] $::margintune::ngspice::seed]
+    expr {$first == $again && $first == $given}
+} -result 1
+
+test ngspice-seed-4 {a pool job takes its own seed} -body {
+    set jobs {}
+    foreach {name seed} {first 7 again 7 other 8 default ""} {
+        lappend jobs [list [file join $base seed pool_$name] $mismatch {vth} {} $seed]
+    }
+    set values [lmap result [::margintune::ngspice::run_pool $jobs 4] {dict get $result vth}]
+    lassign $values first again other default
+    list [expr {$first == $again}] [expr {$first != $other}] \
+        [expr {$default == [threshold [file join $base seed default_first] ""]}]
+} -result {1 1 1}
+
+test ngspice-seed-5 {a seed that is not a whole number fails} -body {
+    failure {::margintune::ngspice::run [file join $base seed bad] $mismatch {vth} 7.5}
+} -match glob -result "*ngspice seed '7.5' is not a whole number"
 
 test ngspice-missing-1 {a missing figure fails naming the run folder} -body {
     failure {::margintune::ngspice::run [file join $base missing] [string map {VGATE 0.6} $deck] {id gm}}
