@@ -82,13 +82,39 @@ proc ::margintune::ngspice::errors {text} {
     return [::margintune::util::matching_lines $text $error_patterns]
 }
 
-proc ::margintune::ngspice::judge {rundir log status expect} {
-    set problems [errors $log]
-    if {$status != 0} {
-        lappend problems "ngspice exited with status $status"
+# {exit N} or {killed SIGNAL} from a caught exec or close, empty when ngspice did not run
+proc ::margintune::ngspice::ending {options} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        NONE {
+            return {exit 0}
+        }
+        CHILDSTATUS {
+            return [list exit [lindex $code 2]]
+        }
+        CHILDKILLED {
+            return [list killed [lindex $code 2]]
+        }
+    }
+    return {}
+}
+
+# the way ngspice ended first, then error lines, then the figures
+proc ::margintune::ngspice::judge {rundir log ending expect} {
+    lassign $ending how value
+    if {$how eq "killed"} {
+        fail "ngspice in $rundir was killed by $value"
+    }
+    set problems [lrange [errors $log] 0 4]
+    if {$value != 0} {
+        set message "ngspice in $rundir exited with status $value"
+        if {[llength $problems]} {
+            append message ": [join $problems {; }]"
+        }
+        fail $message
     }
     if {[llength $problems]} {
-        fail "ngspice run in $rundir failed: [join [lrange $problems 0 4] {; }]"
+        fail "ngspice run in $rundir failed: [join $problems {; }]"
     }
     set values [parse $log]
     foreach name $expect {
@@ -109,19 +135,17 @@ proc ::margintune::ngspice::run {rundir deck {expect {}} {seed ""} {files {}}} {
     prepare $rundir $deck $seed $files
     set here [pwd]
     cd $rundir
-    set status 0
+    set ended {exit 0}
     if {[catch {exec ngspice -b deck.sp >& run.log} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] ne "NONE"} {
+        set ended [ending $options]
+        if {$ended eq ""} {
             cd $here
             fail "ngspice could not run in $rundir: $message"
         }
     }
     cd $here
     set log [::margintune::util::read_file [file join $rundir run.log]]
-    return [judge $rundir $log $status $expect]
+    return [judge $rundir $log $ended $expect]
 }
 
 # many runs, at most 'workers' at a time; jobs are {rundir deck expect ?files? ?seed?}
@@ -184,16 +208,18 @@ proc ::margintune::ngspice::collect {channel index} {
         return
     }
     fconfigure $channel -blocking 1
-    set status 0
+    set ended {exit 0}
     if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
+        set ended [ending $options]
     }
     lassign [lindex $pool(jobs) $index] rundir deck expect
     ::margintune::util::write_file [file join $rundir run.log] $pool(log,$index)
-    if {[catch {judge $rundir $pool(log,$index) $status $expect} values]} {
+    if {$ended eq ""} {
+        set failed [catch {fail "ngspice could not run in $rundir: $message"} values]
+    } else {
+        set failed [catch {judge $rundir $pool(log,$index) $ended $expect} values]
+    }
+    if {$failed} {
         if {$pool(failure) eq ""} {
             set pool(failure) $values
         }

@@ -306,7 +306,7 @@ test gmid-run-failure {a failing ngspice run fails naming its run folder} -body 
     dict set broken corner nokit {process nokit vdd 1.2 temp 27.0 cap typ res typ}
     dict set broken corners {nokit}
     failure {::margintune::gmid::build $broken [file join $base broken] 1}
-} -match glob -result "*ngspice run in */broken/gmid/runs/*_nokit_1.20_27 failed*"
+} -match glob -result "*ngspice in */broken/gmid/runs/*_nokit_1.20_27 exited with status 1: *mos_nokit not found*"
 
 test gmid-output-short {an ngspice output with too few rows fails naming its run folder} -body {
     set rundir [file join $base short]

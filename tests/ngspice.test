@@ -94,11 +94,15 @@ test ngspice-missing-1 {a missing figure fails naming the run folder} -body {
 test ngspice-error-1 {an ngspice error fails naming the run folder} -body {
     set broken [string map {sg13_lv_nmos sg13_lv_nokit VGATE 0.6} $deck]
     failure {::margintune::ngspice::run [file join $base broken] $broken {id}}
-} -match glob -result "*ngspice run in */ngspice/broken failed*"
+} -match glob -result "*ngspice in */ngspice/broken exited with status 1: *unknown subckt*"
 
 test ngspice-error-2 {non-convergence is an error} -body {
     ::margintune::ngspice::errors "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nid = 1"
 } -result {{doAnalyses: TRAN:  Timestep too small; time = 1e-9}}
+
+test ngspice-error-3 {an error line in a run that exits cleanly fails} -body {
+    failure {::margintune::ngspice::judge [file join $base clean] "doAnalyses: TRAN:  Timestep too small\nid = 1" {exit 0} {id}}
+} -match glob -result "*ngspice run in */ngspice/clean failed: doAnalyses: TRAN:  Timestep too small"
 
 test ngspice-pool-1 {parallel runs return results in job order} -body {
     set jobs {}
@@ -115,6 +119,44 @@ test ngspice-pool-2 {one failing job fails the pool naming its folder} -body {
         [list [file join $base pool_bad] [string map {VGATE 0.6 "print id" "print nothing"} $deck] {id}]]
     failure {::margintune::ngspice::run_pool $jobs 2}
 } -match glob -result "*pool_bad did not print 'id'"
+
+# a stand-in ngspice first on the path, for one test
+set real_path $::env(PATH)
+proc stand_in {name} {
+    set ::env(PATH) "[file join $::test_root tests cases ngspice $name]:$::real_path"
+}
+
+test ngspice-killed-1 {a run killed by a signal fails naming the run folder} -setup {
+    stand_in killed
+} -body {
+    failure {::margintune::ngspice::run [file join $base killed] [string map {VGATE 0.6} $deck] {id}}
+} -cleanup {
+    set ::env(PATH) $real_path
+} -match glob -result "margintune: ngspice in */ngspice/killed was killed by SIGKILL"
+
+test ngspice-killed-2 {a pool run killed by a signal fails naming the run folder} -setup {
+    stand_in killed
+} -body {
+    failure {::margintune::ngspice::run_pool [list [list [file join $base pool_killed] [string map {VGATE 0.6} $deck] {id}]] 2}
+} -cleanup {
+    set ::env(PATH) $real_path
+} -match glob -result "margintune: ngspice in */ngspice/pool_killed was killed by SIGKILL"
+
+test ngspice-exit-1 {a run with a non-zero exit fails naming the run folder} -setup {
+    stand_in exited
+} -body {
+    failure {::margintune::ngspice::run [file join $base exited] [string map {VGATE 0.6} $deck] {id}}
+} -cleanup {
+    set ::env(PATH) $real_path
+} -match glob -result "margintune: ngspice in */ngspice/exited exited with status 3"
+
+test ngspice-exit-2 {a pool run with a non-zero exit fails naming the run folder} -setup {
+    stand_in exited
+} -body {
+    failure {::margintune::ngspice::run_pool [list [list [file join $base pool_exited] [string map {VGATE 0.6} $deck] {id}]] 2}
+} -cleanup {
+    set ::env(PATH) $real_path
+} -match glob -result "margintune: ngspice in */ngspice/pool_exited exited with status 3"
 
 test ngspice-wrdata-1 {a garbled data file fails} -body {
     set path [file join $base garbled.dat]

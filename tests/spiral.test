@@ -237,7 +237,7 @@ test spiral-agree-nokit {the library without the kit's res corner fails} -body {
     set deck [::margintune::spiral::bench $geometry $tt $frequency $library]
     set deck [regsub -line {^\.lib cornerRES\.lib .*$} $deck ""]
     failure {::margintune::ngspice::run [file join $base agree nokit] $deck {zmag zphase}}
-} -match glob -result "*ngspice run in */agree/nokit failed*"
+} -match glob -result "*ngspice in */agree/nokit exited with status 1: *fatal error*"
 
 test spiral-agree-past {a SPICE form 2 % off in inductance fails} -body {
     set text [::margintune::util::read_file $library]
