@@ -184,9 +184,9 @@ calculation can take Lp, Rp and Cout as they are.
 SPICE form
 ----------
 
-``$out/spiral/models/spiral.lib`` holds the subcircuit ``inductor2``, written
+``$out/spiral/models/spiral.spice`` holds the subcircuit ``inductor2``, written
 by the same step from the same formulas and stack figures. It is committed as
-``design/qvco/models/spiral.lib`` and serves ngspice benches and signoff's
+``design/qvco/models/spiral.spice`` and serves ngspice benches and signoff's
 ``spice.include``.
 
 =====  ===========================================
@@ -238,7 +238,7 @@ procedure                                               returns
 ``wheeler geometry``                                    inductance in H
 ``greenhouse geometry``                                 inductance in H
 ``inductances geometry``                                the three and their spread
-``design spec out``                                     the result dict, after writing spiral.tcl and spiral.lib
+``design spec out``                                     the result dict, after writing spiral.tcl and spiral.spice
 ``load out``                                            the dict that design wrote
 ``agreement geometry corner frequency rundir library``  Tcl and ngspice impedance and their deviations
 ``spice_parameter corner``                              the ``.param spiral_res`` line

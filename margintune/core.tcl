@@ -718,7 +718,7 @@ proc ::margintune::core::corner_include {spec out corner prediction code plan fi
     set lines [list "* corner include written by margintune check"]
     lappend lines [::margintune::spec::libraries $corner]
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".include [file join $out spiral models spiral.lib]"
+    lappend lines ".include [file join $out spiral models spiral.spice]"
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e vtail_forced=%.6f cbank=%.6e" \
         [dict get $corner vdd] [dict get $prediction current] [dict get $prediction vtail] [bench_capacitance $plan $fill $load $code]]

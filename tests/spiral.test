@@ -205,7 +205,7 @@ test spiral-deviation-1 {deviations just under and just over 1 %} -body {
 test spiral-design-1 {design meets the target and writes both files} -body {
     set out [file join $base design]
     set result [::margintune::spiral::design $spec $out]
-    set library [::margintune::util::read_file [file join $out spiral models spiral.lib]]
+    set library [::margintune::util::read_file [file join $out spiral models spiral.spice]]
     set loaded [::margintune::spiral::load $out]
     list [near [dict get $result current_sheet] 3.3e-9 0.005] [expr {[dict get $result outer] <= 300e-6}] \
         [expr {[dict get $loaded geometry] eq $geometry}] \
@@ -218,7 +218,14 @@ test spiral-design-2 {a missing result fails} -body {
     failure {::margintune::spiral::load [file join $base nothing]}
 } -match glob -result "*spiral result * is missing*"
 
-set library [file join $base design spiral models spiral.lib]
+test spiral-design-3 {design leaves only its own model in the models folder} -body {
+    set out [file join $base design_stale]
+    ::margintune::util::write_file [file join $out spiral models spiral.lib] "* left by an older build\n"
+    ::margintune::spiral::design $spec $out
+    lmap path [glob -directory [file join $out spiral models] *] {file tail $path}
+} -result spiral.spice
+
+set library [file join $base design spiral models spiral.spice]
 
 foreach {name corner} [list tt $tt ss_hot $ss_hot ff_cold $ff_cold] {
     test spiral-agree-$name "Tcl and SPICE forms within 1 % in |Z| and phase at $name" -body {
@@ -241,13 +248,13 @@ test spiral-agree-nokit {the library without the kit's res corner fails} -body {
 
 test spiral-agree-past {a SPICE form 2 % off in inductance fails} -body {
     set text [::margintune::util::read_file $library]
-    set changed [file join $base changed.lib]
+    set changed [file join $base changed.spice]
     ::margintune::util::write_file $changed [string map {"* 1.07 / 2 *" "* 1.0914 / 2 *"} $text]
     failure {::margintune::spiral::agreement $geometry $tt $frequency [file join $base agree past] $changed}
 } -match glob -result "*Tcl and SPICE forms differ by * in mag at*"
 
 test spiral-agree-missing {a missing library fails} -body {
-    failure {::margintune::spiral::agreement $geometry $tt $frequency [file join $base agree none] [file join $base none.lib]}
+    failure {::margintune::spiral::agreement $geometry $tt $frequency [file join $base agree none] [file join $base none.spice]}
 } -match glob -result "*spiral library * is missing"
 
 cleanupTests
