@@ -466,19 +466,20 @@ proc ::margintune::core::size {spec out} {
     set rounds {}
     for {set round 0} {$round < 6} {incr round} {
         set design [closed $spec $out $widen]
+        set problems [budgets $design]
+        if {[llength $problems]} {
+            fail "size: a budget does not close: [join $problems {; }]"
+        }
         set predictions [predict $spec $out [dict get $design spiral] $design]
         set least [least_span $spec $predictions]
         lappend rounds [list $widen $least]
-        if {$least >= [dict get $spec coarse_span]} {
+        set next [expr {$least > 0 ? $widen * 1.002 * [dict get $spec coarse_span] / $least : Inf}]
+        if {$least >= [dict get $spec coarse_span] || $next * [dict get $spec coarse_span] >= 100.0} {
             break
         }
-        set widen [expr {$widen * 1.002 * [dict get $spec coarse_span] / $least}]
+        set widen $next
     }
     dict set design widen $rounds
-    set problems [budgets $design]
-    if {[llength $problems]} {
-        fail "size: a budget does not close: [join $problems {; }]"
-    }
     set problems [targets $spec $predictions]
     if {[llength $problems]} {
         fail "size: the specification cannot be met: [join $problems {; }]"

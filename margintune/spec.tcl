@@ -221,6 +221,10 @@ proc ::margintune::spec::ranges {path lines spec} {
         complain $path $lines coarse_span "must lie between 0 % and 100 % of the centre"
     }
     set half [expr {$centre * $span / 200.0}]
+    if {$high - $low > 2.0 * $half} {
+        complain $path $lines coarse_span [format "%g %% of the centre is %.1f MHz, narrower than the band's %.1f MHz" \
+            $span [expr {2.0 * $half * 1e-6}] [expr {($high - $low) * 1e-6}]]
+    }
     if {$low < $centre - $half || $high > $centre + $half} {
         complain $path $lines band [format "%.4f GHz to %.4f GHz does not lie inside the coarse span of %.4f GHz to %.4f GHz around the centre" \
             [expr {$low * 1e-9}] [expr {$high * 1e-9}] [expr {($centre - $half) * 1e-9}] [expr {($centre + $half) * 1e-9}]]

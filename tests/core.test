@@ -188,4 +188,76 @@ test core-diode-1 {a current density beyond the table fails} -body {
     failure {::margintune::core::diode $table 1.3e-7 0 1e6}
 } -match glob -result "*needs more than*"
 
+# the band, span and current budget: targets on synthetic predictions
+proc predicted {current args} {
+    set corners [dict create]
+    foreach {name top bottom} $args {
+        dict set corners $name [dict create code [dict create 0 [dict create frequency $top] 31 [dict create frequency $bottom]]]
+    }
+    return [dict create current $current corner $corners]
+}
+
+set target_spec [::margintune::spec::read $spec_path]
+
+test core-targets-1 {predictions that meet the band, span and budget raise nothing} -body {
+    ::margintune::core::targets $target_spec [predicted 2.9e-3 a 2.70e9 2.20e9 b 2.69e9 2.21e9]
+} -result {}
+
+test core-targets-2 {each band edge just past, in either order of the corners} -body {
+    set one [::margintune::core::targets $target_spec [predicted 0.9e-3 a 2.4834e9 2.0e9 b 2.9e9 2.4001e9]]
+    set two [::margintune::core::targets $target_spec [predicted 0.9e-3 b 2.9e9 2.4001e9 a 2.4834e9 2.0e9]]
+    list [llength $one] [lsort $one] eq [lsort $two]
+} -match glob -result {2 {{*line 2: key 'band': code 0 at a reaches up to 2.4834 GHz only, under the upper edge 2.4835 GHz} {*line 2: key 'band': code 31 at b reaches down to 2.4001 GHz only, above the lower edge 2.4000 GHz}} eq *}
+
+test core-targets-3 {a span just under the specification's fails naming coarse_span} -body {
+    ::margintune::core::targets $target_spec [predicted 0.9e-3 a 2.6700e9 2.2295e9 b 2.6700e9 2.2285e9]
+} -match glob -result {{*line 3: key 'coarse_span': codes 0 and 31 at a lie 17.98 % of the centre apart, under 18.00 %}}
+
+test core-targets-4 {the current budget just past and just inside} -body {
+    list [::margintune::core::targets $target_spec [predicted 3.0001e-3 a 2.7e9 2.2e9]] \
+        [::margintune::core::targets $target_spec [predicted 2.9999e-3 a 2.7e9 2.2e9]]
+} -match glob -result {{{*line 4: key 'core_current_max': both cores draw 6.000 mA at every corner for the loop-gain target, over 6.000 mA}} {}}
+
+test core-least-span {the least span over the corners, in either order} -body {
+    list [format %.3f [::margintune::core::least_span $target_spec [predicted 1e-3 a 2.70e9 2.25e9 b 2.70e9 2.20e9]]] \
+        [format %.3f [::margintune::core::least_span $target_spec [predicted 1e-3 b 2.70e9 2.20e9 a 2.70e9 2.25e9]]]
+} -result {18.367 18.367}
+
+test core-targets-garbled {predictions without a code end fail} -body {
+    failure {::margintune::core::targets $target_spec [dict create current 1e-3 corner {a {code {0 {frequency 2.7e9}}}}]}
+} -match glob -result "*key \"31\" not known*"
+
+# the same limits through the sizing: the budget and the upper band edge at the
+# design's own figures, just past and just inside
+proc sized_variant {name from to} {
+    set text [::margintune::util::read_file $::spec_path]
+    set path [file join $::test_build core_$name.yaml]
+    ::margintune::util::write_file $path [string map [list $from $to] $text]
+    return [::margintune::spec::read $path]
+}
+
+test core-size-current {the current budget stops size just past the design's current and not just inside} -body {
+    set spec [prepared]
+    set both [expr {2.0 * [dict get [::margintune::core::size $spec $out] current]}]
+    set past [sized_variant current_past "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {0.998e3 * $both}]]]
+    set inside [sized_variant current_inside "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {1.002e3 * $both}]]]
+    set tiny [sized_variant current_tiny "core_current_max: 6m" "core_current_max: 0.1m"]
+    list [failure {::margintune::core::size $past $out}] [string is double [dict get [::margintune::core::size $inside $out] current]] \
+        [failure {::margintune::core::size $tiny $out}]
+} -match glob -result {{*size: the specification cannot be met: core_current_past.yaml line 4: key 'core_current_max': both cores draw * mA*} 1 {*line 4: key 'core_current_max': * over 0.100 mA}}
+
+test core-size-band {the band's upper edge stops size just past the least code-0 frequency and not just inside} -body {
+    set spec [prepared]
+    ::margintune::core::size $spec $out
+    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
+    set least [tcl::mathfunc::min {*}[lmap {name point} [dict get $predictions corner] {dict get $point code 0 frequency}]]
+    set past [sized_variant band_past {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {1.001e-9 * $least}]]]
+    set inside [sized_variant band_inside {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {0.999e-9 * $least}]]]
+    set written [file join $out size predictions.tcl]
+    set before [file mtime $written]
+    set message [failure {::margintune::core::size $past $out}]
+    list [string match "*line 2: key 'band': code 0 at * reaches up to * GHz only, under the upper edge*" $message] \
+        [expr {[file mtime $written] == $before}] [string is double [dict get [::margintune::core::size $inside $out] current]]
+} -result {1 1 1}
+
 cleanupTests

@@ -107,4 +107,55 @@ test spec-nothing-written-1 {a bad specification writes nothing to the output fo
     list $status [file exists $out] [string match "*nokit*" $message]
 } -result {1 0 1}
 
+# ranges: each numeric key just past its limit, and just inside where the limit is the kit's
+foreach {name from to message} {
+    centre_zero "centre_frequency: 2.45G" "centre_frequency: 0Hz" "*line 1: key 'centre_frequency': must be above 0 Hz"
+    centre_negative "centre_frequency: 2.45G" "centre_frequency: -2.45G" "*line 1: key 'centre_frequency': must be above 0 Hz"
+    band_negative "band: \[2.40G, 2.4835G\]" "band: \[-2.40G, 2.4835G\]" "*line 2: key 'band': must lie above 0 Hz"
+    band_outside "band: \[2.40G, 2.4835G\]" "band: \[3.00G, 3.10G\]" "*line 2: key 'band': 3.0000 GHz to 3.1000 GHz does not lie inside the coarse span of 2.2295 GHz to 2.6705 GHz*"
+    band_above "band: \[2.40G, 2.4835G\]" "band: \[2.40G, 2.6706G\]" "*line 2: key 'band': * does not lie inside the coarse span*"
+    span_narrow "coarse_span: 18%" "coarse_span: 1%" "*line 3: key 'coarse_span': 1 % of the centre is 24.5 MHz, narrower than the band's 83.5 MHz"
+    span_zero "coarse_span: 18%" "coarse_span: 0%" "*line 3: key 'coarse_span': must lie between 0 % and 100 %*"
+    span_whole "coarse_span: 18%" "coarse_span: 100%" "*line 3: key 'coarse_span': must lie between 0 % and 100 %*"
+    current_zero "core_current_max: 6m" "core_current_max: 0m" "*line 4: key 'core_current_max': must be above 0 A"
+    current_negative "core_current_max: 6m" "core_current_max: -6m" "*line 4: key 'core_current_max': must be above 0 A"
+    gain_low "loop_gain_min: 2" "loop_gain_min: 0.99" "*line 5: key 'loop_gain_min': must be at least 1*"
+    noise_zero "phase_noise: -105 at 1M" "phase_noise: -0 at 1M" "*line 7: key 'phase_noise': the level must lie below 0 dBc/Hz"
+    noise_offset "phase_noise: -105 at 1M" "phase_noise: -105 at 0Hz" "*line 7: key 'phase_noise': the offset must be above 0 Hz"
+    supply_high "supply: 1.2V" "supply: 1.33V" "*line 9: key 'supply': 1.330 V lies outside the kit's range of 1.08 V to 1.32 V"
+    supply_low "supply: 1.2V" "supply: 1.07V" "*line 9: key 'supply': 1.070 V lies outside the kit's range of 1.08 V to 1.32 V"
+    iref_zero "iref: 50u" "iref: 0u" "*line 10: key 'iref': must be above 0 A"
+    corner_vdd "ff_cold:    \{process: ff, vdd: 1.26V" "ff_cold:    \{process: ff, vdd: 1.33V" "*line 18: key 'vdd': corner 'ff_cold': 1.330 V lies outside the kit's range*"
+    corner_temp "temp: -40C, cap: bcs, res: bcs" "temp: -41C, cap: bcs, res: bcs" "*line 18: key 'temp': corner 'ff_cold': -41.0 C lies outside the kit's range of -40 C to 125 C"
+} {
+    test spec-range-$name "a value past its range fails naming the key and line: $to" -body [list \
+        failure [list ::margintune::spec::read [variant range_$name $from $to]]] -match glob -result $message
+}
+
+test spec-range-inside {values just inside the kit's range and the span read} -body {
+    set path [variant range_inside "supply: 1.2V" "supply: 1.32V"]
+    set text [::margintune::util::read_file $path]
+    ::margintune::util::write_file $path [string map {"band: \[2.40G, 2.4835G\]" "band: \[2.2295G, 2.6705G\]" "vdd: 1.26V, temp: -40C" "vdd: 1.32V, temp: -40C"} $text]
+    set spec [::margintune::spec::read $path]
+    list [dict get $spec supply] [dict get $spec band] [dict get $spec corner ff_cold vdd]
+} -result {1.32 {2229500000.0 2670500000.0} 1.32}
+
+test spec-range-kit {a kit folder without the characterised corners fails naming the kit key} -body {
+    failure {::margintune::spec::kit_range /nokit 1.2}
+} -match glob -result "*no slow corner of the kit's standard cells in /nokit/*"
+
+test spec-range-nothing-written {a value past its range stops the command line before anything is written} -body {
+    set path [variant range_cli "centre_frequency: 2.45G" "centre_frequency: 0Hz"]
+    set out [file join $::test_build spec out_range]
+    file delete -force $out
+    set status [catch {exec [info nameofexecutable] [file join $::test_root bin margintune] size --spec $path --out $out} message]
+    list $status [file exists $out] [string match "*line 1: key 'centre_frequency': must be above 0 Hz*" $message]
+} -result {1 0 1}
+
+test spec-lines-1 {the reader keeps the line of every key for later messages} -body {
+    set spec [::margintune::spec::read [file join $::test_root specs qvco_2g45.yaml]]
+    list [dict get $spec lines band] [dict get $spec lines core_current_max] \
+        [::margintune::spec::unmet $spec coarse_span "a figure"]
+} -result {2 4 {qvco_2g45.yaml line 3: key 'coarse_span': a figure}}
+
 cleanupTests

@@ -202,8 +202,14 @@ test spiral-deviation-1 {deviations just under and just over 1 %} -body {
         [expr {[::margintune::spiral::deviation 100.0 98.99] <= 0.01}]
 } -result {1 0 0}
 
-test spiral-design-1 {design meets the target and writes both files} -body {
+# the size step's choice of geometry, which the spiral step states
+proc chosen {out geometry} {
+    ::margintune::util::write_file [file join $out size design.tcl] "# test\n[list spiral [dict create geometry $geometry tried 1]]\n"
+}
+
+test spiral-design-1 {design states the size step's geometry and writes both files} -body {
     set out [file join $base design]
+    chosen $out $geometry
     set result [::margintune::spiral::design $spec $out]
     set library [::margintune::util::read_file [file join $out spiral models spiral.spice]]
     set loaded [::margintune::spiral::load $out]
@@ -214,12 +220,28 @@ test spiral-design-1 {design meets the target and writes both files} -body {
         [regexp -line {^\.param spiral_res = \{rsh_rsil < 6\.51 \? -1 : \(rsh_rsil > 7\.49 \? 1 : 0\)\}$} $library]
 } -result {1 1 1 1 0 1 1}
 
+test spiral-design-4 {design without the size step's choice fails} -body {
+    set out [file join $base design_unsized]
+    file delete -force $out
+    failure {::margintune::spiral::design $spec $out}
+} -match glob -result "*design_unsized/size/design.tcl is missing"
+
+test spiral-design-5 {the geometry stated is the one the size step chose, not the search's default} -body {
+    set out [file join $base design_other]
+    set other [lindex [::margintune::spiral::search $spec 3.9e-9] 0]
+    chosen $out $other
+    set result [::margintune::spiral::design $spec $out]
+    list [expr {[dict get $result geometry] eq $other}] [near [dict get $result current_sheet] 3.9e-9 0.005] \
+        [regexp "nr_r=[dict get $other nr_r]" [::margintune::util::read_file [file join $out spiral models spiral.spice]]]
+} -result {1 1 1}
+
 test spiral-design-2 {a missing result fails} -body {
     failure {::margintune::spiral::load [file join $base nothing]}
 } -match glob -result "*spiral result * is missing*"
 
 test spiral-design-3 {design leaves only its own model in the models folder} -body {
     set out [file join $base design_stale]
+    chosen $out $geometry
     ::margintune::util::write_file [file join $out spiral models spiral.lib] "* left by an older build\n"
     ::margintune::spiral::design $spec $out
     lmap path [glob -directory [file join $out spiral models] *] {file tail $path}

@@ -24,16 +24,22 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `spiral`, `size`, `views`, `check` or `report`, or `run` for all of them in that order. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `spiral`, `views`, `check` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
-| step | writes | what it does |
-|---|---|---|
-| gmid | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
-| spiral | `spiral/` | spiral geometry for the plan's inductance, its closed-form model and the `inductor2` subcircuit |
-| size | `size/` | pair lengths, widths, coupling device, tail capacitor, tank inductance and the predictions at every corner |
-| views | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
-| check | `check/` | the core benches at every corner and the predicted figures against ngspice |
-| report | `report/` | the sizing report |
+| step | reads | writes | what it does |
+|---|---|---|---|
+| gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
+| size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
+| spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
+| views | size, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
+| check | size, spiral, views | `check/` | the core benches at every corner and the predicted figures against ngspice |
+| report | size, spiral, check | `report/` | the sizing report |
+
+Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` exits non-zero when a comparison misses and `tests/misses` does not list it.
+
+The specification is read in full before anything is written. Every key is checked against its range: positive frequencies and currents, a band inside the coarse span around the centre, a phase-noise level below 0 dBc/Hz, and supplies and temperatures inside the range at which the kit characterises its standard cells (1.08 V to 1.32 V and -40 C to 125 C in SG13G2 0.3.0). An error names the key and its line.
+
+`PDK_ROOT` must name the folder that holds the kit, `ihp-sg13g2`, not the kit itself. The default specification's `kit: $PDK_ROOT/ihp-sg13g2` reads it from there.
 
 ## Tools
 
