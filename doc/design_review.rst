@@ -188,6 +188,19 @@ the model unchanged, so the loop gains they read are above the sized 2.5.
 The pMOS pair's n-well is tied to TAIL, its source, which keeps the body effect
 out of the stack at ss, -40 C. The core cell therefore has no VDD port.
 
+The size step checks the band, the coarse span and the current budget at
+every corner of the list, with the bank, fill and varactor at the plan's
+budget and the bank and fill scaled by the kit's MIM factor of the corner
+(0.9 at bcs, 1.1 at wcs, read from its corner library). With the plan's bank
+sized for the span at its own capacitance, codes 0 and 31 lay 17.82 % of the
+centre apart at ff_cold, where the devices put 36 fF more on each output than
+at tt and the MIM reads 10 % low. The sizing now widens the plan's span until
+the least span over the corners meets the specification's. On the default
+specification one widening by 1.2 % gave 18.02 % at ff_cold (``make``, the
+size step's ``widen`` record in ``design.tcl``). ``tests/core.test``
+core-targets-1 to 4, core-least-span, core-size-current and core-size-band
+cover the checks.
+
 Review of the changes
 ---------------------
 

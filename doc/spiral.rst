@@ -19,49 +19,54 @@ deck extracts. The outer diameter follows from the other three.
 
     outer = d + 2 nr_r w + 2 (nr_r - 1) s
 
-``margintune spiral`` searches 1 to 6 turns, widths in 0.5 um steps from the
-kit's least width to the widest the model accepts, and three spacings. For
-each it solves the inner diameter, on a 10 nm grid, for 3.3 nH differential
-with an outer diameter of at most 300 um, and keeps the geometry of greatest
-differential Q at the centre frequency at the typical corner. The command
-``bin/margintune spiral --spec specs/qvco_2g45.yaml --out build/spiral/qvco``
-tried 213 geometries and chose this one.
+The size step chooses the geometry, because the inductance follows from the
+fixed capacitance that the core's devices put on each output. Its search runs
+over 1 to 6 turns, widths in 0.5 um steps from the kit's least width to the
+widest the model accepts, and three spacings. For each it solves the inner
+diameter, on a 10 nm grid, for the wanted differential inductance with an
+outer diameter of at most 300 um, and keeps the geometry of greatest
+differential Q at the centre frequency at the typical corner. The search
+starts at the plan's 3.3 nH and is repeated at the inductance that puts the
+top code at the top of the coarse range, held within the plan's 3 nH to 4 nH,
+until the two agree within 2 %. The spiral step then states that geometry's
+model at every corner and writes its SPICE form, ``spiral.spice``, whose
+defaults are the same geometry. ``make`` on the default specification tried
+214 geometries in the last search and chose this one.
 
 ==========  ==========
 parameter   value
 ==========  ==========
-w           18.00 um
+w           16.00 um
 s           2.00 um
-d           182.93 um
-nr_r        3
-outer       298.93 um
+d           126.32 um
+nr_r        4
+outer       266.32 um
 ==========  ==========
-
-The chosen geometry sits at the outer limit.
 
 Results
 -------
 
-The same command printed the figures below at 2.45 GHz. ``Rp`` is the
-differential parallel resistance and ``Cout`` the capacitance that the spiral
-adds to each output.
+The spiral step of the same run printed the figures below at 2.45 GHz.
+``Rp`` is the differential parallel resistance and ``Cout`` the capacitance
+that the spiral adds to each output.
 
 =========  =========  ========  =====  ========  =========
 corner     L (nH)     Rs (ohm)  Q      Rp (ohm)  Cout (fF)
 =========  =========  ========  =====  ========  =========
-tt         3.300      1.756     23.4   1211      39.6
-ss_hot     3.300      2.404     18.0   930       39.6
-ff_cold    3.300      1.166     32.4   1673      39.6
+tt         3.979      2.170     22.2   1391      42.0
+ss_hot     3.979      2.971     17.1   1074      42.0
+ff_cold    3.979      1.442     30.5   1904      42.0
 =========  =========  ========  =====  ========  =========
 
 The current-sheet, modified Wheeler and Greenhouse inductances of this
-geometry are 3.300 nH, 3.306 nH and 3.071 nH, 7.6 % apart. The pi-model
-elements are Cs of 8.40 fF, and at each end Cox of 118.3 fF, Csub of 22.7 fF
-and Rsub of 2320 ohm.
+geometry are 3.979 nH, 3.920 nH and 3.725 nH, 6.8 % apart. The pi-model
+elements are Cs of 9.96 fF, and at each end Cox of 114.2 fF, Csub of 21.9 fF
+and Rsub of 2402 ohm.
 
 These Q figures are far above the plan's budget of 10. The model leaves out
 current crowding between turns, which grows with track width, so the figures
-overstate Q, most of all for wide tracks.
+overstate Q, most of all for wide tracks. The sizing therefore takes the
+lower of the model's Rp and the Rp of the budget Q.
 
 Process figures
 ---------------
