@@ -144,3 +144,87 @@ proc ::margintune::quad::read_waves {path} {
     }
     return [list $times $in_phase $quadrature]
 }
+
+# Phase in successive windows from the start of the run. The run has settled
+# at the end of the first window whose phase agrees with the window before
+# within the limit. Windows before the oscillation has grown are passed over.
+proc ::margintune::quad::settle {times in_phase quadrature sequence {window 10e-9} {limit 0.1}} {
+    set end [lindex $times end]
+    set previous ""
+    set drift ""
+    for {set from [lindex $times 0]} {$from + $window <= $end * (1.0 + 1e-9)} {set from [expr {$from + $window}]} {
+        set to [expr {min($from + $window, $end)}]
+        if {[catch {measure $times $in_phase $quadrature $from $to $sequence} result]} {
+            if {![string match "*rising crossings*" $result]} {
+                return -code error -errorcode MARGINTUNE $result
+            }
+            set previous ""
+            continue
+        }
+        if {$previous ne ""} {
+            set drift [expr {abs([wrap [expr {[dict get $result phase] - [dict get $previous phase]}]])}]
+            if {$drift <= $limit} {
+                dict set result drift $drift
+                dict set result settled $to
+                dict set result cycles [expr {int(round($to * [dict get $result frequency]))}]
+                return $result
+            }
+        }
+        set previous $result
+    }
+    if {$drift eq ""} {
+        fail "quadrature: no two successive windows of [format %.0f [expr {$window * 1e9}]] ns oscillate in [format %.0f [expr {$end * 1e9}]] ns"
+    }
+    fail [format "quadrature: the phase has not settled in %.0f ns, the last two windows differ by %.2f degrees" [expr {$end * 1e9}] $drift]
+}
+
+# the sample with the greatest value of a figure
+proc ::margintune::quad::worst {samples key} {
+    if {![llength $samples]} {
+        fail "quadrature: no samples to pick the worst $key from"
+    }
+    set found [lindex $samples 0]
+    foreach sample $samples {
+        if {![dict exists $sample $key] || ![string is double -strict [dict get $sample $key]]} {
+            fail "quadrature: a sample has no $key"
+        }
+        if {[dict get $sample $key] > [dict get $found $key]} {
+            set found $sample
+        }
+    }
+    return $found
+}
+
+proc ::margintune::quad::rms {samples key} {
+    worst $samples $key
+    set sum 0.0
+    foreach sample $samples {
+        set sum [expr {$sum + [dict get $sample $key] ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $samples])}]
+}
+
+# The kit draws mismatch once per instance, and Magic extracts one device per
+# finger, so the Monte Carlo runs on a netlist with one instance per finger.
+proc ::margintune::quad::per_finger {netlist} {
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {![regexp -nocase {^(X\S+)(\s+.*\s)(sg13_\S+)(.*)$} $line -> name nets model rest]
+            || ![regexp {\yng=(\d+)\y} $rest -> count] || $count <= 1} {
+            lappend lines $line
+            continue
+        }
+        if {![regexp {\yw=(\S+)} $rest -> width]} {
+            fail "per finger: '$line' has fingers and no width"
+        }
+        set finger [expr {[::margintune::util::si $width] / $count}]
+        if {[regexp {\ym=(\S+)} $rest -> multiple] && $multiple ne "1"} {
+            fail "per finger: '$line' has m=$multiple"
+        }
+        for {set index 1} {$index <= $count} {incr index} {
+            set part [regsub {\yw=\S+} $rest [format "w=%.6gu" [expr {$finger * 1e6}]]]
+            lappend lines "${name}_$index$nets$model[regsub {\yng=\d+} $part ng=1]"
+        }
+    }
+    return [join $lines \n]
+}

@@ -82,4 +82,71 @@ test quad-missing-1 {a missing waveform file fails} -body {
     failure {::margintune::quad::read_waves [file join $::test_build quad absent.dat]}
 } -match glob -result "*is missing"
 
+# a run whose I-to-Q phase moves in steps: one phase for each 10 ns window
+proc stepped {phases {frequency 2.4e9} {step 5e-12}} {
+    set pi 3.14159265358979
+    set times {}
+    set in_phase {}
+    set quadrature {}
+    set length [expr {10e-9 * [llength $phases]}]
+    for {set index 0} {$index * $step <= $length} {incr index} {
+        set time [expr {$index * $step}]
+        set shift [lindex $phases [expr {min(int($time / 10e-9), [llength $phases] - 1)}]]
+        lappend times $time
+        lappend in_phase [expr {cos(2 * $pi * $frequency * $time)}]
+        lappend quadrature [expr {cos(2 * $pi * $frequency * $time - $shift * $pi / 180.0)}]
+    }
+    return [list $times $in_phase $quadrature]
+}
+
+test quad-settle-1 {windows 0.09 degree apart have settled, 0.11 apart have not} -body {
+    set inside [::margintune::quad::settle {*}[stepped {80 85 89.00 89.09}] i_leads_q]
+    set past [failure {::margintune::quad::settle {*}[stepped {80 85 89.00 89.11}] i_leads_q}]
+    list [format %.0f [expr {[dict get $inside settled] * 1e9}]] [format %.2f [dict get $inside drift]] [dict get $inside cycles] $past
+} -match glob -result {40 0.09 96 {*has not settled in 40 ns, the last two windows differ by 0.11 degrees}}
+
+test quad-settle-2 {the first settled pair of windows decides, not a later one} -body {
+    set result [::margintune::quad::settle {*}[stepped {70 70.05 95 95}] i_leads_q]
+    list [format %.0f [expr {[dict get $result settled] * 1e9}]] [format %.2f [dict get $result phase]]
+} -result {20 70.05}
+
+test quad-settle-3 {a run that never oscillates fails} -body {
+    set times {}
+    set flat {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        lappend times [expr {$index * 1e-11}]
+        lappend flat 0.0
+    }
+    failure {::margintune::quad::settle $times $flat $flat i_leads_q}
+} -match glob -result "*no two successive windows of 10 ns oscillate in 40 ns"
+
+test quad-worst-1 {the worst sample in both orders} -body {
+    set low [dict create seed 1 phase_error 0.4 amplitude_error 0.02]
+    set high [dict create seed 2 phase_error 2.6 amplitude_error 0.01]
+    list [dict get [::margintune::quad::worst [list $low $high] phase_error] seed] \
+        [dict get [::margintune::quad::worst [list $high $low] phase_error] seed] \
+        [dict get [::margintune::quad::worst [list $low $high] amplitude_error] seed] \
+        [dict get [::margintune::quad::worst [list $high $low] amplitude_error] seed]
+} -result {2 2 1 1}
+
+test quad-worst-2 {no samples, or a sample without the figure, fails} -body {
+    list [failure {::margintune::quad::worst {} phase_error}] \
+        [failure {::margintune::quad::worst [list [dict create phase_error 1.0] [dict create seed 3]] phase_error}] \
+        [failure {::margintune::quad::rms [list [dict create phase_error x]] phase_error}]
+} -match glob -result {*no samples* *has no phase_error* *has no phase_error*}
+
+test quad-rms-1 {rms of 3 and 4 is the square root of 12.5} -body {
+    format %.4f [::margintune::quad::rms [list [dict create phase_error 3.0] [dict create phase_error -4.0]] phase_error]
+} -result 3.5355
+
+test quad-per-finger-1 {a multi-finger instance becomes one instance per finger, other lines stay} -body {
+    set text "XMP1 OUTP OUTN TAIL TAIL sg13_lv_pmos w=12u l=0.13u ng=3 m=1\nXMT VSS TAIL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1\n.ends"
+    split [::margintune::quad::per_finger $text] \n
+} -result {{XMP1_1 OUTP OUTN TAIL TAIL sg13_lv_pmos w=4u l=0.13u ng=1 m=1} {XMP1_2 OUTP OUTN TAIL TAIL sg13_lv_pmos w=4u l=0.13u ng=1 m=1} {XMP1_3 OUTP OUTN TAIL TAIL sg13_lv_pmos w=4u l=0.13u ng=1 m=1} {XMT VSS TAIL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1} .ends}
+
+test quad-per-finger-2 {a multiplied instance or one without a width fails} -body {
+    list [failure {::margintune::quad::per_finger "XM1 a b c d sg13_lv_nmos w=2u l=1u ng=2 m=2"}] \
+        [failure {::margintune::quad::per_finger "XM1 a b c d sg13_lv_nmos l=1u ng=2"}]
+} -match glob -result {*has m=2* *no width*}
+
 cleanupTests
