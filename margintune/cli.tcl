@@ -4,7 +4,6 @@ namespace eval ::margintune::cli {
         pelgrom   {the Pelgrom fit is not written yet}
         calibrate {calibration is not written yet}
         pnoise    {phase noise is not written yet}
-        quad      {the quadrature bench is not written yet}
     }
 }
 
@@ -55,24 +54,39 @@ proc ::margintune::cli::step {name spec options} {
         views  {
             ::margintune::xschem::views $spec $out
             ::margintune::core::write_benches $spec $out
+            ::margintune::quadrature::write_bench $spec $out
             ::margintune::magic::views $spec $out
         }
         check  { set result [::margintune::core::check $spec $out $reduced] }
+        quad   { set result [::margintune::quadrature::run $spec $out] }
         report { ::margintune::report::write $spec $out }
     }
     ::margintune::steps::record $spec $out $name
 
     # a miss that is not listed fails the step after its results are kept
     if {$name eq "check"} {
-        set unlisted [::margintune::core::unlisted $result [listed_misses]]
+        set unlisted [unlisted [::margintune::core::misses $result]]
         if {[llength $unlisted]} {
             fail "check: [llength $unlisted] comparisons miss and are not listed in tests/misses: [join $unlisted {; }]"
         }
     }
+    if {$name eq "quad"} {
+        set unlisted [unlisted [::margintune::quadrature::misses [dict get $result starts]]]
+        if {[llength $unlisted]} {
+            fail "quad: [llength $unlisted] starts miss and are not listed in tests/misses: [join $unlisted {; }]"
+        }
+    }
 }
 
-proc ::margintune::cli::listed_misses {} {
-    return [::margintune::util::listed [file join $::margintune::root tests misses]]
+proc ::margintune::cli::unlisted {misses} {
+    set listed [::margintune::util::listed [file join $::margintune::root tests misses]]
+    set found {}
+    dict for {name details} $misses {
+        if {![dict exists $listed $name]} {
+            lappend found "$name ([join $details {, }])"
+        }
+    }
+    return $found
 }
 
 proc ::margintune::cli::main {arguments} {

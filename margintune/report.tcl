@@ -109,7 +109,8 @@ proc ::margintune::report::write {spec out} {
     set invariants [dict get [::margintune::util::read_dict $invariants_path invariants] rows]
     set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
-    set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
+    set quadrature [dict create starts [dict get [::margintune::util::read_dict [file join $out quad starts.tcl] starts] rows] \
+        montecarlo [::margintune::util::read_dict [file join $out quad montecarlo.tcl] "Monte Carlo"]]
     set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature $pending]
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
@@ -226,18 +227,10 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
         [::margintune::tank::budget coupling_ratio] [::margintune::tank::budget coupling_bias] [si [::margintune::tank::budget coupling_resistor] ohm] \
         [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
         [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
-    append text "Two cores with ideal tail sources, the spiral model and the bench capacitors run 80 ns from decaying current kicks in the stated sequence and in the reverse one. The phase is the fundamental's over the whole periods of the last 20 ns, and the drift is its change from the 20 ns before.\n\n"
-    append text [format "A start settles in the stated sequence when its sense reads +1 and its phase drifts by at most %.0f degree over the last 20 ns.\n\n" $::margintune::core::quadrature_drift]
-    append text [::margintune::core::quadrature_table $quadrature] \n
-    set counts [dict create stated {0 0} reverse {0 0}]
-    foreach row $quadrature {
-        lassign [dict get $counts [dict get $row start]] total unsettled
-        dict set counts [dict get $row start] [list [incr total] [expr {$unsettled + ![::margintune::core::settled $row]}]]
-    }
-    lassign [dict get $counts stated] stated_total stated_unsettled
-    lassign [dict get $counts reverse] reverse_total reverse_unsettled
-    append text [format "%d of %d starts do not settle in the stated sequence, %d of the %d stated starts and %d of the %d reverse starts." \
-        [expr {$stated_unsettled + $reverse_unsettled}] [llength $quadrature] $stated_unsettled $stated_total $reverse_unsettled $reverse_total]
+    append text [quadrature_text $spec $quadrature]
+    set starts [dict get $quadrature starts]
+    set misses [::margintune::quadrature::misses $starts]
+    append text [format "%d of %d starts do not settle in the stated sequence." [dict size $misses] [llength $starts]]
     if {[lsearch -index 0 -glob $pending *:quadrature:*] >= 0} {
         append text " The open quadrature items are listed under Not built yet."
     }
@@ -284,5 +277,14 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     } else {
         append text "The list holds no item.\n"
     }
+    return $text
+}
+
+proc ::margintune::report::quadrature_text {spec quadrature} {
+    set text "Two cores with ideal tail sources, the spiral model and ideal bench capacitors, coupled through the network of kit parts (cap_cmim coupling capacitors, rhigh bias resistors and divider), start from decaying current kicks in the stated sequence, in the reverse one and in phase (neutral) at every corner of the list and at codes [join $::margintune::quadrature::codes {, }]. Each runs $::margintune::quadrature::start_cycles cycles of the predicted frequency. The phase is the fundamental's by a DFT over the whole periods of successive [format %.0f [expr {$::margintune::quadrature::window * 1e9}]] ns windows, and a run has settled at the end of the first window whose phase agrees with the window before within $::margintune::quadrature::limit degree. A start settles in the stated sequence when it has settled with a sense of +1.\n\n"
+    append text [::margintune::quadrature::start_table [dict get $quadrature starts]] \n
+    set summary [dict get $quadrature montecarlo summary]
+    append text "The Monte Carlo runs [llength [dict get [lindex [dict values [dict get $quadrature montecarlo samples]] 0]]] samples at each of [join [dict keys $summary] {, }] with the kit's mismatch sections, code 15, a stated start of $::margintune::quadrature::sample_cycles cycles and fixed seeds, on the two-core bench written with one instance per finger. The kit draws mismatch once per instance and Magic extracts one device per finger, so this is the netlist that the sign-off simulates, and a schematic with one multi-finger instance would carry the whole length error of each device. Every sample must settle.\n\n"
+    append text [::margintune::quadrature::sample_table $summary] \n
     return $text
 }

@@ -1,6 +1,6 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size spiral views check report}
+    variable order {gmid size spiral views check quad report}
 
     # the earlier results each step reads
     variable needs {
@@ -9,7 +9,8 @@ namespace eval ::margintune::steps {
         spiral {size}
         views  {size spiral}
         check  {size spiral views}
-        report {size spiral check}
+        quad   {size spiral views}
+        report {size spiral check quad}
     }
 }
 

@@ -127,6 +127,15 @@ proc ::margintune::tank::loop_gain {gm_n_eff gds_n_eff gm_p gds_p rp} {
 
 # MIM capacitance factor of a cap corner, from the kit's corner library
 proc ::margintune::tank::mim_factor {kit corner} {
+    return [mim_parameter $kit $corner cap_cpara]
+}
+
+# MIM capacitance per area at a cap corner, in F/um2
+proc ::margintune::tank::mim_density {kit corner} {
+    return [mim_parameter $kit $corner cap_carea]
+}
+
+proc ::margintune::tank::mim_parameter {kit corner name} {
     variable mim_factors
     set path [file join $kit libs.tech ngspice models cornerCAP.lib]
     if {![info exists mim_factors($path)]} {
@@ -139,8 +148,8 @@ proc ::margintune::tank::mim_factor {kit corner} {
             if {[regexp -nocase {^\s*\.lib\s+cap_(\w+)\s*$} $line -> section]} {
                 continue
             }
-            if {$section ne "" && [regexp -nocase {^\s*\.param\s+cap_cpara\s*=\s*([0-9.eE+-]+)\s*$} $line -> value]} {
-                dict set found $section $value
+            if {$section ne "" && [regexp -nocase {^\s*\.param\s+(cap_\w+)\s*=\s*([0-9.eE+*-]+)\s*$} $line -> key value]} {
+                dict set found $section $key $value
             }
             if {[regexp -nocase {^\s*\.endl} $line]} {
                 set section ""
@@ -148,8 +157,12 @@ proc ::margintune::tank::mim_factor {kit corner} {
         }
         set mim_factors($path) $found
     }
-    if {![dict exists $mim_factors($path) $corner] || ![string is double -strict [dict get $mim_factors($path) $corner]]} {
-        fail "the kit's MIM corners $path give no factor for cap_$corner"
+    if {![dict exists $mim_factors($path) $corner $name]} {
+        fail "the kit's MIM corners $path give no $name for cap_$corner"
     }
-    return [expr {double([dict get $mim_factors($path) $corner])}]
+    set value [dict get $mim_factors($path) $corner $name]
+    if {![regexp {^[0-9.eE+-]+(\*[0-9.eE+-]+)?$} $value] || [catch {expr $value} number]} {
+        fail "the kit's MIM corners $path give $name = '$value' for cap_$corner"
+    }
+    return [expr {double($number)}]
 }

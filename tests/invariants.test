@@ -57,14 +57,4 @@ foreach corner [dict get $spec corners] {
     } -result 1
 }
 
-# Two cores in quadrature from the stated and the reverse start: the sense must
-# read +1 and the phase must hold within 1 degree over the last 20 ns.
-set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
-foreach row $quadrature {
-    dict with row {
-        test quadrature-$corner-$code-$start "two cores at $corner, code $code, $start start, settle in the stated sequence" -body [list \
-            list [dict get $row sense] [expr {[dict get $row drift] <= 1.0}]] -result {1 1}
-    }
-}
-
 cleanupTests

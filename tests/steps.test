@@ -193,13 +193,14 @@ test steps-cli-miss {check exits non-zero on a miss that tests/misses does not l
 } -result {1 1 1 1}
 
 test steps-misses-1 {misses take the tests' names; a listed one passes and another does not} -body {
-    set result [dict create invariants [list \
+    set invariants [dict create invariants [list \
         [dict create corner tt code 0 figure loop_gain predicted 2.0 measured 3.0 pass 0] \
-        [dict create corner tt code - figure core_current predicted 1e-3 measured 1e-3 pass 1]] \
-        quadrature [list [dict create corner ss_hot code 15 start reverse sense -1 phase -90.2 drift 0.1] \
-            [dict create corner tt code 15 start stated sense 1 phase 90.0 drift 1.01]]]
-    list [dict keys [::margintune::core::misses $result]] \
-        [llength [::margintune::core::unlisted $result [dict create quadrature-ss_hot-15-reverse listed]]]
+        [dict create corner tt code - figure core_current predicted 1e-3 measured 1e-3 pass 1]]]
+    set starts [list [dict create corner ss_hot code 15 start reverse sense -1 phase -90.2] \
+        [dict create corner tt code 15 start stated settled 0 sense 0 reason "has not settled"] \
+        [dict create corner tt code 0 start neutral sense 1 phase 90.1]]
+    set misses [dict merge [::margintune::core::misses $invariants] [::margintune::quadrature::misses $starts]]
+    list [dict keys $misses] [llength [::margintune::cli::unlisted $misses]]
 } -result {{invariant-loop-gain-tt quadrature-ss_hot-15-reverse quadrature-tt-15-stated} 2}
 
 test steps-listed-1 {a garbled or missing list of misses fails} -body {
