@@ -305,6 +305,68 @@ reported five findings from a two-core bench of its own (ideal coil of Q 10).
      - F
      - Fixed. The sizing now holds 2.5 on the tank equation's form.
 
+Review of the amendments
+------------------------
+
+The plan's review of its amendments after the core cell found five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - #
+     - finding and failing case
+     - sev
+     - fix
+     - test or run, and state
+   * - 11
+     - The I and Q tails come from two DAC branches. At the DNL rule's unit
+       sigma the branches differ by about 9.7 uA rms, which the pushing turns
+       into about 0.9 degrees rms of phase error. A coupling closed on ideal
+       tails would not see it.
+     - B
+     - Not built yet. The DAC's branch matching is sized from a stated share
+       of the 2.5 degree row, and the quadrature Monte Carlo is repeated with
+       the DAC cell and its mismatch.
+     - Pending: ``margintune:step:dac_sizing``, ``margintune:cell:tail_dac``
+       and ``margintune:quadrature:mismatch``.
+   * - 12
+     - Tail noise alone may take the whole -105 dBc/Hz, and an ISF taken at
+       an output carries no tail noise at 1 MHz.
+     - B
+     - Not built yet. The tail term is held at -108 dBc/Hz and added to the
+       ISF result from the bench's pushing and ``.noise`` of the DAC branch,
+       with a second ISF at TAIL and a long run outside CI.
+     - Pending: ``margintune:bench:pnoise`` and ``margintune:step:pnoise``.
+   * - 13
+     - Wider coupling devices load the tank. From 2.5 to 4 times the switch's
+       width at least 0.2 pF per output went into the tank, which takes the
+       span to about 16.8 %.
+     - B
+     - Every coupling lever states its added fixed capacitance and is
+       accepted only with the span and the slow-corner loop gain measured on
+       the two-core bench.
+     - The quadrature study table below.
+   * - 14
+     - A reverse start at ss_hot needed 180 ns to settle, and starts of that
+       length at every corner and code do not fit the CI budget.
+     - F
+     - The quad step bounds every start by a cycle count and prints the
+       settling time and cycles of each start; the selector's acceptance
+       includes its settling.
+     - ``margintune quad`` (``quad/starts.tcl``, report section Coupling and
+       quadrature); ``tests/quadrature.test``; CI stage times.
+   * - 15
+     - The kit's LVS compares only the spiral's width, spacing and diameter,
+       and metal under the inductor marker belongs to no net, so a spiral
+       without its shunts or with a short under the marker can pass.
+     - B
+     - The spiral generator reads its GDS back and checks turns, width,
+       spacing, shunt coverage, TopVia2 count, lead and underpass lengths and
+       the area under the marker, and the values read back feed the extracted
+       netlist.
+     - Not built yet: ``margintune:cell:spiral``.
+
 Measurements
 ------------
 

@@ -178,6 +178,15 @@ proc ::margintune::quadrature::jobs {spec out} {
             lappend keys [list sample $name $index $sample_seed]
         }
     }
+
+    # the same seeds at tt on one instance per device, for comparison only
+    set name [lindex $locked 0]
+    set include [include $spec $out $name [dict get $predictions corner $name] $plan $fill $load 15 stated $sample_cycles 1]
+    for {set index 0} {$index < $samples} {incr index} {
+        set sample_seed [expr {$seed + $index}]
+        lappend jobs [list [file join $folder $name.device$index] $schematic {quadrature_done} [dict create corner.inc $include] $sample_seed]
+        lappend keys [list sample "$name, one instance per device" $index $sample_seed]
+    }
     return [list $jobs $keys]
 }
 
