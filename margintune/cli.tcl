@@ -51,6 +51,7 @@ proc ::margintune::cli::step {name spec options} {
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
         size   { ::margintune::core::size $spec $out }
+        bank   { ::margintune::bank::size $spec $out }
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out

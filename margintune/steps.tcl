@@ -1,13 +1,14 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size spiral views check report}
+    variable order {gmid size bank spiral views check report}
 
     # the earlier results each step reads
     variable needs {
         gmid   {}
         size   {gmid}
+        bank   {size}
         spiral {size}
-        views  {size spiral}
+        views  {size bank spiral}
         check  {size spiral views}
         report {size spiral check}
     }
