@@ -56,9 +56,14 @@ proc ::margintune::cli::step {name spec options} {
         views  {
             ::margintune::xschem::views $spec $out
             ::margintune::core::write_benches $spec $out
+            ::margintune::bank::write_bench $out
             ::margintune::magic::views $spec $out
+            ::margintune::bank_layout::views $spec $out
         }
-        check  { set result [::margintune::core::check $spec $out $reduced] }
+        check  {
+            set result [::margintune::core::check $spec $out $reduced]
+            ::margintune::bank::measure $spec $out [file join $out check]
+        }
         report { ::margintune::report::write $spec $out }
     }
     ::margintune::steps::record $spec $out $name
