@@ -13,7 +13,17 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+
+The second cell is the bank, a differential 5-bit binary-weighted switched MIM capacitor bank, one for each core.
+
+| port | function |
+|---|---|
+| OUTP, OUTN | tank nodes, on the MIM top plates |
+| B0 to B4 | bank code, B4 the MSB; 1 switches a bit's capacitors in |
+| VDD, VSS | supply, ground and substrate |
+
+Each bit has 2^k MIM units from each output to a bottom-plate node, an nMOS switch between the two nodes, nMOS pull-downs and long pMOS pull-ups on each node, and two inverters that make the complement of its code bit and drive the gates. A bit that is on has its bottom plates at ground, one that is off at VDD, so the switch's junctions are reverse-biased. The switch, pull-down and pull-up widths double from bit to bit as the units do, so every bit has the same Q. The array holds 8 rows of 8 columns, columns alternating OUTP and OUTN, rows in the order 4 3 4 2 (1 0) 4 3 4 from the top, with the two units of bit 1, the unit of bit 0 and one empty slot for each output in the middle row. The bank step writes its sizes and its predicted capacitance and Q of each output at every code and corner to `build/qvco/bank/bank.md`.
 
 ## Set-up and use
 
@@ -24,15 +34,16 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `spiral`, `views`, `check` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `bank`, `spiral`, `views`, `check` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
 | gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
 | size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
+| bank | size | `bank/` | MIM unit, switch, pull-down and pull-up sizes from the devices characterised at every corner, and the predicted capacitance and Q of each output at all 32 codes, checked for the span at the lowest-capacitance corner, each bit's step over the lower steps, a Q of 30 and the varactor's range |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
-| views | size, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
-| check | size, spiral, views | `check/` | the core benches at every corner and the predicted figures against ngspice |
+| views | size, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core and the bank |
+| check | size, spiral, views | `check/` | the core benches and the bank bench at every corner, the core's predicted figures against ngspice |
 | report | size, spiral, check | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` exits non-zero when a comparison misses and `tests/misses` does not list it.
@@ -40,6 +51,12 @@ Each step records in `stamp.tcl` the specification and the results it was built 
 The specification is read in full before anything is written. Every key is checked against its range: positive frequencies and currents, a band inside the coarse span around the centre, a phase-noise level below 0 dBc/Hz, and supplies and temperatures inside the range at which the kit characterises its standard cells (1.08 V to 1.32 V and -40 C to 125 C in SG13G2 0.3.0). An error names the key and its line.
 
 `PDK_ROOT` must name the folder that holds the kit, `ihp-sg13g2`, not the kit itself. The default specification's `kit: $PDK_ROOT/ihp-sg13g2` reads it from there.
+
+## Bank sizing
+
+The unit is set so that the 31 steps, with each bit's off-state capacitance taken off, cover the span of the size step's plan at the corner with the least range, with the MIM factors of the kit's corner library (0.9 at bcs, 1.1 at wcs). The switch width gives each output a Q of at least 30 with its bit on at every corner, and the pull-up's length a Q of at least 30 with its bit off. 30 is the bank Q on which the core's loop gain was closed, and a wider switch or a shorter pull-up would raise the code-0 capacitance. Pull-downs and pull-ups are 0.15 um wide in bit 0. The inverters are the same in every bit. The varactor is not sized yet, so its range on each output is taken as 50 fF, half of the plan's 100 fF varactor budget, against 1.35 times the largest step between neighbouring codes at ss_hot with MIM wcs. Each check that does not close stops the step with its figure and corner.
+
+The check step runs the bank alone at every corner on its schematic netlist: the outputs driven in antiphase at 2.45 GHz about the core's predicted output voltage, all 32 codes. `tests/bank.test` holds each output's capacitance to 3 % and its Q to 10 % of the prediction, which a factor of 2 or two bits swapped miss, and requires the capacitance to rise at every code. The core sizing still takes the plan's bank budget (bank_off_fraction, bank_q) until it takes the bank's figures.
 
 ## Tools
 
