@@ -55,6 +55,7 @@ proc ::margintune::cli::step {name spec options} {
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::bank::views $out [file join $out views xschem]
             ::margintune::core::write_benches $spec $out
             ::margintune::bank::write_bench $out
             ::margintune::magic::views $spec $out

@@ -524,6 +524,5 @@ proc ::margintune::xschem::views {spec out} {
     set written [list [core_views $sizes $folder [file join $out views netlist core.spice]]]
     lappend written [file join $folder core.sym] [file join $folder core.sch]
     lappend written [spiral_symbol [file join $folder spiral.sym]]
-    lappend written {*}[::margintune::bank::views $out $folder]
     return $written
 }

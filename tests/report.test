@@ -128,8 +128,8 @@ test report-pending-1 {the pending table holds every item of the project's list}
         if {[report_row $text [lindex $row 0]] ne ""} continue
         lindex $row 0
     }]
-    list [report_row $text qvco:drc:bank] [expr {[llength $items] > 0}] $missing
-} -result {{qvco:drc:bank {the bank cell has no schematic or layout yet}} 1 {}}
+    list [report_row $text qvco:drc:tail_dac] [expr {[llength $items] > 0}] $missing
+} -result {{qvco:drc:tail_dac {the tail DAC cell has no schematic or layout yet}} 1 {}}
 
 test report-pending-2 {a report without the pending list fails} -setup {
     set saved $::margintune::root
