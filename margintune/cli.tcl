@@ -50,14 +50,21 @@ proc ::margintune::cli::step {name spec options} {
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
         size   { ::margintune::core::size $spec $out }
+        bank   { ::margintune::bank::size $spec $out }
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::bank::views $out [file join $out views xschem]
             ::margintune::core::write_benches $spec $out
             ::margintune::quadrature::write_bench $spec $out
+            ::margintune::bank::write_bench $out
             ::margintune::magic::views $spec $out
+            ::margintune::bank_layout::views $spec $out
         }
-        check  { set result [::margintune::core::check $spec $out $reduced] }
+        check  {
+            set result [::margintune::core::check $spec $out $reduced]
+            ::margintune::bank::measure $spec $out [file join $out check]
+        }
         quad   { set result [::margintune::quadrature::run $spec $out] }
         report { ::margintune::report::write $spec $out }
     }

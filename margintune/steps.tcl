@@ -1,14 +1,15 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size spiral views check quad report}
+    variable order {gmid size bank spiral views check quad report}
 
     # the earlier results each step reads
     variable needs {
         gmid   {}
         size   {gmid}
+        bank   {size}
         spiral {size}
-        views  {size spiral}
-        check  {size spiral views}
+        views  {size bank spiral}
+        check  {size bank spiral views}
         quad   {size spiral views}
         report {size spiral check quad}
     }
