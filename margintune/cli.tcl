@@ -51,6 +51,7 @@ proc ::margintune::cli::step {name spec options} {
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
         size   { ::margintune::core::size $spec $out }
+        varactor { ::margintune::varactor::size $spec $out }
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out

@@ -1,15 +1,16 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size spiral views check report}
+    variable order {gmid size varactor spiral views check report}
 
     # the earlier results each step reads
     variable needs {
-        gmid   {}
-        size   {gmid}
-        spiral {size}
-        views  {size spiral}
-        check  {size spiral views}
-        report {size spiral check}
+        gmid     {}
+        size     {gmid}
+        varactor {size}
+        spiral   {size}
+        views    {size spiral varactor}
+        check    {size spiral views varactor}
+        report   {size spiral check varactor}
     }
 }
 

@@ -12,6 +12,7 @@ namespace eval ::margintune::tank {
         mim_spread        0.10
         varactor_mid      100e-15
         varactor_q        20
+        varactor_margin   1.35
         wiring            170e-15
         device_share      0.5
         dac_allowance     0.15
