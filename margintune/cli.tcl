@@ -55,17 +55,28 @@ proc ::margintune::cli::step {name spec options} {
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::varactor::views $spec $out
             ::margintune::core::write_benches $spec $out
             ::margintune::magic::views $spec $out
+            ::margintune::varactor_layout::views $spec $out
         }
-        check  { set result [::margintune::core::check $spec $out $reduced] }
+        check  {
+            set result [::margintune::core::check $spec $out $reduced]
+            set varactor [::margintune::varactor::check $spec $out]
+        }
         report { ::margintune::report::write $spec $out }
     }
     ::margintune::steps::record $spec $out $name
 
     # a miss that is not listed fails the step after its results are kept
     if {$name eq "check"} {
-        set unlisted [::margintune::core::unlisted $result [listed_misses]]
+        set listed [listed_misses]
+        set unlisted [::margintune::core::unlisted $result $listed]
+        dict for {name details} [::margintune::varactor::misses $varactor] {
+            if {![dict exists $listed $name]} {
+                lappend unlisted "$name ([join $details {, }])"
+            }
+        }
         if {[llength $unlisted]} {
             fail "check: [llength $unlisted] comparisons miss and are not listed in tests/misses: [join $unlisted {; }]"
         }

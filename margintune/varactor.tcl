@@ -76,27 +76,28 @@ proc ::margintune::varactor::unit_lines {name fingers out suffix {extra ""}} {
     }
 }
 
-# The control section shared by the unit sweeps and the cell's bench. At
-# each VTUNE point the AC capacitance of OUTP, then the transient with the
-# differential swing, read from the fundamental of the current over whole
-# periods. A second pair of sources (rf) is read when the deck has one.
-proc ::margintune::varactor::control {vdd swing {rf 0}} {
+# The control section shared by the unit sweeps and the cell's bench, which
+# set vtop and amplitude with .csparam. At each VTUNE point the AC
+# capacitance of OUTP, then the transient with the differential swing, read
+# from the fundamental of the current over whole periods. A second pair of
+# sources (rf) is read when the deck has one.
+proc ::margintune::varactor::control {{rf 0}} {
     variable frequency
     variable points
     variable periods
     variable read_periods
     variable time_step
-    set stop [expr {$periods / $frequency}]
-    set from [expr {($periods - $read_periods) / $frequency}]
-    set amplitude [expr {$swing / 2.0}]
-    set last [expr {$points - 1}]
+    set stop [format %.9g [expr {$periods / $frequency}]]
+    set from [format %.9g [expr {($periods - $read_periods) / $frequency}]]
+    set span [format %.9g [expr {$read_periods / $frequency}]]
+    set f [format %.6g $frequency]
     set text ".control\n"
-    append text "let w = 2*pi*[format %.6g $frequency]\n"
+    append text "let w = 2*pi*$f\n"
     append text "let index = 0\n"
     append text "while index < $points\n"
-    append text "  let vt = index*[format %.6g $vdd]/$last\n"
+    append text "  let vt = index*vtop/[expr {$points - 1}]\n"
     append text "  alter vt dc = \$&vt\n"
-    append text "  ac lin 1 [format %.6g $frequency] [format %.6g $frequency]\n"
+    append text "  ac lin 1 $f $f\n"
     append text "  let y = -i(vp)\n"
     append text "  let c_ac = imag(y)/w\n"
     append text "  let q_ac = imag(y)/real(y)\n"
@@ -110,12 +111,12 @@ proc ::margintune::varactor::control {vdd swing {rf 0}} {
         append text "  echo c_rf_\$&index = \$&c_rf\n"
         append text "  echo q_rf_\$&index = \$&q_rf\n"
     }
-    append text "  tran [format %.6g $time_step] [format %.6g $stop] 0 [format %.6g $time_step]\n"
+    append text "  tran [format %.6g $time_step] $stop 0 [format %.6g $time_step]\n"
     append text "  let ic = -i(vp)*cos(w*time)\n"
     append text "  let is = -i(vp)*sin(w*time)\n"
-    append text "  meas tran a1 integ ic from=[format %.9g $from] to=[format %.9g $stop]\n"
-    append text "  meas tran b1 integ is from=[format %.9g $from] to=[format %.9g $stop]\n"
-    append text "  let c_tran = 2*a1/[format %.9g [expr {$stop - $from}]]/([format %.6g $amplitude]*w)\n"
+    append text "  meas tran a1 integ ic from=$from to=$stop\n"
+    append text "  meas tran b1 integ is from=$from to=$stop\n"
+    append text "  let c_tran = 2*a1/$span/(amplitude*w)\n"
     append text "  let q_tran = a1/b1\n"
     append text "  echo c_tran_\$&index = \$&c_tran\n"
     append text "  echo q_tran_\$&index = \$&q_tran\n"
@@ -127,35 +128,36 @@ proc ::margintune::varactor::control {vdd swing {rf 0}} {
     return $text
 }
 
-# sources shared by the unit sweeps and the cell's bench
-proc ::margintune::varactor::sources {vdd vcm swing {suffix ""}} {
-    variable frequency
-    set amplitude [format %.6g [expr {$swing / 2.0}]]
-    set f [format %.6g $frequency]
-    set vcm [format %.4f $vcm]
-    return [list \
-        "Vp$suffix outp$suffix 0 dc $vcm ac 1 sin($vcm $amplitude $f 0 0 0)" \
-        "Vn$suffix outn$suffix 0 dc $vcm ac 1 180 sin($vcm $amplitude $f 0 0 180)"]
+# the corner, the common mode and the swing, as the bench and the unit decks read them
+proc ::margintune::varactor::corner_include {corner vcm swing} {
+    set lines [list [::margintune::spec::libraries $corner] ".temp [dict get $corner temp]"]
+    lappend lines [format ".param vdd=%.4f vcm=%.4f amplitude=%.6g" [dict get $corner vdd] $vcm [expr {$swing / 2.0}]]
+    lappend lines [format ".csparam vtop=%.4f amplitude=%.6g" [dict get $corner vdd] [expr {$swing / 2.0}]]
+    return "[join $lines \n]\n"
 }
 
-proc ::margintune::varactor::corner_lines {corner} {
-    return [list [::margintune::spec::libraries $corner] ".temp [dict get $corner temp]"]
+# the two outputs in antiphase about the common mode
+proc ::margintune::varactor::sources {{suffix ""}} {
+    variable frequency
+    set f [format %.6g $frequency]
+    return [list \
+        "Vp$suffix outp$suffix 0 dc {vcm} ac 1 sin({vcm} {amplitude} $f 0 0 0)" \
+        "Vn$suffix outn$suffix 0 dc {vcm} ac 1 180 sin({vcm} {amplitude} $f 0 0 180)"]
 }
 
 # the unit deck of one form at one corner and swing; the inversion-mode
 # form carries a second pair in the kit's RF mode for its loss
 proc ::margintune::varactor::unit_deck {name corner vcm swing} {
     variable unit_fingers
-    set vdd [dict get $corner vdd]
-    set lines [list "* varactor unit sweep, $name" {*}[corner_lines $corner]]
-    lappend lines "Vdd vdd 0 [format %.4f $vdd]" "Vt vtune 0 dc 0" {*}[sources $vdd $vcm $swing]
-    lappend lines {*}[unit_lines $name $unit_fingers outp p] {*}[unit_lines $name $unit_fingers outn n]
     set rf [expr {$name eq "inversion_nmos"}]
+    set lines [list "* varactor unit sweep, $name" [string trimright [corner_include $corner $vcm $swing]]]
+    lappend lines "Vdd vdd 0 {vdd}" "Vt vtune 0 dc 0" {*}[sources]
+    lappend lines {*}[unit_lines $name $unit_fingers outp p] {*}[unit_lines $name $unit_fingers outn n]
     if {$rf} {
-        lappend lines {*}[sources $vdd $vcm $swing rf]
+        lappend lines {*}[sources rf]
         lappend lines {*}[unit_lines $name $unit_fingers outprf prf " rfmode=1"] {*}[unit_lines $name $unit_fingers outnrf nrf " rfmode=1"]
     }
-    return "[join $lines \n]\n[control $vdd $swing $rf].end\n"
+    return "[join $lines \n]\n[control $rf].end\n"
 }
 
 # the figures of one sweep as lists over the VTUNE points
@@ -421,4 +423,159 @@ proc ::margintune::varactor::sweep_table {spec all} {
         }
     }
     return $text
+}
+
+# device name and the output its gate sits on
+proc ::margintune::varactor::devices {} {
+    return {MV1 OUTP MV2 OUTN}
+}
+
+proc ::margintune::varactor::expected_lines {sizes} {
+    variable ports
+    set lines [list ".subckt varactor [join [lmap port $ports {lindex $port 0}]]"]
+    foreach {name out} [devices] {
+        lappend lines "X$name VTUNE $out VTUNE VSS sg13_lv_nmos w=[micron [dict get $sizes w]] l=[micron [dict get $sizes l]] ng=[dict get $sizes ng] m=1"
+    }
+    lappend lines .ends
+    return $lines
+}
+
+proc ::margintune::varactor::instances {sizes} {
+    set instances {}
+    foreach {name out} [devices] {
+        lappend instances [dict create symbol sg13g2_pr/sg13_lv_nmos.sym name $name \
+            props [list model sg13_lv_nmos spiceprefix X w [micron [dict get $sizes w]] l [micron [dict get $sizes l]] ng [dict get $sizes ng] m 1] \
+            pins [dict create D VTUNE G $out S VTUNE B VSS]]
+    }
+    return $instances
+}
+
+# symbol, schematic and netlist of the cell, and its C-V bench
+proc ::margintune::varactor::views {spec out} {
+    variable ports
+    variable frequency
+    set sizes [read_sizes $out]
+    set folder [file join $out views xschem]
+    set spice [file join $out views netlist varactor.spice]
+    file mkdir $folder
+    ::margintune::xschem::symbol [file join $folder varactor.sym] varactor $ports
+    ::margintune::xschem::schematic [file join $folder varactor.sch] $ports [instances $sizes]
+    ::margintune::xschem::netlist [file join $folder varactor.sch] $spice 1
+
+    # the netlist must say what LVS expects, line for line
+    set found {}
+    foreach line [split [::margintune::util::read_file $spice] \n] {
+        set line [regsub -all {\s+} [string trim $line] " "]
+        if {[regexp {^(\.subckt|\.ends|X)} $line]} {
+            lappend found $line
+        }
+    }
+    set expected [expected_lines $sizes]
+    if {$found ne $expected} {
+        fail "varactor netlist $spice reads '[join $found {; }]', not '[join $expected {; }]'"
+    }
+
+    set f [format %.6g $frequency]
+    set instances [list \
+        [dict create symbol varactor name Xvar pins {OUTP outp OUTN outn VTUNE vtune VSS 0}] \
+        [dict create symbol vsource name Vt props {value {dc 0}} pins {p vtune m 0}] \
+        [dict create symbol vsource name Vp props [list value "dc {vcm} ac 1 sin({vcm} {amplitude} $f 0 0 0)"] pins {p outp m 0}] \
+        [dict create symbol vsource name Vn props [list value "dc {vcm} ac 1 180 sin({vcm} {amplitude} $f 0 0 180)"] pins {p outn m 0}]]
+    set deck [::margintune::xschem::bench_deck $out tb_varactor_cv $instances [list control ".include corner.inc\n[control]"]]
+    return [list $spice [file join $folder varactor.sym] [file join $folder varactor.sch] $deck]
+}
+
+# the cell's bench at every corner: the plan's two swings and a small one
+proc ::margintune::varactor::check {spec out} {
+    variable swings
+    variable small_swing
+    set design [load $out]
+    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
+    set deck [::margintune::util::read_file [file join $out views decks tb_varactor_cv.spice]]
+    set folder [file join $out check]
+    set jobs {}
+    set keys {}
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        foreach swing [concat $small_swing $swings] {
+            set include [corner_include $corner [common_mode $predictions $name] $swing]
+            lappend jobs [list [file join $folder runs $name.varactor$swing] $deck [expected] [dict create corner.inc $include]]
+            lappend keys [list $name $swing]
+        }
+    }
+    set measured [dict create]
+    foreach key $keys values [::margintune::ngspice::run_pool $jobs] {
+        dict set measured {*}$key [sweep_of $values]
+    }
+    set rows [compare $spec $design $measured]
+    ::margintune::util::write_file [file join $folder varactor.tcl] "# generated by margintune check\n[list measured $measured rows $rows]\n"
+    ::margintune::util::write_file [file join $folder varactor.md] [check_table $rows]
+    puts [check_table $rows]
+    return $rows
+}
+
+# The predicted capacitance, the unit's AC figure scaled to the cell, against
+# the cell's transient at a small swing; the cell's fall with VTUNE at the
+# plan's swings; its least range at the sizing corner against the need.
+proc ::margintune::varactor::compare {spec design measured {tolerance 0.10}} {
+    variable points
+    variable small_swing
+    variable swings
+    variable sizing_corner
+    set middle [expr {($points - 1) / 2}]
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set small [dict get $measured $name $small_swing]
+        foreach {label index} [list 0 0 mid $middle vdd [expr {$points - 1}]] {
+            set predicted [dict get $design predictions $name $label c_ac]
+            set found [lindex [dict get $small c_tran] $index]
+            lappend rows [dict create corner $name figure capacitance vtune $label predicted $predicted measured $found \
+                limit $tolerance pass [::margintune::core::within $predicted $found $tolerance]]
+        }
+        set by_swing [dict create]
+        foreach swing $swings {
+            dict set by_swing $swing [dict get $measured $name $swing]
+        }
+        set problems [rises [dict create $name $by_swing]]
+        lappend rows [dict create corner $name figure falls vtune - predicted 1 measured [expr {[llength $problems] == 0}] \
+            limit 1 pass [expr {[llength $problems] == 0}] details $problems]
+        if {$name eq $sizing_corner} {
+            lassign [least_range $by_swing] swing least
+            lappend rows [dict create corner $name figure range vtune - predicted [dict get $design need] measured $least \
+                limit [dict get $design need] pass [expr {$least >= [dict get $design need]}]]
+        }
+    }
+    return $rows
+}
+
+proc ::margintune::varactor::check_table {rows} {
+    set text "| corner | figure | VTUNE | predicted | ngspice | limit | result |\n|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        dict with row {}
+        switch -- $figure {
+            capacitance {
+                set values [list [format "%.2f fF" [expr {$predicted * 1e15}]] [format "%.2f fF" [expr {$measured * 1e15}]] [format "%.0f %%" [expr {100 * $limit}]]]
+            }
+            range {
+                set values [list [format "%.2f fF" [expr {$predicted * 1e15}]] [format "%.2f fF" [expr {$measured * 1e15}]] [format "at least %.2f fF" [expr {$limit * 1e15}]]]
+            }
+            default {
+                set values [list yes [expr {$measured ? "yes" : "no"}] "no rise"]
+            }
+        }
+        append text "| $corner | $figure | $vtune | [join $values { | }] | [expr {$pass ? "pass" : "miss"}] |\n"
+    }
+    return $text
+}
+
+# failing rows under the names that tests/misses would list them by
+proc ::margintune::varactor::misses {rows} {
+    set found [dict create]
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            dict lappend found varactor-[dict get $row figure]-[dict get $row corner] \
+                [format "VTUNE %s: predicted %.4g, ngspice %.4g" [dict get $row vtune] [dict get $row predicted] [dict get $row measured]]
+        }
+    }
+    return $found
 }
