@@ -111,6 +111,13 @@ proc ::margintune::report::write {spec out} {
     set spiral_result [::margintune::spiral::load $out]
     set quadrature [dict get [::margintune::util::read_dict [file join $out check quadrature.tcl] quadrature] rows]
     set text [body $spec $design $predictions $invariants $measured $spiral_result $quadrature $pending]
+    set varactor [varactor_section $spec [::margintune::varactor::load $out] \
+        [::margintune::util::read_dict [file join $out check varactor.tcl] "varactor check"]]
+    set index [string first "## Not built yet" $text]
+    if {$index < 0} {
+        fail "report: the report has no section 'Not built yet' to put the varactor before"
+    }
+    set text "[string range $text 0 [expr {$index - 1}]]$varactor[string range $text $index end]"
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
     return $path
@@ -285,4 +292,51 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
         append text "The list holds no item.\n"
     }
     return $text
+}
+
+# the forms swept, the choice, the size and the chosen cell at every corner
+proc ::margintune::report::varactor_section {spec design checked} {
+    set sizes [dict get $design sizes]
+    set text "## Varactor\n\n"
+    append text "Three forms are swept per output at every corner, VTUNE from 0 V to VDD at the core's predicted common mode, in AC and in a transient at 2.45 GHz with the plan's differential swings, the capacitance read from the fundamental of the current. A form qualifies when no sample of any sweep lies above the one before. The first qualifying form in the plan's order is chosen, and the plain pMOS is swept only for reference.\n\n"
+    set rows {}
+    foreach name [dict keys [dict get $design qualified]] {
+        set reasons [dict get $design rises $name]
+        lappend rows [list $name [dict get [::margintune::varactor::form $name] label] \
+            [expr {[dict get $design qualified $name] ? "yes" : "no"}] [expr {[llength $reasons] ? "[llength $reasons] rises, the first [lindex $reasons 0]" : "-"}]]
+    }
+    append text [table {form devices "falls at every corner" rises} $rows] \n
+    append text [format "The chosen form is %s with %d fingers of %s by %s on each output, %s in all. The largest step between neighbouring bank codes is one LSB of the bank, %s at the %s corner's MIM factor of %.2f, so the range must reach %s. The predicted least range there over the two swings is %s, and the cell's bench reads %s. The MSB alone is %s, which is not a step between neighbouring codes.\n\n" \
+        [dict get $sizes form] [dict get $sizes ng] [si [expr {[dict get $sizes w] / [dict get $sizes ng]}] m] [si [dict get $sizes l] m] [si [dict get $sizes w] m] \
+        [si [dict get $design step] F] $::margintune::varactor::sizing_corner [dict get $design mim] [si [dict get $design need] F] \
+        [si [dict get $design range] F] [si [cell_range $checked] F] [si [dict get $design msb] F]]
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set entry [dict get $design predictions $name]
+        set row [list $name]
+        foreach label {0 mid vdd} {
+            lappend row [format %.1f [expr {1e15 * [dict get $entry $label c_tran 1.0]}]]
+        }
+        lappend row [format %.1f [expr {1e15 * [dict get $entry range]}]]
+        foreach label {0 mid vdd} {
+            lappend row [format %.0f [dict get $entry $label q_rf]]
+        }
+        lappend rows $row
+    }
+    append text "Predicted per output at 1.0 V differential swing. The range is the least over both swings. The kit's default MOS model reads Q in the hundreds, since its channel is quasi-static and it has no gate resistance, so Q is read from the same unit in the kit's RF mode.\n\n"
+    append text [table {corner "C at 0/fF" "C at VDD/2/fF" "C at VDD/fF" "range/fF" "Q at 0" "Q at VDD/2" "Q at VDD"} $rows] \n
+    set misses [llength [lsearch -all -index end [lmap row [dict get $checked rows] {list [dict get $row pass]}] 0]]
+    append text [format "The cell's bench runs the same sweeps on the cell's netlist. Its transient at a small swing checks the predicted capacitance, and its sweeps at the plan's swings check the fall and the range. %d of %d comparisons miss.\n\n" \
+        $misses [llength [dict get $checked rows]]]
+    append text [::margintune::varactor::check_table [dict get $checked rows]] \n
+    return $text
+}
+
+proc ::margintune::report::cell_range {checked} {
+    foreach row [dict get $checked rows] {
+        if {[dict get $row figure] eq "range"} {
+            return [dict get $row measured]
+        }
+    }
+    fail "report: the varactor check has no range row"
 }

@@ -34,7 +34,7 @@ proc margintune {args} {
 
 test steps-later-1 {the results that rest on a step} -body {
     list [::margintune::steps::later gmid] [::margintune::steps::later size] [::margintune::steps::later views] [::margintune::steps::later report]
-} -result {{size spiral views check report} {spiral views check report} {check report} {}}
+} -result {{size varactor spiral views check report} {varactor spiral views check report} {check report} {}}
 
 test steps-stale-1 {a chain of current results is current} -body {
     set out [file join $base chain]
