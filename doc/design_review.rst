@@ -70,13 +70,20 @@ First review
    * - 6
      - The plain pMOS varactor folds back near VDD/2.
      - B
-     - Not built yet. Varactor capacitance falls monotonically with VTUNE.
-     - Pending: varactor cell and its C-V sweeps.
+     - The varactor step sweeps three forms at every corner and takes the
+       first in the plan's order with no rising sample. The inversion-mode
+       nMOS is chosen (Decisions).
+     - ``margintune varactor`` (``varactor/sweeps.md``); the cell's bench in
+       ``margintune check``; ``tests/varactor.test`` varactor-rise-1 to
+       varactor-choose-2.
    * - 7
      - A varactor range of 1.2 steps gives no overlap at ss_hot.
      - B
-     - Not built yet. Range at least 1.35 times the largest step.
-     - Pending: tune bench.
+     - The varactor is sized for a large-signal range of 1.35 times the
+       largest step between neighbouring codes at ss_hot with MIM wcs. The
+       overlap itself waits for the tune bench.
+     - ``tests/varactor.test`` varactor-range-1 and varactor-build-1; the
+       overlap is pending (tune bench).
    * - 8
      - The ISF linearity tolerance fails near the ISF's zeros.
      - F
@@ -200,6 +207,37 @@ specification one widening by 1.2 % gave 18.02 % at ff_cold (``make``, the
 size step's ``widen`` record in ``design.tcl``). ``tests/core.test``
 core-targets-1 to 4, core-least-span, core-size-current and core-size-band
 cover the checks.
+
+The varactor is an inversion-mode nMOS on each output, gate on the tank,
+source and drain on VTUNE and body on VSS, 17 fingers of 2 um by 0.3 um. The
+varactor step chose it from C-V sweeps of a five-finger unit per output at
+all nine corners, in AC and in a 2.45 GHz transient at 0.6 V and 1.0 V
+differential peak about the core's predicted common mode (``make``,
+``build/qvco/varactor/sweeps.md``). The MIM-coupled pMOS (0.3 um gate, a
+10 um cap_cmim, a bias pair of 0.15 um by 20 um devices) rises at every
+corner. At tt in AC it reads 38.4 fF at 0.3 V and 42.4 fF at VDD/2, where
+both bias devices conduct and their channels load the gate, and 22.2 fF at
+1.1 V and 22.3 fF at VDD, where the pMOS leaves depletion. Its steep part lies
+between 0.7 V and 1.0 V, not at VDD/2. The plain pMOS folds as the plan says,
+14.7 fF at 0 V, 13.6 fF at VDD/2 and 36.5 fF at VDD at tt.
+
+The nMOS falls at every corner and swing, below about 0.4 V in AC and below
+about 0.6 V with the full swing. Per output at ss_hot and 1.0 V swing it
+reads 81.5 fF at VTUNE 0, 39.6 fF at VDD/2 and 37.2 fF at VDD. The least range
+over both swings is 44.3 fF against 41.8 fF needed, 1.35 times one LSB of the
+873 fF bank at the wcs MIM factor of 1.1. The largest step between
+neighbouring codes of a binary bank is one LSB, since the MSB's 496 fF
+replaces fifteen LSBs at the step from code 15 to 16. A range of 1.35 MSBs
+would take about 260 fingers with 565 fF at VDD, more than the tank has at
+its top code. The fixed part, 37 fF to 39 fF, and the 40 fF to 42 fF at VDD/2
+sit inside the plan's 100 fF varactor budget, which the core sizing still
+uses. The kit's default MOS model reads Q above 500, having a quasi-static
+channel and no gate resistance, so Q is read from the same unit in the kit's
+RF mode, 21 at VTUNE 0 and 22 to 28 above it, at or above the budget's 20. The
+cell's netlist keeps the default model, since the kit's symbol passes no RF
+mode. The cell's transient at 0.02 V swing reads about 5 % under the scaled
+unit's AC figure at every corner, inside the check's 10 %. The cell passes
+DRC and LVS in ``signoff run signoff/qvco.toml``.
 
 Review of the changes
 ---------------------

@@ -13,7 +13,17 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`.
+
+The varactor cell puts an inversion-mode nMOS on each tank node, gate on the node, source and drain on VTUNE and body on VSS. Its capacitance falls as VTUNE rises, so the frequency rises with VTUNE.
+
+| port | function |
+|---|---|
+| OUTP, OUTN | tank nodes |
+| VTUNE | analog tuning, 0 V to VDD |
+| VSS | ground and substrate |
+
+The bank, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 ## Set-up and use
 
@@ -24,16 +34,17 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `spiral`, `views`, `check` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `varactor`, `spiral`, `views`, `check` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate`, `pnoise` and `quad` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
 | gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
 | size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
+| varactor | size | `varactor/` | C-V sweeps of three varactor forms at every corner in AC and in a 2.45 GHz transient, the choice of the form that falls with VTUNE everywhere, its size for 1.35 bank steps of range at ss_hot, and its C and Q at VTUNE 0, VDD/2 and VDD at every corner |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
-| views | size, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
-| check | size, spiral, views | `check/` | the core benches at every corner and the predicted figures against ngspice |
-| report | size, spiral, check | `report/` | the sizing report |
+| views | size, spiral, varactor | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core and the varactor |
+| check | size, spiral, views, varactor | `check/` | the core and varactor benches at every corner and the predicted figures against ngspice |
+| report | size, spiral, check, varactor | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` exits non-zero when a comparison misses and `tests/misses` does not list it.
 
