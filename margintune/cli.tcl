@@ -50,19 +50,23 @@ proc ::margintune::cli::step {name spec options} {
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
         size   { ::margintune::core::size $spec $out }
+        varactor { ::margintune::varactor::size $spec $out }
         bank   { ::margintune::bank::size $spec $out }
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::varactor::views $spec $out
             ::margintune::bank::views $out [file join $out views xschem]
             ::margintune::core::write_benches $spec $out
             ::margintune::quadrature::write_bench $spec $out
             ::margintune::bank::write_bench $out
             ::margintune::magic::views $spec $out
+            ::margintune::varactor_layout::views $spec $out
             ::margintune::bank_layout::views $spec $out
         }
         check  {
             set result [::margintune::core::check $spec $out $reduced]
+            set varactor [::margintune::varactor::check $spec $out]
             ::margintune::bank::measure $spec $out [file join $out check]
         }
         quad   { set result [::margintune::quadrature::run $spec $out] }
@@ -72,7 +76,7 @@ proc ::margintune::cli::step {name spec options} {
 
     # a miss that is not listed fails the step after its results are kept
     if {$name eq "check"} {
-        set unlisted [unlisted [::margintune::core::misses $result]]
+        set unlisted [unlisted [dict merge [::margintune::core::misses $result] [::margintune::varactor::misses $varactor]]]
         if {[llength $unlisted]} {
             fail "check: [llength $unlisted] comparisons miss and are not listed in tests/misses: [join $unlisted {; }]"
         }

@@ -1,17 +1,18 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size bank spiral views check quad report}
+    variable order {gmid size varactor bank spiral views check quad report}
 
     # the earlier results each step reads
     variable needs {
-        gmid   {}
-        size   {gmid}
-        bank   {size}
-        spiral {size}
-        views  {size bank spiral}
-        check  {size bank spiral views}
-        quad   {size spiral views}
-        report {size spiral check quad}
+        gmid     {}
+        size     {gmid}
+        varactor {size}
+        bank     {size}
+        spiral   {size}
+        views    {size varactor bank spiral}
+        check    {size varactor bank spiral views}
+        quad     {size spiral views}
+        report   {size varactor spiral check quad}
     }
 }
 

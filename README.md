@@ -13,7 +13,7 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 The second cell is the bank, a differential 5-bit binary-weighted switched MIM capacitor bank, one for each core.
 
@@ -25,6 +25,14 @@ The second cell is the bank, a differential 5-bit binary-weighted switched MIM c
 
 Each bit has 2^k MIM units from each output to a bottom-plate node, an nMOS switch between the two nodes, nMOS pull-downs and long pMOS pull-ups on each node, and two inverters that make the complement of its code bit and drive the gates. A bit that is on has its bottom plates at ground, one that is off at VDD, so the switch's junctions are reverse-biased. The switch, pull-down and pull-up widths double from bit to bit as the units do, so every bit has the same Q. The array holds 8 rows of 8 columns, columns alternating OUTP and OUTN, rows in the order 4 3 4 2 (1 0) 4 3 4 from the top, with the two units of bit 1, the unit of bit 0 and one empty slot for each output in the middle row. The bank step writes its sizes and its predicted capacitance and Q of each output at every code and corner to `build/qvco/bank/bank.md`.
 
+The varactor cell puts an inversion-mode nMOS on each tank node, gate on the node, source and drain on VTUNE and body on VSS. Its capacitance falls as VTUNE rises, so the frequency rises with VTUNE.
+
+| port | function |
+|---|---|
+| OUTP, OUTN | tank nodes |
+| VTUNE | analog tuning, 0 V to VDD |
+| VSS | ground and substrate |
+
 ## Set-up and use
 
 On a fresh machine with the tools below installed, two commands do all the set-up and work.
@@ -34,18 +42,19 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `bank`, `spiral`, `views`, `check`, `quad` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `varactor`, `bank`, `spiral`, `views`, `check`, `quad` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
 | gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
 | size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
+| varactor | size | `varactor/` | C-V sweeps of three varactor forms at every corner in AC and in a 2.45 GHz transient, the choice of the form that falls with VTUNE everywhere, its size for 1.35 bank steps of range at ss_hot, and its C and Q at VTUNE 0, VDD/2 and VDD at every corner |
 | bank | size | `bank/` | MIM unit, switch, pull-down and pull-up sizes from the devices characterised at every corner, and the predicted capacitance and Q of each output at all 32 codes, checked for the span at the lowest-capacitance corner, each bit's step over the lower steps, a Q of 30 and the varactor's range |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
-| views | size, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core and the bank |
-| check | size, bank, spiral, views | `check/` | the core benches and the bank bench at every corner, the core's predicted figures against ngspice |
+| views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor and the bank |
+| check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
 | quad | size, spiral, views | `quad/` | two cores with the coupling network: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, and 30 Monte Carlo samples at tt, ss_hot and ff_cold on one instance per finger |
-| report | size, spiral, check, quad | `report/` | the sizing report |
+| report | size, varactor, spiral, check, quad | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` and `quad` exit non-zero when a comparison or a start misses and `tests/misses` does not list it.
 
