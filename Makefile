@@ -3,7 +3,7 @@ OUT ?= build/qvco
 TCLSH ?= tclsh
 MARGINTUNE = $(TCLSH) bin/margintune
 
-.PHONY: all build views test signoff clean
+.PHONY: all build views montecarlo test signoff clean
 
 # the main job: every step, then the committed views are refreshed from build/
 all: build
@@ -14,6 +14,10 @@ build:
 
 views:
 	$(MARGINTUNE) views --spec $(SPEC) --out $(OUT)
+
+# the quadrature Monte Carlo, which 'run' leaves out
+montecarlo:
+	$(MARGINTUNE) montecarlo --spec $(SPEC) --out $(OUT)
 
 test:
 	$(TCLSH) tests/all.tcl

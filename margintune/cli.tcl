@@ -70,6 +70,7 @@ proc ::margintune::cli::step {name spec options} {
             ::margintune::bank::measure $spec $out [file join $out check]
         }
         quad   { set result [::margintune::quadrature::run $spec $out] }
+        montecarlo { ::margintune::quadrature::montecarlo $spec $out }
         report { ::margintune::report::write $spec $out }
     }
     ::margintune::steps::record $spec $out $name
@@ -122,6 +123,9 @@ proc ::margintune::cli::main {arguments} {
         set lock [::margintune::steps::lock [dict get $options out] "margintune $arguments"]
         if {$command eq "run"} {
             foreach name $::margintune::steps::order {
+                if {$name in $::margintune::steps::separate} {
+                    continue
+                }
                 puts "margintune: $name"
                 step $name $spec $options
             }

@@ -7,9 +7,14 @@ namespace eval ::margintune::quadrature {
     variable samples 30
     variable seed 20261223
 
+    # The time step moves the frequency by under 0.1 % and the phase by under
+    # 0.005 degree against 5 ps on these benches. KLU is checked against the
+    # default solver by one run of each step at tt, code 15.
+    variable step 8e-12
+
     # run lengths in cycles of the predicted frequency
-    variable start_cycles 300
-    variable sample_cycles 150
+    variable start_cycles 400
+    variable sample_cycles 400
 
     # the settling rule: two successive windows within the limit
     variable window 10e-9
@@ -91,7 +96,7 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
         [dict create symbol isource name IkickQ props {value {sin(0 {kick} {fkick} 0 2e9 {kphase})}} pins {p qn m qp}]
     set control {.include corner.inc
 .control
-tran 5p $&stop 0 5p
+tran $&step $&stop 0 $&step
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let bias = v(cb)
@@ -105,7 +110,8 @@ echo quadrature_done = 1
 }
 
 # the corner's models, with their mismatch sections for a Monte Carlo sample
-proc ::margintune::quadrature::include {spec out name prediction plan fill load code start cycles mismatch} {
+proc ::margintune::quadrature::include {spec out name prediction plan fill load code start cycles mismatch {klu 1}} {
+    variable step
     set corner [::margintune::spec::corner $spec $name]
     set stated [::margintune::quad::target [dict get $spec sequence]]
     set phase [dict get {stated -1 reverse 1 neutral 0} $start]
@@ -121,7 +127,10 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [dict get $prediction current]]
     lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
         [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim]] $frequency [expr {$phase * $stated}]]
-    lappend lines [format ".csparam stop=%.4e" [expr {$cycles / $frequency}]]
+    lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] $step]
+    if {$klu} {
+        lappend lines ".option klu"
+    }
     return "[join $lines \n]\n"
 }
 
@@ -137,23 +146,21 @@ proc ::margintune::quadrature::deck {out {per_finger 0}} {
     return $text
 }
 
-# every start at every corner and code, and the Monte Carlo at the locked corners
-proc ::margintune::quadrature::jobs {spec out} {
-    variable codes
-    variable starts
-    variable locked
-    variable samples
-    variable seed
-    variable start_cycles
-    variable sample_cycles
+# the bench's common inputs
+proc ::margintune::quadrature::inputs {out} {
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set design [::margintune::util::read_dict [file join $out size design.tcl] design]
-    set plan [dict get $design plan]
-    set fill [dict get $predictions fill]
-    set load [::margintune::tank::budget wiring]
+    return [list $predictions [dict get $design plan] [dict get $predictions fill] [::margintune::tank::budget wiring]]
+}
+
+# every start at every corner and code, and the solver check
+proc ::margintune::quadrature::start_jobs {spec out} {
+    variable codes
+    variable starts
+    variable start_cycles
+    lassign [inputs $out] predictions plan fill load
     set folder [file join $out quad runs]
     set schematic [deck $out]
-    set fingers [deck $out 1]
     set jobs {}
     set keys {}
     foreach name [dict get $spec corners] {
@@ -166,26 +173,43 @@ proc ::margintune::quadrature::jobs {spec out} {
             }
         }
     }
+    set name [lindex [dict get $spec corners] 0]
+    set include [include $spec $out $name [dict get $predictions corner $name] $plan $fill $load 15 stated $start_cycles 0 0]
+    lappend jobs [list [file join $folder $name.15.stated.default] $schematic {quadrature_done coupling_bias} [dict create corner.inc $include]]
+    lappend keys [list solver $name 15 stated]
+    return [list $jobs $keys]
+}
+
+# 30 samples at each locked corner on one instance per finger, and the same
+# seeds at the first on one instance per device, for comparison only
+proc ::margintune::quadrature::sample_jobs {spec out} {
+    variable locked
+    variable samples
+    variable seed
+    variable sample_cycles
+    lassign [inputs $out] predictions plan fill load
+    set folder [file join $out montecarlo runs]
+    set schematic [deck $out]
+    set fingers [deck $out 1]
+    set jobs {}
+    set keys {}
     foreach name $locked {
         if {$name ni [dict get $spec corners]} {
-            fail "quad: the Monte Carlo needs corner '$name' in the specification's list"
+            fail "montecarlo: the Monte Carlo needs corner '$name' in the specification's list"
         }
-        set prediction [dict get $predictions corner $name]
-        set include [include $spec $out $name $prediction $plan $fill $load 15 stated $sample_cycles 1]
+        set include [include $spec $out $name [dict get $predictions corner $name] $plan $fill $load 15 stated $sample_cycles 1]
         for {set index 0} {$index < $samples} {incr index} {
             set sample_seed [expr {$seed + $index}]
             lappend jobs [list [file join $folder $name.sample$index] $fingers {quadrature_done} [dict create corner.inc $include] $sample_seed]
-            lappend keys [list sample $name $index $sample_seed]
+            lappend keys [list $name $index $sample_seed]
         }
     }
-
-    # the same seeds at tt on one instance per device, for comparison only
     set name [lindex $locked 0]
     set include [include $spec $out $name [dict get $predictions corner $name] $plan $fill $load 15 stated $sample_cycles 1]
     for {set index 0} {$index < $samples} {incr index} {
         set sample_seed [expr {$seed + $index}]
         lappend jobs [list [file join $folder $name.device$index] $schematic {quadrature_done} [dict create corner.inc $include] $sample_seed]
-        lappend keys [list sample "$name, one instance per device" $index $sample_seed]
+        lappend keys [list "$name, one instance per device" $index $sample_seed]
     }
     return [list $jobs $keys]
 }
@@ -198,33 +222,75 @@ proc ::margintune::quadrature::measure {spec rundir} {
 }
 
 # A start that does not settle is a row with no phase, so that it is listed as
-# a miss with the others; a sample that does not settle fails the step.
+# a miss with the others.
 proc ::margintune::quadrature::run {spec out} {
-    lassign [jobs $spec $out] jobs keys
+    lassign [start_jobs $spec $out] jobs keys
     file delete -force [file join $out quad runs]
     set results [::margintune::ngspice::run_pool $jobs]
     set starts {}
-    set samples [dict create]
     foreach key $keys job $jobs result $results {
         set rundir [lindex $job 0]
-        if {[lindex $key 0] eq "start"} {
-            lassign $key - name code start
-            set row [dict create corner $name code $code start $start coupling_bias [dict get $result coupling_bias]]
-            if {[catch {measure $spec $rundir} measured]} {
-                dict set row settled 0
-                dict set row reason $measured
-                dict set row sense 0
-            } else {
-                set row [dict merge $row $measured]
-            }
+        lassign $key kind name code start
+        set row [dict create corner $name code $code start $start coupling_bias [dict get $result coupling_bias]]
+        if {[catch {measure $spec $rundir} measured]} {
+            dict set row settled 0
+            dict set row reason $measured
+            dict set row sense 0
+        } else {
+            set row [dict merge $row $measured]
+        }
+        if {$kind eq "start"} {
             lappend starts $row
         } else {
-            lassign $key - name index sample_seed
-            if {[catch {measure $spec $rundir} measured]} {
-                fail "quad: Monte Carlo sample $index at $name (seed $sample_seed, $rundir): $measured"
-            }
-            dict lappend samples $name [dict merge [dict create seed $sample_seed] $measured]
+            set reference $row
         }
+    }
+    set solver [solver_check $starts $reference]
+    set folder [file join $out quad]
+    ::margintune::util::write_file [file join $folder starts.tcl] "# generated by margintune quad\n[list rows $starts solver $solver]\n"
+    ::margintune::util::write_file [file join $folder quadrature.md] [start_table $starts]
+    puts [start_table $starts]
+    return [dict create starts $starts solver $solver]
+}
+
+# The kit's .spiceinit warns that KLU does not serve every simulation, so one
+# start is run again with the default solver and must agree.
+proc ::margintune::quadrature::solver_check {starts reference} {
+    set found ""
+    foreach row $starts {
+        if {[dict get $row corner] eq [dict get $reference corner] && [dict get $row code] == 15 && [dict get $row start] eq "stated"} {
+            set found $row
+        }
+    }
+    if {$found eq ""} {
+        fail "quad: no start at [dict get $reference corner], code 15, stated to compare the solvers on"
+    }
+    foreach item [list $found $reference] {
+        if {![dict exists $item phase]} {
+            fail "quad: a run of the solver check did not settle: [dict get $item reason]"
+        }
+    }
+    set phase [expr {abs([::margintune::quad::wrap [expr {[dict get $found phase] - [dict get $reference phase]}]])}]
+    set frequency [expr {abs([dict get $found frequency] / [dict get $reference frequency] - 1.0)}]
+    if {$phase > 0.01 || $frequency > 1e-3} {
+        fail [format "quad: KLU and the default solver differ by %.4f degree and %.4f %% at %s, code 15" $phase [expr {100 * $frequency}] [dict get $found corner]]
+    }
+    return [dict create phase $phase frequency $frequency]
+}
+
+# Every sample must settle; one that does not fails the step.
+proc ::margintune::quadrature::montecarlo {spec out} {
+    lassign [sample_jobs $spec $out] jobs keys
+    file delete -force [file join $out montecarlo runs]
+    set results [::margintune::ngspice::run_pool $jobs]
+    set samples [dict create]
+    foreach key $keys job $jobs {
+        lassign $key name index sample_seed
+        set rundir [lindex $job 0]
+        if {[catch {measure $spec $rundir} measured]} {
+            fail "montecarlo: sample $index at $name (seed $sample_seed, $rundir): $measured"
+        }
+        dict lappend samples $name [dict merge [dict create seed $sample_seed] $measured]
     }
     set summary [dict create]
     dict for {name list} $samples {
@@ -236,13 +302,11 @@ proc ::margintune::quadrature::run {spec out} {
             amplitude_rms [::margintune::quad::rms $list amplitude_error] \
             settled_worst [dict get [::margintune::quad::worst $list settled] settled]]
     }
-    set folder [file join $out quad]
-    ::margintune::util::write_file [file join $folder starts.tcl] "# generated by margintune quad\n[list rows $starts]\n"
-    ::margintune::util::write_file [file join $folder montecarlo.tcl] "# generated by margintune quad\n[list samples $samples summary $summary]\n"
-    ::margintune::util::write_file [file join $folder quadrature.md] "[start_table $starts]\n[sample_table $summary]"
-    puts [start_table $starts]
+    set folder [file join $out montecarlo]
+    ::margintune::util::write_file [file join $folder montecarlo.tcl] "# generated by margintune montecarlo\n[list samples $samples summary $summary]\n"
+    ::margintune::util::write_file [file join $folder montecarlo.md] [sample_table $summary]
     puts [sample_table $summary]
-    return [dict create starts $starts summary $summary]
+    return [dict create samples $samples summary $summary]
 }
 
 proc ::margintune::quadrature::start_table {rows} {

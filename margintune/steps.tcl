@@ -1,6 +1,9 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size varactor bank spiral views check quad report}
+    variable order {gmid size varactor bank spiral views check quad report montecarlo}
+
+    # steps that 'run' leaves out, run on their own
+    variable separate {montecarlo}
 
     # the earlier results each step reads
     variable needs {
@@ -13,6 +16,7 @@ namespace eval ::margintune::steps {
         check    {size varactor bank spiral views}
         quad     {size spiral views}
         report   {size varactor spiral check quad}
+        montecarlo {size spiral views}
     }
 }
 

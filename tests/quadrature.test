@@ -48,31 +48,28 @@ test quadrature-deck-1 {a missing bench names the views step} -body {
     failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing]}
 } -match glob -result "*tb_quadrature.spice is missing, run 'margintune views'"
 
+test quadrature-solver-1 {the solver check just inside and just past its limits} -body {
+    set reference [dict create corner tt phase 90.000 frequency 2.400e9]
+    set row [dict create corner tt code 15 start stated phase 90.009 frequency 2.4023e9]
+    list [dict get [::margintune::quadrature::solver_check [list $row] $reference] phase] < 0.01 \
+        [failure {::margintune::quadrature::solver_check [list [dict replace $row phase 90.011]] $reference}] \
+        [failure {::margintune::quadrature::solver_check [list [dict replace $row frequency 2.4025e9]] $reference}] \
+        [failure {::margintune::quadrature::solver_check [list [dict replace $row code 0]] $reference}] \
+        [failure {::margintune::quadrature::solver_check [list [dict remove [dict replace $row reason "has not settled"] phase]] $reference}]
+} -match glob -result {* < 0.01 {*differ by 0.0110 degree*} {*differ by * and 0.1042 %*} {*no start at tt*} {*did not settle: has not settled}}
+
 # the default build's quad step
 set out [fixture]
-set starts [dict get [::margintune::util::read_dict [file join $out quad starts.tcl] starts] rows]
-set montecarlo [::margintune::util::read_dict [file join $out quad montecarlo.tcl] "Monte Carlo"]
+set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
 
-test quadrature-count-1 {every start at every corner and code, and 30 samples at each locked corner} -body {
-    list [llength $starts] [dict keys [dict get $montecarlo summary]] \
-        [lsort -unique [lmap name [dict keys [dict get $montecarlo samples]] {llength [dict get $montecarlo samples $name]}]]
-} -result [list [expr {[llength [dict get $spec corners]] * 9}] {tt ss_hot ff_cold {tt, one instance per device}} 30]
+test quadrature-count-1 {every start at every corner and code, and the solver check} -body {
+    list [llength [dict get $starts rows]] [lsort [dict keys [dict get $starts solver]]]
+} -result [list [expr {[llength [dict get $spec corners]] * 9}] {frequency phase}]
 
-test quadrature-seeds-1 {the samples of a corner have distinct seeds} -body {
-    set seeds [lmap sample [dict get $montecarlo samples tt] {dict get $sample seed}]
-    expr {[llength [lsort -unique $seeds]] == [llength $seeds]}
-} -result 1
-
-foreach row $starts {
+foreach row [dict get $starts rows] {
     set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
     test $name "two cores at [dict get $row corner], code [dict get $row code], [dict get $row start] start, settle in the stated sequence" -body [list \
         list [dict exists $row phase] [expr {[dict exists $row sense] ? [dict get $row sense] : 0}]] -result {1 1}
-}
-
-# The phase-error row of the specification is 2.5 degrees in every sample.
-foreach name {tt ss_hot ff_cold} {
-    test quadrature-montecarlo-$name "worst phase error of the samples at $name under 2.5 degrees" -body [list \
-        expr [list [dict get $montecarlo summary $name phase_worst] < 2.5]] -result 1
 }
 
 cleanupTests

@@ -42,7 +42,7 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `varactor`, `bank`, `spiral`, `views`, `check`, `quad` or `report`, or `run` for all of them in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `varactor`, `bank`, `spiral`, `views`, `check`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
@@ -53,7 +53,8 @@ make test     # the tool's tests; the last line reads 'N passed, N failed'
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
 | views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor and the bank |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
-| quad | size, spiral, views | `quad/` | two cores with the coupling network: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, and 30 Monte Carlo samples at tt, ss_hot and ff_cold on one instance per finger |
+| quad | size, spiral, views | `quad/` | two cores with the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each, and one start again without KLU |
+| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with one instance per finger, and the same seeds at tt on one instance per device; `run` leaves it out, `make montecarlo` runs it |
 | report | size, varactor, spiral, check, quad | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` and `quad` exit non-zero when a comparison or a start misses and `tests/misses` does not list it.
