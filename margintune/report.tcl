@@ -110,7 +110,7 @@ proc ::margintune::report::write {spec out} {
     set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
     set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
-    set quadrature [dict create starts [dict get $starts rows] solver [dict get $starts solver] \
+    set quadrature [dict create starts [dict get $starts rows] \
         montecarlo_missing [::margintune::steps::stale $spec $out montecarlo]]
     if {[dict get $quadrature montecarlo_missing] eq ""} {
         dict set quadrature montecarlo [::margintune::util::read_dict [file join $out montecarlo montecarlo.tcl] "Monte Carlo"]
@@ -294,8 +294,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
 proc ::margintune::report::quadrature_text {spec quadrature} {
     set text "Two cores with ideal tail sources, the spiral model and ideal bench capacitors, coupled through the network of kit parts (cap_cmim coupling capacitors, rhigh bias resistors and divider), start from decaying current kicks in the stated sequence, in the reverse one and in phase (neutral) at every corner of the list and at codes [join $::margintune::quadrature::codes {, }]. Each runs $::margintune::quadrature::start_cycles cycles of the predicted frequency. The phase is the fundamental's by a DFT over the whole periods of successive [format %.0f [expr {$::margintune::quadrature::window * 1e9}]] ns windows, and a run has settled at the end of the first window whose phase agrees with the window before within $::margintune::quadrature::limit degree. A start settles in the stated sequence when it has settled with a sense of +1.\n\n"
     append text [::margintune::quadrature::start_table [dict get $quadrature starts]] \n
-    append text [format "Every start runs in 8 ps steps with KLU. The stated start at tt, code 15, run again with the default solver differs by %.4f degree and %.4f %% of frequency.\n\n" \
-        [dict get $quadrature solver phase] [expr {100 * [dict get $quadrature solver frequency]}]]
+    append text "Every start runs in 8 ps steps with the default solver.\n\n"
     if {[dict get $quadrature montecarlo_missing] ne ""} {
         append text "The Monte Carlo is a step of its own, which 'margintune run' leaves out because its cost does not fit the CI budget yet. It has not run on this build: [dict get $quadrature montecarlo_missing].\n\n"
         return $text
@@ -303,6 +302,9 @@ proc ::margintune::report::quadrature_text {spec quadrature} {
     set summary [dict get $quadrature montecarlo summary]
     append text "The Monte Carlo runs $::margintune::quadrature::samples samples at each of [join $::margintune::quadrature::locked {, }] with the kit's mismatch sections, code 15, a stated start of $::margintune::quadrature::sample_cycles cycles and fixed seeds, on the two-core bench written with one instance per finger. The kit draws mismatch once per instance and Magic extracts one device per finger, so this is the form that the sign-off simulates. The last row takes the same seeds on the schematic with one multi-finger instance per device, which carries the whole length error of each device in one draw and so overstates the phase error. Every sample must settle.\n\n"
     append text [::margintune::quadrature::sample_table $summary] \n
+    set solver [dict get $quadrature montecarlo solver]
+    append text [format "The samples run in 8 ps steps with KLU. The first sample at %s run again with the default solver differs by %.4f degree and %.4f %% of frequency.\n\n" \
+        [lindex $::margintune::quadrature::locked 0] [dict get $solver phase] [expr {100 * [dict get $solver frequency]}]]
     return $text
 }
 

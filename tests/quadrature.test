@@ -49,22 +49,21 @@ test quadrature-deck-1 {a missing bench names the views step} -body {
 } -match glob -result "*tb_quadrature.spice is missing, run 'margintune views'"
 
 test quadrature-solver-1 {the solver check just inside and just past its limits} -body {
-    set reference [dict create corner tt phase 90.000 frequency 2.400e9]
-    set row [dict create corner tt code 15 start stated phase 90.009 frequency 2.4023e9]
-    list [dict get [::margintune::quadrature::solver_check [list $row] $reference] phase] < 0.01 \
-        [failure {::margintune::quadrature::solver_check [list [dict replace $row phase 90.011]] $reference}] \
-        [failure {::margintune::quadrature::solver_check [list [dict replace $row frequency 2.4025e9]] $reference}] \
-        [failure {::margintune::quadrature::solver_check [list [dict replace $row code 0]] $reference}] \
-        [failure {::margintune::quadrature::solver_check [list [dict remove [dict replace $row reason "has not settled"] phase]] $reference}]
-} -match glob -result {* < 0.01 {*differ by 0.0110 degree*} {*differ by * and 0.1042 %*} {*no start at tt*} {*did not settle: has not settled}}
+    set reference [dict create seed 1 phase 90.000 frequency 2.400e9]
+    set sample [dict create seed 1 phase 90.009 frequency 2.4023e9]
+    list [expr {[dict get [::margintune::quadrature::solver_check $sample $reference] phase] < 0.01}] \
+        [failure {::margintune::quadrature::solver_check [dict replace $sample phase 90.011] $reference}] \
+        [failure {::margintune::quadrature::solver_check [dict replace $sample frequency 2.4025e9] $reference}] \
+        [failure {::margintune::quadrature::solver_check [dict replace $sample phase 89.989] $reference}]
+} -match glob -result {1 {*differ by 0.0110 degree*} {*differ by * and 0.1042 %*} {*differ by 0.0110 degree*}}
 
 # the default build's quad step
 set out [fixture]
 set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
 
-test quadrature-count-1 {every start at every corner and code, and the solver check} -body {
-    list [llength [dict get $starts rows]] [lsort [dict keys [dict get $starts solver]]]
-} -result [list [expr {[llength [dict get $spec corners]] * 9}] {frequency phase}]
+test quadrature-count-1 {every start at every corner and code} -body {
+    llength [dict get $starts rows]
+} -result [expr {[llength [dict get $spec corners]] * 9}]
 
 foreach row [dict get $starts rows] {
     set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
