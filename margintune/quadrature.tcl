@@ -322,11 +322,11 @@ proc ::margintune::quadrature::sample_table {summary} {
 proc ::margintune::quadrature::misses {starts} {
     set found [dict create]
     foreach row $starts {
+        set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
         if {![dict exists $row phase]} {
-            dict set found quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start] [dict get $row reason]
+            dict lappend found $name [regsub {^margintune: quadrature: } [dict get $row reason] ""]
         } elseif {[dict get $row sense] != 1} {
-            dict set found quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start] \
-                [format "sense %+d at %.1f degrees" [dict get $row sense] [dict get $row phase]]
+            dict lappend found $name [format "sense %+d at %.1f degrees" [dict get $row sense] [dict get $row phase]]
         }
     }
     return $found

@@ -42,7 +42,7 @@ test quadrature-misses-1 {a start in the other sequence and one that has not set
         [dict create corner tt code 0 start reverse sense -1 phase -90.4] \
         [dict create corner tt code 0 start neutral settled 0 sense 0 reason "has not settled in 115 ns"]]
     ::margintune::quadrature::misses $rows
-} -result {quadrature-tt-0-reverse {sense -1 at -90.4 degrees} quadrature-tt-0-neutral {has not settled in 115 ns}}
+} -result {quadrature-tt-0-reverse {{sense -1 at -90.4 degrees}} quadrature-tt-0-neutral {{has not settled in 115 ns}}}
 
 test quadrature-deck-1 {a missing bench names the views step} -body {
     failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing]}
