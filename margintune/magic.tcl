@@ -54,6 +54,14 @@ proc ::margintune::magic::um {value} {
     return [format %.3f [expr {$value / 1000.0}]]
 }
 
+proc ::margintune::magic::polygon {layer points} {
+    variable shapes
+    if {[llength $points] < 6 || [llength $points] % 2} {
+        fail "layout: $layer polygon needs three or more x y pairs, got '$points'"
+    }
+    dict lappend shapes $layer $points
+}
+
 proc ::margintune::magic::rect {layer x0 y0 x1 y1} {
     variable shapes
     if {$x1 <= $x0 || $y1 <= $y0} {
@@ -788,7 +796,8 @@ proc ::margintune::magic::core_script {sizes} {
 }
 
 # A Magic script that paints the shapes in the given layer order, labels the
-# ports in the order given and writes CELL.gds. Labels are {net x0 y0 x1 y1
+# ports in the order given and writes CELL.gds. A shape is a rectangle
+# {x0 y0 x1 y1} or a polygon {x y x y ...}. Labels are {net x0 y0 x1 y1
 # layer}, coordinates in nm.
 proc ::margintune::magic::script {cell source comments order shapes labels} {
     foreach layer [dict keys $shapes] {
@@ -810,7 +819,11 @@ proc ::margintune::magic::script {cell source comments order shapes labels} {
         }
         append text "\n# $layer\n"
         foreach box [dict get $shapes $layer] {
-            append text "rect $layer [join [lmap value $box {um $value}]]\n"
+            if {[llength $box] == 4} {
+                append text "rect $layer [join [lmap value $box {um $value}]]\n"
+            } else {
+                append text "polygon $layer [join [lmap value $box {um $value}]]\n"
+            }
         }
     }
 
@@ -849,21 +862,19 @@ proc ::margintune::magic::kit_rc {spec} {
 }
 
 # Magic reports bad layers and commands on stderr and still exits 0, so any
-# stderr line other than the known start-up warning is an error
-proc ::margintune::magic::run {script rc folder {cell core}} {
+# stderr line other than the known start-up warning is an error. Returns the log.
+proc ::margintune::magic::execute {script rc folder name} {
     if {[auto_execok magic] eq ""} {
         fail "layout: magic is not installed"
     }
     file mkdir $folder
-    set gds [file join $folder $cell.gds]
-    file delete -force $gds
     set here [pwd]
     cd $folder
     set code [catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null \
-        >$cell.magic.log 2>$cell.magic.err} message]
+        >$name.magic.log 2>$name.magic.err} message]
     cd $here
-    set log [::margintune::util::read_file [file join $folder $cell.magic.log]]
-    set errors [::margintune::util::read_file [file join $folder $cell.magic.err]]
+    set log [::margintune::util::read_file [file join $folder $name.magic.log]]
+    set errors [::margintune::util::read_file [file join $folder $name.magic.err]]
     set problems {}
     foreach line [split $errors \n] {
         if {[string trim $line] ne "" && ![string match "*RLIMIT_NOFILE*" $line]} {
@@ -876,6 +887,13 @@ proc ::margintune::magic::run {script rc folder {cell core}} {
     if {[llength $problems]} {
         fail "layout: magic failed on $script: [join [lrange $problems 0 4] {; }]"
     }
+    return $log
+}
+
+proc ::margintune::magic::run {script rc folder {cell core}} {
+    set gds [file join $folder $cell.gds]
+    file delete -force $gds
+    set log [execute $script $rc $folder $cell]
     if {[string first "margintune: $cell.gds written" $log] < 0 || ![file exists $gds] || [file size $gds] == 0} {
         fail "layout: magic did not write $gds (see [file join $folder $cell.magic.log])"
     }
