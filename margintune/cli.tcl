@@ -54,8 +54,10 @@ proc ::margintune::cli::step {name spec options} {
         spiral { ::margintune::spiral::design $spec $out }
         views  {
             ::margintune::xschem::views $spec $out
+            ::margintune::xschem::spiral_cell $out
             ::margintune::core::write_benches $spec $out
             ::margintune::magic::views $spec $out
+            ::margintune::spiral_layout::views $spec $out
         }
         check  { set result [::margintune::core::check $spec $out $reduced] }
         report { ::margintune::report::write $spec $out }

@@ -633,7 +633,7 @@ proc ::margintune::core::bench_common {spiral tail} {
         [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
         [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cb CN cb VSS 0}] \
         [dict create symbol vsource name Vcoupling props {value {{vcb}}} pins {p cb m 0}] \
-        [dict create symbol spiral name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
+        [dict create symbol spiral_inductor name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
             pins {P outp M outn B 0}] \
         [dict create symbol capa name C1 props {value {{cbank}}} pins {p outp m 0}] \
         [dict create symbol capa name C2 props {value {{cbank}}} pins {p outn m 0}]]
@@ -695,7 +695,7 @@ print g_passive loop_gain g_over_c
     set ac ".include corner.inc\n[loop_gain_control $devices $figures]"
     set instances [bench_common $spiral current]
     lappend instances [dict create symbol isource name Iac props {value {dc 0 ac 1}} pins {p outn m outp}] \
-        [dict create symbol spiral name XL2 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
+        [dict create symbol spiral_inductor name XL2 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
             pins {P sa M sb B 0}] \
         [dict create symbol isource name Iac2 props {value {dc 0 ac 1}} pins {p sb m sa}] \
         [dict create symbol res name Rsa props {value 1e9} pins {P sa M 0}] \
@@ -738,8 +738,8 @@ proc ::margintune::core::quadrature_bench {spiral} {
         [dict create symbol vsource name Vcoupling props {value {{vcb}}} pins {p cb m 0}] \
         [dict create symbol isource name ItailI props {value {{itail}}} pins {p vdd m ti}] \
         [dict create symbol isource name ItailQ props {value {{itail}}} pins {p vdd m tq}] \
-        [dict create symbol spiral name XLI props $shape pins {P ip M in B 0}] \
-        [dict create symbol spiral name XLQ props $shape pins {P qp M qn B 0}]]
+        [dict create symbol spiral_inductor name XLI props $shape pins {P ip M in B 0}] \
+        [dict create symbol spiral_inductor name XLQ props $shape pins {P qp M qn B 0}]]
     foreach node {ip in qp qn} {
         lappend instances [dict create symbol capa name C_$node props {value {{cquad}}} pins [list p $node m 0]]
     }

@@ -862,8 +862,9 @@ proc ::margintune::magic::kit_rc {spec} {
 }
 
 # Magic reports bad layers and commands on stderr and still exits 0, so any
-# stderr line other than the known start-up warning is an error. Returns the log.
-proc ::margintune::magic::execute {script rc folder name} {
+# stderr line other than the known start-up warning and the expected patterns
+# is an error. Returns the log.
+proc ::margintune::magic::execute {script rc folder name {expected {}}} {
     if {[auto_execok magic] eq ""} {
         fail "layout: magic is not installed"
     }
@@ -877,7 +878,10 @@ proc ::margintune::magic::execute {script rc folder name} {
     set errors [::margintune::util::read_file [file join $folder $name.magic.err]]
     set problems {}
     foreach line [split $errors \n] {
-        if {[string trim $line] ne "" && ![string match "*RLIMIT_NOFILE*" $line]} {
+        if {[string trim $line] eq "" || [string match "*RLIMIT_NOFILE*" $line]} {
+            continue
+        }
+        if {![llength [::margintune::util::matching_lines $line $expected]]} {
             lappend problems [string trim $line]
         }
     }

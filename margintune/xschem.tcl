@@ -495,6 +495,46 @@ proc ::margintune::xschem::spiral_symbol {path} {
     return [draw_symbol $path spiral $spiral_ports $properties]
 }
 
+# the spiral cell: one inductor2 of the chosen geometry between its ports
+proc ::margintune::xschem::spiral_expected {geometry} {
+    variable spiral_ports
+    foreach key {w s d nr_r} {
+        if {![dict exists $geometry $key] || ![string is double -strict [dict get $geometry $key]] || [dict get $geometry $key] <= 0} {
+            fail "spiral geometry has no positive '$key': $geometry"
+        }
+    }
+    dict with geometry {}
+    return [list ".subckt spiral [join [lmap port $spiral_ports {lindex $port 0}]]" \
+        "XL1 P M B inductor2 w=[micron $w] s=[micron $s] d=[micron $d] nr_r=[expr {int(round($nr_r))}]" .ends]
+}
+
+proc ::margintune::xschem::spiral_views {geometry dir spice} {
+    variable spiral_ports
+    set expected [spiral_expected $geometry]
+    dict with geometry {}
+    set instance [dict create symbol spiral_inductor name L1 \
+        props [list w [micron $w] s [micron $s] d [micron $d] nr_r [expr {int(round($nr_r))}]] \
+        pins {P P M M B B}]
+    schematic [file join $dir spiral.sch] $spiral_ports [list $instance]
+    netlist [file join $dir spiral.sch] $spice 1
+    set found {}
+    foreach line [split [::margintune::util::read_file $spice] \n] {
+        set line [regsub -all {\s+} [string trim $line] " "]
+        if {[regexp {^(\.subckt|\.ends|X)} $line]} {
+            lappend found $line
+        }
+    }
+    if {$found ne $expected} {
+        fail "spiral netlist $spice holds '[join $found {; }]', not '[join $expected {; }]'"
+    }
+    return $spice
+}
+
+proc ::margintune::xschem::spiral_cell {out} {
+    set geometry [dict get [::margintune::spiral::load $out] geometry]
+    return [spiral_views $geometry [file join $out views xschem] [file join $out views netlist spiral.spice]]
+}
+
 # a bench: the same instance form, the core and spiral symbols found beside it
 proc ::margintune::xschem::bench {path instances code} {
     if {![llength $instances]} {
@@ -523,6 +563,6 @@ proc ::margintune::xschem::views {spec out} {
     set folder [file join $out views xschem]
     set written [list [core_views $sizes $folder [file join $out views netlist core.spice]]]
     lappend written [file join $folder core.sym] [file join $folder core.sch]
-    lappend written [spiral_symbol [file join $folder spiral.sym]]
+    lappend written [spiral_symbol [file join $folder spiral_inductor.sym]]
     return $written
 }
