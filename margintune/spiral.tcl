@@ -32,6 +32,7 @@ namespace eval ::margintune::spiral {
     variable grid 10e-9
     variable spread_limit 0.10
     variable agreement_limit 0.01
+    variable drawn_limit 0.10
     variable res_corners {bcs -1 typ 0 wcs 1}
     variable stacks [dict create]
 }
@@ -49,6 +50,7 @@ proc ::margintune::spiral::stack {{path ""}} {
         fail "process file $path cannot be read"
     }
     set layers {}
+    set vias [dict create]
     set number 0
     foreach line [split [::margintune::util::read_file $path] \n] {
         incr number
@@ -70,6 +72,12 @@ proc ::margintune::spiral::stack {{path ""}} {
             dict set fields $key $value
         }
         if {$kind eq "VIA"} {
+            if {[dict exists $fields RPV]} {
+                if {![string is double -strict [dict get $fields RPV]] || [dict get $fields RPV] <= 0} {
+                    fail "$path line $number: via $name has no positive RPV"
+                }
+                dict set vias $name [expr {double([dict get $fields RPV])}]
+            }
             continue
         }
         set need [expr {$kind eq "DIELECTRIC" ? {THICKNESS ER} : {THICKNESS RPSQ WMIN SMIN}}]
@@ -122,7 +130,10 @@ proc ::margintune::spiral::stack {{path ""}} {
             fail "$path: no CONDUCTOR $name"
         }
     }
-    return [dict create path $path conductors $conductors dielectrics $dielectrics]
+    if {![dict exists $vias TopVia2]} {
+        fail "$path: no VIA TopVia2 with its RPV"
+    }
+    return [dict create path $path conductors $conductors dielectrics $dielectrics vias $vias]
 }
 
 proc ::margintune::spiral::kit_stack {} {
@@ -171,6 +182,7 @@ proc ::margintune::spiral::figures {stack} {
     dict set figures stack_height [expr {$top2 - [conductor $stack TopMetal1 bottom]}]
     dict set figures width_min [expr {max([conductor $stack TopMetal1 wmin], [conductor $stack TopMetal2 wmin])}]
     dict set figures space_min [expr {max([conductor $stack TopMetal1 smin], [conductor $stack TopMetal2 smin])}]
+    dict set figures via_res [dict get $stack vias TopVia2]
     return $figures
 }
 
@@ -274,12 +286,50 @@ proc ::margintune::spiral::check {geometry stack} {
     }
 
     # The crossings sit on the flat sides of the turns, so the innermost side
-    # must hold a crossing, which spans two pitches and one track width.
+    # must hold a crossing with its via blocks.
     set side [expr {$d * tan($pi / 8.0)}]
-    set room [expr {$nr_r > 1 ? 3.0 * $w + 2.0 * $s : $w}]
-    if {$d <= 0 || $side < $room} {
+    if {$d <= 0 || $side < [room $w $s $nr_r]} {
         fail "spiral inner diameter $d is too small for $nr_r turns of width $w and spacing $s"
     }
+}
+
+# the length of flat side that the innermost turn needs: a crossing of two
+# pitches and one track width, and in the drawn form the crossing and a via
+# block on each side of it
+proc ::margintune::spiral::room {w s turns} {
+    if {$turns <= 1} {
+        return $w
+    }
+    set drawn [drawn [dict create w $w s $s d 0 nr_r $turns]]
+    return [expr {max(3.0 * $w + 2.0 * $s, 2.0 * ([dict get $drawn cross] + [dict get $drawn via_length]))}]
+}
+
+# The drawn form's lengths in metres, from the layout generator's values. The
+# winding is the centre line of the closed octagons with each crossing's jog,
+# less the port gap of the outer turn, with the leads to the marker's edge.
+# Each crossing puts one path on TopMetal2 alone and one on TopMetal1 alone
+# over the length single. Beyond the marker each lead ends in a TopMetal2
+# stub of length exit.
+proc ::margintune::spiral::drawn {geometry} {
+    variable pi
+    set rules [::margintune::spiral_layout::defaults]
+    foreach key {clearance stub margin exit via_length via_border via_size via_space} {
+        set $key [expr {[dict get $rules $key] * 1e-9}]
+    }
+    dict with geometry {}
+    set root2 [expr {sqrt(2.0)}]
+    set pitch [expr {$w + $s}]
+    set crossings [expr {$nr_r - 1}]
+    set cross [expr {max($clearance * $root2 + $w / $root2 - $s / 2.0, $w / $root2 + $s / 2.0 + $stub)}]
+    set single [expr {2.0 * $cross + $pitch * ($root2 - 1.0)}]
+    set octagons [expr {8.0 * tan($pi / 8.0) * ($nr_r * ($d + $w) + $pitch * $nr_r * ($nr_r - 1))}]
+    set winding [expr {$octagons + 2.0 * $crossings * $pitch * ($root2 - 1.0) - $s - $w + 2.0 * ($margin + $w / 2.0)}]
+    set pitch_via [expr {$via_size + $via_space}]
+    set free [expr {$via_space - 2.0 * $via_border}]
+    set block [expr {floor(($via_length + $free) / $pitch_via + 1e-9) * floor(($w + $free) / $pitch_via + 1e-9)}]
+    return [dict create cross $cross single $single winding $winding shunted [expr {$winding - 2.0 * $crossings * $single}] \
+        exit $exit margin $margin via_length $via_length block $block \
+        vias [expr {(4 * $crossings + 2) * $block}] octagons $octagons]
 }
 
 # d is the inner diameter across the flats, as in the kit's PCell and LVS deck
@@ -418,19 +468,25 @@ proc ::margintune::spiral::model {geometry corner frequency} {
     set figures [figures $stack]
     dict with geometry {}
 
-    # lengths
-    set pitch [expr {$w + $s}]
-    set turns_sum [expr {$nr_r * ($d + $w) + $pitch * $nr_r * ($nr_r - 1)}]
-    set length [expr {8.0 * tan($pi / 8.0) * $turns_sum}]
+    # lengths of the drawn form
+    set drawn [drawn $geometry]
     set crossings [expr {$nr_r - 1}]
-    set cross_length [expr {sqrt(2.0) * $pitch}]
+    set length [expr {[dict get $drawn winding] + 2.0 * [dict get $drawn exit]}]
 
-    # series branch
+    # series branch: shunted winding, single-metal crossings, the stubs beyond
+    # the marker, and the via blocks where the current changes metal
     set inductance [current_sheet $geometry]
     set r1 [per_metre $stack TopMetal1 $corner $frequency $w]
     set r2 [per_metre $stack TopMetal2 $corner $frequency $w]
-    set shunted [expr {$r1 * $r2 / ($r1 + $r2)}]
-    set rs [expr {$shunted * ($length - 2.0 * $crossings * $cross_length) + $crossings * $cross_length * ($r1 + $r2)}]
+    set parallel [expr {$r1 * $r2 / ($r1 + $r2)}]
+    set share1 [expr {$r2 / ($r1 + $r2)}]
+    set share2 [expr {$r1 / ($r1 + $r2)}]
+    set single [dict get $drawn single]
+    set block [expr {[dict get $figures via_res] / [dict get $drawn block]}]
+    set rs_wire [expr {$parallel * [dict get $drawn shunted] + $crossings * $single * ($r1 + $r2)
+        + 2.0 * [dict get $drawn exit] * $r2}]
+    set rs_via [expr {$block * (2.0 * $share1 * $share1 + $crossings * 2.0 * ($share1 * $share1 + $share2 * $share2))}]
+    set rs [expr {$rs_wire + $rs_via}]
     set cs [expr {$crossings * $w * $w * [dict get $figures crossing_area_cap]}]
 
     # substrate branch, one for each end
@@ -456,6 +512,7 @@ proc ::margintune::spiral::model {geometry corner frequency} {
     dict set result z_mag [expr {hypot($z_re, $z_im)}]
     dict set result z_phase [expr {atan2($z_im, $z_re)}]
     dict set result length $length
+    dict set result Rs_via $rs_via
     dict set result outer [dict get [diameters $geometry] outer]
     return $result
 }
@@ -470,7 +527,7 @@ proc ::margintune::spiral::solve_diameter {w s turns inductance outer_max stack}
     variable grid
     variable pi
     set geometry [dict create w $w s $s d 0 nr_r $turns]
-    set low [expr {($turns > 1 ? 3.0 * $w + 2.0 * $s : $w) / tan($pi / 8.0) + $grid}]
+    set low [expr {[room $w $s $turns] / tan($pi / 8.0) + $grid}]
     set high [expr {$outer_max - 2.0 * $turns * $w - 2.0 * ($turns - 1) * $s}]
     if {$high <= $low} {
         return ""
@@ -661,6 +718,7 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
     variable mu0
     variable pi
     set figures [figures $stack]
+    set rules [::margintune::spiral_layout::defaults]
     lassign [kit_res_values] kit_low kit_typical kit_high
     lassign [sheet_range $stack TopMetal1] low1 typical1 high1
     lassign [sheet_range $stack TopMetal2] low2 typical2 high2
@@ -672,7 +730,12 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
         CROSSING [dict get $figures crossing_area_cap] OXIDE [dict get $figures oxide_area_cap] \
         SUBSTRATE_CAP [expr {$eps0 * $silicon_er / $substrate_depth}] \
         SUBSTRATE_RES [expr {[dict get $process substrate_resistivity] * $substrate_depth}] \
-        MU0 $mu0 PI $pi \
+        MU0 $mu0 PI $pi VIA_RES [dict get $figures via_res] \
+        CLEARANCE [expr {[dict get $rules clearance] * 1e-9}] STUB [expr {[dict get $rules stub] * 1e-9}] \
+        MARGIN [expr {[dict get $rules margin] * 1e-9}] EXIT [expr {[dict get $rules exit] * 1e-9}] \
+        VIA_LENGTH [expr {[dict get $rules via_length] * 1e-9}] \
+        VIA_FREE [expr {([dict get $rules via_space] - 2 * [dict get $rules via_border]) * 1e-9}] \
+        VIA_PITCH [expr {([dict get $rules via_size] + [dict get $rules via_space]) * 1e-9}] \
         W [dict get $geometry w] S [dict get $geometry s] D [dict get $geometry d] NR [dict get $geometry nr_r] \
         FREQ $frequency \
         KIT_LOW [expr {($kit_low + $kit_typical) / 2.0}] KIT_HIGH [expr {($kit_typical + $kit_high) / 2.0}]]
@@ -683,7 +746,8 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
     lappend map @SOURCE@ $source
     return [string map $map {* generated by margintune spiral from @SOURCE@ and the kit's sg13g2_typ.itf, do not edit
 * Symmetric octagonal spiral, TopMetal2 windings shunted by TopMetal1, as the
-* pi model of margintune/spiral.tcl. d is the inner diameter across the flats.
+* pi model of margintune/spiral.tcl with the lengths and via blocks of the
+* drawn form. d is the inner diameter across the flats.
 * The series resistance holds the skin effect at freq and follows temper.
 * spiral_res is -1, 0 or 1 for the res corners bcs, typ and wcs. It follows
 * the res corner of the kit's cornerRES.lib, which a deck must load. A bench
@@ -694,10 +758,13 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
 .subckt inductor2 P M B w=@W@ s=@S@ d=@D@ nr_r=@NR@ freq=@FREQ@ corner={spiral_res}
 .param mu0 = @MU0@
 .param pitch = {w + s}
+.param root2 = {sqrt(2)}
 .param turns_sum = {nr_r * (d + w) + pitch * nr_r * (nr_r - 1)}
-.param winding = {8 * (sqrt(2) - 1) * turns_sum}
 .param crossings = {nr_r - 1}
-.param cross_length = {sqrt(2) * pitch}
+.param cross = {max(@CLEARANCE@ * root2 + w / root2 - s / 2, w / root2 + s / 2 + @STUB@)}
+.param single = {2 * cross + pitch * (root2 - 1)}
+.param winding = {8 * (root2 - 1) * turns_sum + 2 * crossings * pitch * (root2 - 1) - s - w + 2 * (@MARGIN@ + w / 2)}
+.param block = {floor((@VIA_LENGTH@ + @VIA_FREE@) / @VIA_PITCH@ + 1e-9) * floor((w + @VIA_FREE@) / @VIA_PITCH@ + 1e-9)}
 .param outer = {d + 2 * nr_r * w + 2 * (nr_r - 1) * s}
 .param fill = {(outer - d) / (outer + d)}
 .param ls = {mu0 * nr_r * nr_r * (outer + d) / 2 * 1.07 / 2 * (ln(2.29 / fill) + 0.19 * fill * fill)}
@@ -707,9 +774,12 @@ proc ::margintune::spiral::library {geometry frequency stack source} {
 .func skin_res(rho, thick) {rho / (w * skin_depth(rho) * (1 - exp(-thick / skin_depth(rho))))}
 .func tm1_res(t) {skin_res(sheet1 * @THICKNESS1@ * (1 + @TC1@ * (t - @REFERENCE@)), @THICKNESS1@)}
 .func tm2_res(t) {skin_res(sheet2 * @THICKNESS2@ * (1 + @TC2@ * (t - @REFERENCE@)), @THICKNESS2@)}
-.func winding_res(t) {tm1_res(t) * tm2_res(t) / (tm1_res(t) + tm2_res(t)) * (winding - 2 * crossings * cross_length) + crossings * cross_length * (tm1_res(t) + tm2_res(t))}
+.func share1(t) {tm2_res(t) / (tm1_res(t) + tm2_res(t))}
+.func share2(t) {tm1_res(t) / (tm1_res(t) + tm2_res(t))}
+.func via_res(t) {@VIA_RES@ / block * (2 * share1(t) * share1(t) + crossings * 2 * (share1(t) * share1(t) + share2(t) * share2(t)))}
+.func winding_res(t) {tm1_res(t) * tm2_res(t) / (tm1_res(t) + tm2_res(t)) * (winding - 2 * crossings * single) + crossings * single * (tm1_res(t) + tm2_res(t)) + 2 * @EXIT@ * tm2_res(t) + via_res(t)}
 .param cs = {crossings * w * w * @CROSSING@}
-.param area = {winding * w}
+.param area = {(winding + 2 * @EXIT@) * w}
 .param cox = {area * @OXIDE@ / 2}
 .param csub = {area * @SUBSTRATE_CAP@ / 2}
 .param rsub = {2 * @SUBSTRATE_RES@ / area}
@@ -786,4 +856,15 @@ proc ::margintune::spiral::agreement {geometry corner frequency rundir library {
         }
     }
     return $result
+}
+
+# the model's series resistance against a resistance of the drawn spiral
+proc ::margintune::spiral::drawn_agreement {model drawn} {
+    variable drawn_limit
+    set apart [deviation $drawn $model]
+    if {$apart > $drawn_limit} {
+        fail [format "spiral model gives %.4g ohm, the drawn spiral %.4g ohm, %.1f %% apart, over %.0f %%" \
+            $model $drawn [expr {100.0 * $apart}] [expr {100.0 * $drawn_limit}]]
+    }
+    return $apart
 }

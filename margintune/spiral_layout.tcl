@@ -1,7 +1,6 @@
 namespace eval ::margintune::spiral_layout {
     namespace import ::margintune::util::fail
-    variable order {inductor metal6 metal7 via6 psd psc m1 m5}
-    variable ports {P M B}
+    variable order {inductor metal6 metal7 via6 psd psc m1}
 
     # Layers that must not appear under the marker. The winding and its leads
     # are all on TopMetal1 and TopMetal2, so the drawing has no exit below them.
@@ -121,8 +120,16 @@ proc ::margintune::spiral_layout::side {turns j} {
     return [expr {($turns - 1 - $j) % 2 ? -1 : 1}]
 }
 
-proc ::margintune::spiral_layout::half_side {apothem} {
-    return [snap [expr {$apothem * tan(acos(-1) / 8.0)}]]
+# Half the flat side of an octagon on the grid. An inner edge rounds up and
+# an outer edge down, so that rounding never brings two turns' diagonal sides
+# closer than the spacing.
+proc ::margintune::spiral_layout::half_side {apothem {edge outer}} {
+    set grid [dict get [defaults] grid]
+    set exact [expr {$apothem * tan(acos(-1) / 8.0) / $grid}]
+    if {$edge eq "inner"} {
+        return [expr {$grid * int(ceil($exact - 1e-9))}]
+    }
+    return [expr {$grid * int(floor($exact + 1e-9))}]
 }
 
 # The plan of the drawing in nm: every shape, the segments that are shunted
@@ -172,7 +179,7 @@ proc ::margintune::spiral_layout::plan {geometry} {
     for {set k 0} {$k < $turns} {incr k} {
         set a [lindex $inner $k]
         set b [expr {$a + $w}]
-        set ta [half_side $a]
+        set ta [half_side $a inner]
         set tb [half_side $b]
         set top $cut($k,1)
         set bottom $cut($k,-1)
@@ -534,7 +541,7 @@ proc ::margintune::spiral_layout::compare {plan found} {
         }
     }
     foreach item [dict get $found below] {
-        lappend problems "under the marker: [lindex $item 1] shapes of [lindex $item 0] (datatype [lindex $item 2])"
+        lappend problems "under the marker: [lindex $item 2] shapes of [lindex $item 0] (datatype [lindex $item 1])"
     }
     if {[lsort [dict get $found label]] ne {M P}} {
         lappend problems "TopMetal2 labels [dict get $found label], P and M drawn"
@@ -551,12 +558,16 @@ proc ::margintune::spiral_layout::compare {plan found} {
         lead [expr {[::tcl::mathfunc::max {*}$lead_lengths] * 1e-9}]]
 }
 
-proc ::margintune::spiral_layout::read_back {gds plan folder} {
+proc ::margintune::spiral_layout::measure {gds plan folder} {
     variable below
     set path [::margintune::util::write_file [file join $folder spiral.plan] [plan_text $plan]]
     set output [klayout $gds read plan [file normalize $path] \
         below_names [join [dict keys $below] ,] below_numbers [join [dict values $below] ,]]
-    return [compare $plan [parse $output]]
+    return [parse $output]
+}
+
+proc ::margintune::spiral_layout::read_back {gds plan folder} {
+    return [compare $plan [measure $gds $plan $folder]]
 }
 
 proc ::margintune::spiral_layout::mark {gds plan} {

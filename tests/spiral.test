@@ -115,12 +115,13 @@ test spiral-kitres-3 {a garbled or missing corner value fails} -body {
 
 set geometry [lindex [::margintune::spiral::search $spec] 0]
 
-test spiral-temperature-1 {at low frequency the resistance rises by the stated coefficients} -body {
-    set cold [dict get [::margintune::spiral::model $geometry {temp 26.85 res typ} 1e3] Rs]
-    set hot [dict get [::margintune::spiral::model $geometry {temp 86.85 res typ} 1e3] Rs]
-    set rise [expr {$hot / $cold - 1.0}]
-    list [expr {$rise > 0.0037 * 60 * 0.999}] [expr {$rise < 0.0038 * 60 * 1.001}]
-} -result {1 1}
+test spiral-temperature-1 {at low frequency the metal's resistance rises by the stated coefficients and the vias' stays} -body {
+    set cold [::margintune::spiral::model $geometry {temp 26.85 res typ} 1e3]
+    set hot [::margintune::spiral::model $geometry {temp 86.85 res typ} 1e3]
+    set rise [expr {([dict get $hot Rs] - [dict get $hot Rs_via]) / ([dict get $cold Rs] - [dict get $cold Rs_via]) - 1.0}]
+    list [expr {$rise > 0.0037 * 60 * 0.999}] [expr {$rise < 0.0038 * 60 * 1.001}] \
+        [near [dict get $hot Rs_via] [dict get $cold Rs_via] 0.01]
+} -result {1 1 1}
 
 test spiral-temperature-2 {at 2.45 GHz the resistance at 85 C is above that at 27 C} -body {
     set cold [dict get [::margintune::spiral::model $geometry {temp 27 res typ} $frequency] Rs]
@@ -141,12 +142,12 @@ test spiral-geometry-1 {a negative width fails} -body {
 } -match glob -result "*spiral width -10e-6 lies outside*"
 
 test spiral-geometry-2 {too many turns for the inner diameter fails} -body {
-    failure {::margintune::spiral::model {w 10e-6 s 2e-6 d 82.0e-6 nr_r 3} $tt $frequency}
-} -match glob -result "*inner diameter 82.0e-6 is too small for 3 turns*"
+    failure {::margintune::spiral::model {w 10e-6 s 2e-6 d 97.0e-6 nr_r 3} $tt $frequency}
+} -match glob -result "*inner diameter 97.0e-6 is too small for 3 turns*"
 
 test spiral-geometry-3 {a slightly larger diameter, or one turn, leaves room} -body {
-    list [dict exists [::margintune::spiral::model {w 10e-6 s 2e-6 d 82.2e-6 nr_r 3} $tt $frequency] Q] \
-        [dict exists [::margintune::spiral::model {w 10e-6 s 2e-6 d 82.0e-6 nr_r 1} $tt $frequency] Q]
+    list [dict exists [::margintune::spiral::model {w 10e-6 s 2e-6 d 97.1e-6 nr_r 3} $tt $frequency] Q] \
+        [dict exists [::margintune::spiral::model {w 10e-6 s 2e-6 d 97.0e-6 nr_r 1} $tt $frequency] Q]
 } -result {1 1}
 
 test spiral-geometry-4 {a width just past the slit limit fails} -body {
