@@ -7,8 +7,10 @@ Design
 Each core's tank inductor is a symmetric octagonal spiral between the two
 outputs. The windings are TopMetal2 shunted by TopMetal1 wherever they do not
 cross. At each crossing one path stays on TopMetal2 and the other drops to a
-TopMetal1 underpass. The model is a pi network of the kind that Yue and Wong
-use, built from closed forms, because no field solver is installed.
+TopMetal1 underpass. Two leads run from the outer turn to the edge of the
+inductor marker. The model is a pi network of the kind that Yue and Wong use,
+built from closed forms, because no field solver is installed. Its lengths,
+crossings and via blocks are those of the drawn cell described under Layout.
 
 The geometry has the four parameters of the kit's inductor symbol. ``d`` is
 the inner diameter across the flats, which is what the kit's inductor2 PCell
@@ -28,19 +30,21 @@ outer diameter of at most 300 um, and keeps the geometry of greatest
 differential Q at the centre frequency at the typical corner. The search
 starts at the plan's 3.3 nH and is repeated at the inductance that puts the
 top code at the top of the coarse range, held within the plan's 3 nH to 4 nH,
-until the two agree within 2 %. The spiral step then states that geometry's
-model at every corner and writes its SPICE form, ``spiral.spice``, whose
-defaults are the same geometry. ``make`` on the default specification tried
-214 geometries in the last search and chose this one.
+until the two agree within 2 %. A geometry whose innermost flat side cannot
+hold a crossing with a via block on each side is not tried. The spiral step
+then states that geometry's model at every corner and writes its SPICE form,
+``spiral.spice``, whose defaults are the same geometry. ``make`` on the
+default specification tried 170 geometries in the last search and chose this
+one.
 
 ==========  ==========
 parameter   value
 ==========  ==========
-w           16.00 um
+w           15.50 um
 s           2.00 um
-d           126.32 um
+d           124.14 um
 nr_r        4
-outer       266.32 um
+outer       260.14 um
 ==========  ==========
 
 Results
@@ -53,15 +57,16 @@ that the spiral adds to each output.
 =========  =========  ========  =====  ========  =========
 corner     L (nH)     Rs (ohm)  Q      Rp (ohm)  Cout (fF)
 =========  =========  ========  =====  ========  =========
-tt         3.979      2.170     22.2   1391      42.0
-ss_hot     3.979      2.971     17.1   1074      42.0
-ff_cold    3.979      1.442     30.5   1904      42.0
+tt         3.909      2.425     20.2   1239      40.3
+ss_hot     3.909      3.280     15.6   960       40.3
+ff_cold    3.909      1.648     27.5   1686      40.3
 =========  =========  ========  =====  ========  =========
 
 The current-sheet, modified Wheeler and Greenhouse inductances of this
-geometry are 3.979 nH, 3.920 nH and 3.725 nH, 6.8 % apart. The pi-model
-elements are Cs of 9.96 fF, and at each end Cox of 114.2 fF, Csub of 21.9 fF
-and Rsub of 2402 ohm.
+geometry are 3.909 nH, 3.852 nH and 3.654 nH, 7.0 % apart. The pi-model
+elements are Cs of 9.34 fF, and at each end Cox of 112.1 fF, Csub of 21.5 fF
+and Rsub of 2447 ohm. Of the 2.425 ohm of Rs at tt, the via blocks give
+0.108 ohm.
 
 These Q figures are far above the plan's budget of 10. The model leaves out
 current crowding between turns, which grows with track width, so the figures
@@ -140,22 +145,39 @@ inductance from the Neumann integral along the centre lines, which is
 Greenhouse's parallel-segment expression for parallel pairs and zero for
 perpendicular ones. ``design`` fails when the three are more than 10 % apart.
 
-The series resistance counts the winding along the centre lines of closed
-octagons and puts a stretch l_x of each path at each crossing on one metal.
+The series resistance follows the drawn cell. The winding is the centre line
+of the closed octagons with the jog of each crossing, less the port gap of the
+outer turn, with both leads from the outer turn's centre line to the marker's
+edge. Each crossing puts one path on TopMetal2 alone and the other on the
+TopMetal1 underpass alone over the length l_x, which runs between the ends of
+the cut tracks. Beyond the marker each lead ends in a TopMetal2 stub. c is the
+crossing clearance, m the marker margin, e the stub length, g_min the least
+horizontal stub and N the TopVia2 count of one via block, all stated under
+Layout.
 
 ::
 
-    length = 8 tan(pi/8) (nr_r (d + w) + (w + s) nr_r (nr_r - 1))
-    l_x    = sqrt(2) (w + s)
+    p      = w + s
+    x_c    = max(c sqrt(2) + w / sqrt(2) - s / 2, w / sqrt(2) + s / 2 + g_min)
+    l_x    = 2 x_c + (sqrt(2) - 1) p
+    length = 8 tan(pi/8) (nr_r (d + w) + p nr_r (nr_r - 1))
+             + 2 (nr_r - 1) (sqrt(2) - 1) p - s - w + 2 (m + w / 2)
     rho_i  = R_sq,i(corner) t_i (1 + TC1_i (T - 26.85 C))
     delta  = sqrt(rho_i / (pi f mu0))
     r_i    = rho_i / (w delta (1 - exp(-t_i / delta)))
+    a_1    = r_2 / (r_1 + r_2),  a_2 = r_1 / (r_1 + r_2)
+    R_via  = R_TV2 / N (2 a_1^2 + (nr_r - 1) 2 (a_1^2 + a_2^2))
     Rs     = r_1 r_2 / (r_1 + r_2) (length - 2 (nr_r - 1) l_x) + (nr_r - 1) l_x (r_1 + r_2)
+             + 2 e r_2 + R_via
 
 ``r_i`` is the resistance per metre of one metal with the skin effect as Yue
 and Wong state it. ``R_sq,i(corner)`` is the process file's figure at typ and
 the process specification's minimum or maximum at bcs or wcs, applied as a change of
-resistivity at the drawn thickness.
+resistivity at the drawn thickness. Where the winding changes from both metals
+to one, the share a_i that the other metal carried passes a via block, which
+adds a_i^2 R_TV2 / N. Each lead's block at the marker's edge passes the
+TopMetal1 share, and each crossing has two blocks on each path. R_TV2 is the
+process file's resistance of one TopVia2, 1.1 ohm.
 
 The capacitances follow Yue and Wong. Cs is the overlap of track and underpass
 at the crossings. Each end's Cox, Csub and Rsub belong to half of the
@@ -166,9 +188,9 @@ rho_sub the substrate resistivity and h the substrate depth.
 ::
 
     Cs   = (nr_r - 1) w^2 C_crossing
-    Cox  = length w C_oxide / 2
-    Csub = length w eps_si / h / 2
-    Rsub = 2 rho_sub h / (length w)
+    Cox  = (length + 2 e) w C_oxide / 2
+    Csub = (length + 2 e) w eps_si / h / 2
+    Rsub = 2 rho_sub h / ((length + 2 e) w)
 
 At the frequency the model forms the differential admittance with the
 substrate node grounded.
@@ -248,6 +270,9 @@ procedure                                               returns
 ``agreement geometry corner frequency rundir library``  Tcl and ngspice impedance and their deviations
 ``spice_parameter corner``                              the ``.param spiral_res`` line
 ``kit_res_values ?path?``                               rsh_rsil of the kit's res_bcs, res_typ and res_wcs
+``drawn geometry``                                      lengths, crossing extent and via counts of the drawn cell
+``room w s nr_r``                                       the innermost flat side that a geometry needs
+``drawn_agreement model drawn``                         their relative difference, failing past 10 %
 ======================================================  =============================================================
 
 Geometry is a dict of ``w``, ``s``, ``d`` and ``nr_r`` in metres, and corner a
@@ -255,7 +280,108 @@ dict with ``temp`` in degrees and ``res`` of bcs, typ or wcs. The model fails
 on a missing or garbled size, a width under the kit's least width or over
 30 um (rule Slt.c of the SG13G2 Layout Rules), a spacing under the least,
 a turn count that is not a whole number, and an inner diameter whose flat
-side cannot hold a crossing of two pitches and one track width.
+side cannot hold a crossing of two pitches and one track width, or the drawn
+crossing with a via block on each side. ``model`` also returns ``Rs_via``, the
+via blocks' part of Rs.
+
+Layout
+------
+
+``margintune/spiral_layout.tcl`` draws the cell in the manner of the kit's
+Magic device generators, with ``defaults``, ``check`` and ``draw``. ``plan``
+holds every shape in nm, and ``margintune::magic::script`` and
+``margintune::magic::run`` turn it into ``views/magic/spiral.tcl`` and
+``views/gds/spiral.gds``. The views step draws the cell from the spiral step's
+geometry.
+
+Each turn is two half octagons of TopMetal2 with the same shapes on TopMetal1
+beneath, cut on the flat sides where a crossing or the leads sit. The
+outermost crossing is on top, opposite the leads, and the others alternate
+below and above. A crossing joins the left half of the outer turn to the
+right half of the inner one on TopMetal2, and the left half of the inner turn
+to the right half of the outer one on a TopMetal1 underpass, each a 45 degree
+jog of one pitch between straight stubs. The tracks beside a crossing end
+where the other path's diagonal lies one clearance away. A via block of the
+full track width sits on both metals beside each crossing end and at the
+marker's edge of each lead. The corners of the octagons lie on the 5 nm grid,
+with inner edges rounded outwards and outer edges inwards, so that rounding
+never narrows a spacing.
+
+The kit's LVS deck finds an inductor2 where TopMetal1 or TopMetal2 lies under
+the marker (27/0), with an inductor pin (27/2) touching the marker's edge on
+each lead, the texts LA and LB (27/25) on the pins and the text inductor2
+(63/0) inside the marker. It gives no net to metal under the marker, so each
+lead ends beyond it in a TopMetal2 stub that carries the port label. Its third
+terminal is the p-well under the marker, so the cell has a substrate tie for
+B below the marker. Magic has no layer for 27/2, 27/25 or 63/0, so the views
+step adds them in KLayout after Magic writes the GDS.
+
+=====  ===========================================================
+port   shape
+=====  ===========================================================
+P      TopMetal2 stub of the left lead, below the marker
+M      TopMetal2 stub of the right lead, below the marker
+B      Metal1 on a p+ substrate tie below the marker, right of M
+=====  ===========================================================
+
+=====================  ==========  ===============================================
+value                  nm          meaning
+=====================  ==========  ===============================================
+clearance, c           2500        crossing diagonal to the cut track ends, both metals
+least stub, g_min      500         straight stub of a crossing before its jog
+margin, m              20000       outer turn to the marker's edge
+exit, e                4000        TopMetal2 stub beyond the marker
+via block              10500       length along the track of each via block
+TopVia2                900, 1060   size and spacing, with a 500 border in the block
+port gap               s           between the two leads
+=====================  ==========  ===============================================
+
+The clearance holds TopMetal2 spacing (TM2.b, 2.0 um) and TopMetal1 spacing
+(TM1.b, 1.64 um). ``check`` fails on a width outside 2 um to 30 um, a spacing
+under 2 um, a size off the 10 nm grid, a turn count that is not whole, and an
+inner flat too short for a crossing with a via block on each side. The drawn
+cell has 490 TopVia2.
+
+Read-back
+~~~~~~~~~
+
+The kit's LVS compares only width, spacing and diameter, so the views step
+reads its own GDS back in KLayout (``margintune/spiral_gds.py``) and compares
+it with the plan. It stops with a message on any of these.
+
+- TopMetal2 under the marker is not one piece for each turn.
+- A track across the centre is more than 5 nm off the drawn width, a gap off
+  the spacing, the inner diameter off ``d``, or TopMetal1 differs from
+  TopMetal2 there.
+- A half turn or a lead is less than 99.9 % covered by either metal.
+- The TopVia2 count differs from the plan, or a via lies outside both metals.
+- A crossing's length on either metal alone is more than 0.5 % off l_x.
+- A lead is not the drawn width or does not run the margin and the exit.
+- Any shape of Activ, GatPoly, Cont, nSD, pSD, NWell, MIM, Metal1 to Metal5,
+  Via1 to Via4 or TopVia1, drawn or fill, lies under the marker. The winding
+  has no exit below TopMetal1.
+- The port labels or the kit's pins and texts are missing.
+
+The last build read back w 15.50 um, s 2.00 um, d 124.14 um, 4 turns, 490
+TopVia2, l_x 34.248 um and leads of 24.0 um, against 34.240 um of l_x in the
+model.
+
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+The views step writes ``views/extracted/spiral.spice``, the project's
+extraction of the cell. It holds the spiral as an inductor2 with the width,
+spacing, diameter and turns read back, and the capacitance to the substrate
+that Magic extracts from the GDS, half at each end. The cell's schematic,
+``views/xschem/spiral.sch``, holds one inductor2 of the chosen geometry
+between P, M and B. The device symbol is ``spiral_inductor.sym``, because
+xschem pairs a schematic with the symbol of its own name.
+
+The sign-off runs the kit's DRC deck and the kit's LVS deck on the cell, and
+takes this netlist in place of Magic's for parasitics, as the ``extracted``
+key of its entry in ``signoff/qvco.toml`` names it. Magic finds 212.7 fF, all
+of which the netlist holds. The model's substrate branch counts the same
+oxide capacitance again, so a bench on this netlist sees it twice.
 
 Verification
 ------------
@@ -263,7 +389,7 @@ Verification
 ``agreement`` runs the SPICE form in an ngspice AC run and fails when it
 differs from the Tcl form by more than 1 % in impedance magnitude or phase.
 
-``tclsh tests/all.tcl spiral.test`` runs 42 cases. They run ``agreement`` at
+``tclsh tests/all.tcl spiral.test`` runs 45 cases. They run ``agreement`` at
 tt, ss_hot and ff_cold with the corner taken from the kit's res library, and
 once at ss_hot with res_typ loaded and ``spiral_res`` set after the include. A
 copy of the library with its inductance raised by 2 % must fail that
@@ -272,15 +398,36 @@ corners gave relative deviations under 3e-7. Other cases cover the resistance ri
 at 1 kHz against the two coefficients, the order of bcs, typ and wcs, the
 inductance spread, and the failures above.
 
-The rise of Rs from 27 C to 85 C is 22 % at DC but 15.8 % at 2.45 GHz, because
-the skin depth grows with the resistivity.
+The rise of Rs from 27 C to 85 C is 20.1 % at DC but 15.1 % at 2.45 GHz,
+because the skin depth grows with the resistivity and the via blocks keep
+their resistance.
+
+``tclsh tests/all.tcl spiral_layout.test`` runs 24 cases on the drawing, the
+read-back, the extracted netlist and the resistance. Two patches in
+``tests/cases/patches``, applied to a copy of the tool, leave out one half
+turn's TopMetal1 shunt and put a Metal5 square under the marker, and each must
+stop the read-back. The case spiral-layout-resistance-1 compares the model's
+Rs at 1 Hz, typ and 26.85 C with the DC resistance of the drawn spiral. KLayout
+builds the resistance network of the GDS from the process file's sheet
+resistances and TopVia2 resistance (``tests/spiral_resistance.py``), and
+ngspice solves it between the outer ends of the two stubs. They may differ by
+10 %. In the last run of that case the model gave 1.374 ohm and the drawn
+spiral 1.317 ohm, 4.3 % apart.
+
+KLayout's net extractor triangulates a concave shape coarsely and gave 7.83
+squares for an L-shaped bar of about 11.06, so the script solves each merged
+shape on its own with triangles of at most 2 um2 and joins the shapes
+through their vias. Magic's resistance extraction stopped with a segmentation
+fault on this cell.
 
 Not modelled
 ------------
 
-Current crowding between turns, eddy currents in the substrate, the leads to
-the ports, via resistance, the extra length of the crossing jogs and the
-temperature dependence of the substrate resistivity are left out.
+Current crowding between turns, eddy currents in the substrate, the
+inductance of the leads, the current's shorter path round the octagons'
+corners, the temperature coefficient of TopVia2 and the temperature
+dependence of the substrate resistivity are left out. The via blocks are
+lumped, each passing its share of the current evenly.
 
 Sources
 -------

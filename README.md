@@ -13,7 +13,7 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The bank, varactor, spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as `doc/spiral.rst` describes. The bank, varactor, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 ## Set-up and use
 
@@ -31,7 +31,7 @@ make test     # the tool's tests; the last line reads 'N passed, N failed'
 | gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
 | size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
-| views | size, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic script and the GDS |
+| views | size, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and GDS of the core and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, spiral, views | `check/` | the core benches at every corner and the predicted figures against ngspice |
 | report | size, spiral, check | `report/` | the sizing report |
 
@@ -50,7 +50,7 @@ The specification is read in full before anything is written. Every key is check
 | xschem | 3.4 | schematics, symbols, testbench netlists |
 | Magic | 8.3 | layout, and extraction inside the sign-off |
 | netgen | 1.5 | LVS inside the sign-off |
-| KLayout | 0.30 | the kit's DRC deck inside the sign-off |
+| KLayout | 0.30 | the spiral's pins and read-back in the views step, the kit's DRC and LVS decks inside the sign-off |
 | signoff | as installed | the project's sign-off |
 | IHP SG13G2 open kit | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | models, symbols, Magic and KLayout set-up |
 
@@ -69,8 +69,8 @@ The block is signed off by `signoff run signoff/qvco.toml`, which runs the kit's
 | `bin/margintune` | command line |
 | `margintune/` | the Tcl package |
 | `specs/` | specifications, the default first |
-| `design/qvco/` | generated views that are committed: xschem, Magic script, spiral model |
+| `design/qvco/` | generated views that are committed: xschem, Magic scripts, spiral model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tcltest files, inputs in `tests/cases`, listed misses in `tests/misses` |
+| `tests/` | tcltest files, inputs and deliberate test bug patches in `tests/cases`, listed misses in `tests/misses`, KLayout scripts the tests run |
 | `tools/` | the view copier and the core transient benchmark |
 | `doc/` | design review table, spiral model, methods of the parts not built yet |
