@@ -57,12 +57,14 @@ proc ::margintune::cli::step {name spec options} {
             ::margintune::xschem::views $spec $out
             ::margintune::varactor::views $spec $out
             ::margintune::bank::views $out [file join $out views xschem]
+            ::margintune::xschem::spiral_cell $out
             ::margintune::core::write_benches $spec $out
             ::margintune::quadrature::write_bench $spec $out
             ::margintune::bank::write_bench $out
             ::margintune::magic::views $spec $out
             ::margintune::varactor_layout::views $spec $out
             ::margintune::bank_layout::views $spec $out
+            ::margintune::spiral_layout::views $spec $out
         }
         check  {
             set result [::margintune::core::check $spec $out $reduced]

@@ -74,8 +74,8 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
         [dict create symbol core name XQ pins {TAIL tq OUTP qp OUTN qn CP gqp CN gqn VSS 0}] \
         [dict create symbol isource name ItailI props {value {{itail}}} pins {p vdd m ti}] \
         [dict create symbol isource name ItailQ props {value {{itail}}} pins {p vdd m tq}] \
-        [dict create symbol spiral name XLI props $shape pins {P ip M in B 0}] \
-        [dict create symbol spiral name XLQ props $shape pins {P qp M qn B 0}]]
+        [dict create symbol spiral_inductor name XLI props $shape pins {P ip M in B 0}] \
+        [dict create symbol spiral_inductor name XLQ props $shape pins {P qp M qn B 0}]]
     foreach node {ip in qp qn} {
         lappend instances [dict create symbol capa name C_$node props {value {{cquad}}} pins [list p $node m 0]]
     }

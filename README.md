@@ -13,7 +13,7 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | CP, CN | coupling gates, driven by the other core |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral layout, tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as `doc/spiral.rst` describes. The tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 The second cell is the bank, a differential 5-bit binary-weighted switched MIM capacitor bank, one for each core.
 
@@ -51,7 +51,7 @@ make test     # the tool's tests; the last line reads 'N passed, N failed'
 | varactor | size | `varactor/` | C-V sweeps of three varactor forms at every corner in AC and in a 2.45 GHz transient, the choice of the form that falls with VTUNE everywhere, its size for 1.35 bank steps of range at ss_hot, and its C and Q at VTUNE 0, VDD/2 and VDD at every corner |
 | bank | size | `bank/` | MIM unit, switch, pull-down and pull-up sizes from the devices characterised at every corner, and the predicted capacitance and Q of each output at all 32 codes, checked for the span at the lowest-capacitance corner, each bit's step over the lower steps, a Q of 30 and the varactor's range |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
-| views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor and the bank |
+| views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor, the bank and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
 | quad | size, spiral, views | `quad/` | two cores with the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each, and one start again without KLU |
 | montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with one instance per finger, and the same seeds at tt on one instance per device; `run` leaves it out, `make montecarlo` runs it |
@@ -78,7 +78,7 @@ The check step runs the bank alone at every corner on its schematic netlist: the
 | xschem | 3.4 | schematics, symbols, testbench netlists |
 | Magic | 8.3 | layout, and extraction inside the sign-off |
 | netgen | 1.5 | LVS inside the sign-off |
-| KLayout | 0.30 | the kit's DRC deck inside the sign-off |
+| KLayout | 0.30 | the spiral's pins and read-back in the views step, the kit's DRC and LVS decks inside the sign-off |
 | signoff | as installed | the project's sign-off |
 | IHP SG13G2 open kit | 0.3.0, in `$PDK_ROOT/ihp-sg13g2` | models, symbols, Magic and KLayout set-up |
 
@@ -97,8 +97,8 @@ The block is signed off by `signoff run signoff/qvco.toml`, which runs the kit's
 | `bin/margintune` | command line |
 | `margintune/` | the Tcl package |
 | `specs/` | specifications, the default first |
-| `design/qvco/` | generated views that are committed: xschem, Magic script, spiral model |
+| `design/qvco/` | generated views that are committed: xschem, Magic scripts, spiral model |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | tcltest files, inputs in `tests/cases`, listed misses in `tests/misses` |
+| `tests/` | tcltest files, inputs and deliberate test bug patches in `tests/cases`, listed misses in `tests/misses`, KLayout scripts the tests run |
 | `tools/` | the view copier and the core transient benchmark |
 | `doc/` | design review table, spiral model, methods of the parts not built yet |
