@@ -127,6 +127,10 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines ".include [file join $out spiral models spiral.spice]"
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [dict get $prediction current]]
+
+    # a first guess for the divider, where the operating point otherwise
+    # starts from a singular matrix at some corners
+    lappend lines [format ".nodeset v(cb)=%.4f" [::margintune::core::coupling_bias [dict get $corner vdd]]]
     lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
         [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim]] $frequency [expr {$phase * $stated}]]
     lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] $step]
