@@ -405,6 +405,253 @@ The plan's review of its amendments after the core cell found five cases.
        netlist.
      - Not built yet: ``margintune:cell:spiral``.
 
+Quadrature sequence study
+-------------------------
+
+Two cores held either sequence depending on how they started. The levers
+below were tried on the two-core schematic (one instance per device, ideal
+coupling capacitors and bias, 5 ps steps, reverse start at code 15 unless
+stated). The sensitivity column is the move of the I-to-Q phase for 1 fF
+added to each I output at tt, which tracked the Monte Carlo spread (the 16 of
+52 variant raised it 2.24 times and the Monte Carlo rms 2.31 times on the
+same seeds). "52 + 12" keeps the 52 coupling fingers and adds 12 delayed
+ones, "16 of 52" moves 16 of them behind the resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 12 12 10
+
+   * - change
+     - sense of the reverse start
+     - frequency
+     - swing
+     - deg/fF
+   * - present coupling
+     - -1 at tt and ff_cold, +1 at ss_hot without settling in 100 ns
+     - 0
+     - 0
+     - -0.392
+   * - 16 of 52 on 300 ohm
+     - -1 at tt
+     -
+     -
+     -
+   * - 16 of 52 on 500 ohm
+     - +1 at tt, ss_hot and ff_cold
+     - +2.2 to +2.6 %
+     - -1.68 to -1.35 dB
+     - -0.877
+   * - 26 of 52 on 300 to 1000 ohm
+     - +1, settled in 68 to 94 ns
+     - +3.6 to +5.5 %
+     - -2.44 to -1.18 dB
+     -
+   * - 8 of 52 on 2000 ohm
+     - +1 at code 15
+     - +1.1 to +1.3 %
+     - -0.90 to -0.58 dB
+     - -0.679
+   * - 52 + 8 on 2000 ohm
+     - -1 at code 31 at tt and ff_cold
+     - -0.3 to +0.1 %
+     - -0.93 to -0.64 dB
+     - -0.615
+   * - 52 + 12 on 2000 ohm, ideal resistor
+     - +1 at code 31 at tt and ff_cold
+     -
+     -
+     - -0.791
+   * - coupling length 0.35 um
+     - +1 at tt and ff_cold
+     - -7.3 to -6.7 %
+     - -0.69 dB
+     - -0.468
+   * - 52 + 8 long-channel fingers, no resistor
+     - -1 at ff_cold
+     -
+     -
+     - -0.349 to -0.378
+   * - 16 of 52 on 300 ohm behind an ideal unity buffer
+     - +1 at codes 15 and 31, tt and ff_cold
+     - +1.6 to +2.2 %
+     - -0.43 to -0.17 dB
+     - -0.379
+   * - 52 + 12 on a 2 kohm rppd (chosen)
+     - +1 from stated, reverse and neutral starts at tt, ss_hot and ff_cold,
+       codes 0, 15 and 31, and from reverse starts at code 15 at the other
+       six corners
+     - -0.4 to +0.3 %
+     - -1.12 to -0.69 dB
+     - -0.791
+
+The chosen selector adds no current. A lag on part of the coupling turns a
+share sin(phi) of the coupling current into phase with the tank voltage in the
+stated sequence and against it in the reverse one, so the stated mode gains
+negative conductance. A lead would favour the reverse sequence. Its 30-seed
+Monte Carlo on one instance per finger at code 15 (ideal coupling capacitors,
+10 ps steps) read rms and worst 0.807 and 1.871 degrees at tt, 1.184 and 2.535
+degrees at ss_hot (the worst seed settled at 100 ns, the others read at
+50 ns), 0.535 and 1.257 degrees at ff_cold. The present coupling read 0.485
+and 1.086 degrees at tt on ten of the same seeds. The worst at ss_hot misses
+the 2.5 degree row. Every resistor-only selector that held code 31 made the
+phase 1.7 to 2.2 times more sensitive to a capacitance difference between the
+cores, and the ideal-buffer rows point to a buffer-driven lag as the next
+attempt, which was not built. The core cell carries the delayed devices on
+its ports DP and DN and the 2 kohm rppd resistors sit in the coupling network
+of the quad bench.
+
+Review of the redesign
+----------------------
+
+One reviewer got the specification, the plan and the change alone, and
+worked cases by hand and with small-signal runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 4 56
+
+   * - #
+     - finding
+     - sev
+     - state
+   * - R1
+     - The worst of 30 seeds at ss_hot is 2.535 degrees. DAC branch mismatch
+       (1.3 to 1.7 degrees rms, scaled from finding 11 by the higher
+       sensitivity) and MIM mismatch (0.4 to 0.5 degrees) are not in the
+       seeds.
+     - B
+     - Open: ``margintune:quadrature:mismatch``. The quad bench's Monte Carlo
+       takes the kit's MIM and resistor mismatch sections on cap_cmim and
+       rppd parts; the DAC is not built.
+   * - R2
+     - The delayed fingers are mostly a static conductance beside the
+       coupling device: DP carries 0.22 to 0.29 of CP's swing, and the
+       quadrature transconductance falls by about a fifth, which fits the tt
+       rms rising from 0.485 to 0.807 degrees.
+     - B
+     - Open. Restoring the coupling strength with the delayed share in place
+       is the next attempt.
+   * - R3
+     - The span has no margin: up to +22.6 fF per output against about 20 fF
+       of fill, and the resistors outside the core lengthen CP.
+     - B
+     - Open: ``margintune:bench:tune``. The size step counts the delayed
+       gates' load through their resistors, and its span check at every
+       corner still closes on the default specification.
+   * - R4
+     - Reverse starts at codes 0 and 31 at the six further corners and
+       layout parasitics at DP were not run.
+     - F
+     - The quad step runs stated, reverse and neutral starts at every corner
+       of the list and codes 0, 15 and 31 on the schematic; the extracted
+       form waits for the qvco cell.
+   * - R5
+     - The lag sits at wRC of 3.2 to 4.4, far from its flat point, so the
+       selecting share follows the resistor's spread and the code frequency.
+       About 5 fingers on about 530 ohm would give the same share.
+     - R
+     - Open, for the sizing of the selector.
+   * - R6
+     - The tool and the loop-gain bench treat the coupling as purely
+       imaginary; each delayed gate loads CP with 0.42 to 0.53 mS.
+     - F
+     - Open. The core benches tie DP and DN to the bias, so they read no
+       coupling load (see R11).
+   * - R7
+     - The Monte Carlo's timing does not fit CI.
+     - F
+     - Open: the Monte Carlo is the ``montecarlo`` step outside ``run``; the
+       cost table below.
+   * - R8
+     - A coupling_swapped fault that swaps only the coupling gates leaves
+       the delayed fingers favouring the stated sequence.
+     - F
+     - Not built yet: ``margintune:fault:coupling_swapped``. The patch must
+       swap the nets that feed CP and CN and the delayed resistors together.
+   * - R9
+     - The 2 kohm resistors add noise at the gates, and the lost swing costs
+       1.1 to 1.6 dB of phase noise.
+     - F
+     - Not built yet: ``margintune:step:pnoise``.
+   * - R10
+     - The loop gain at ss, -40 C with the change was not measured.
+     - R
+     - Not built yet: ``margintune:bench:cal``.
+   * - R11
+     - The core's own benches tie DP and DN to the bias, which leaves the
+       coupling load out of G/C.
+     - F
+     - Open, with R6.
+
+Quadrature bench cost
+---------------------
+
+Runs of the two-core bench at tt, code 15, mismatch on, one ngspice thread,
+on a machine shared with other ngspice runs. The deviation is against 5 ps
+with the default solver, over the windows from 30 ns on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - setting
+     - CPU s per ns
+     - phase deviation, degree
+     - frequency deviation
+   * - one instance per device
+     - 5 ps
+     - 0.064
+     - 0
+     - 0
+   * - one instance per device
+     - 8 ps
+     - 0.045
+     - 0.0027
+     - 0.070 %
+   * - one instance per finger
+     - 5 ps
+     - 2.49
+     - 0
+     - 0
+   * - one instance per finger
+     - 8 ps, KLU
+     - 0.87
+     - 0.0005
+     - 0.059 %
+   * - extracted core
+     - 5 ps
+     - 2.41
+     - 0
+     - 0
+   * - extracted core
+     - 8 ps, KLU
+     - 1.09
+     - 0.0020
+     - 0.063 %
+
+At ss_hot the phase relaxes with a time constant near 40 ns, and the
+two-window rule fires while the phase is still up to 0.94 degree from its
+final value. With the recommended settings, 30 samples at each locked corner
+and 81 corner starts come to about 54 minutes of two cores, so the Monte
+Carlo is the ``montecarlo`` step that ``run`` leaves out. KLU found a singular
+matrix on one corner start of the schematic bench, so the starts run with the
+default solver. A per-finger netlist gives each finger unshared diffusion and
+oscillates about 6 % lower than the schematic (2.242 against 2.385 GHz at tt).
+
+Quadrature predictions
+----------------------
+
+The quadrature frequency offset and the phase-error sensitivity were
+predicted from the tables, small-signal and with a large-signal model of the
+switch and coupling device, and compared with two-core runs with a known
+capacitance step. The sense of both was right in every case, but the figures
+missed the 25 % aim: the offset by 40 to 90 % at most points (4 times at
+ss_hot stated), the sensitivity by 1.5 to 3 times at tt and ff_cold. The
+coupling device drops out once a cycle, which a small-signal coupling factor
+(m of about 0.05 at tt) misses by 5 times on the offset and 15 times on the
+sensitivity. The predictor is not in the tool; ``margintune:quadrature:sizing``
+holds it open.
+
 Measurements
 ------------
 

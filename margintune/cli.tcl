@@ -92,8 +92,10 @@ proc ::margintune::cli::step {name spec options} {
     }
 }
 
-proc ::margintune::cli::unlisted {misses} {
-    set listed [::margintune::util::listed [file join $::margintune::root tests misses]]
+proc ::margintune::cli::unlisted {misses {listed ""}} {
+    if {$listed eq ""} {
+        set listed [::margintune::util::listed [file join $::margintune::root tests misses]]
+    }
     set found {}
     dict for {name details} $misses {
         if {![dict exists $listed $name]} {

@@ -5,8 +5,8 @@ namespace eval ::margintune::gmid {
 
     # lengths in metres, voltages in volts, step is the VGS step
     variable sweeps {
-        full    {l {1.3e-07 1.8e-07 2.6e-07 5e-07 1e-06} vds {0.002 0.005 0.01 0.03 0.1 0.3 0.6 0.9} vsb {0 0.05 0.1 0.2} step 0.01}
-        reduced {l {1.3e-07 1.8e-07} vds {0.002 0.01 0.1 0.6} vsb {0 0.2} step 0.02}
+        full    {l {1.3e-07 1.8e-07 2.6e-07 5e-07 1e-06} vds {0.001 0.002 0.005 0.01 0.03 0.1 0.3 0.6 0.9} vsb {0 0.05 0.1 0.2} step 0.01}
+        reduced {l {1.3e-07 1.8e-07} vds {0.001 0.002 0.01 0.1 0.6} vsb {0 0.2} step 0.02}
     }
     variable width 1e-05
     variable fingers 2

@@ -32,13 +32,13 @@ namespace eval ::margintune::magic {
 
     # straps from the rows outwards, with their widths in nm
     variable straps {
-        OUTP 1000 OUTN 1000 SP 600 SN 600 CP 400 CN 400 VSS 1500 TAIL 1500
+        OUTP 1000 OUTN 1000 SP 600 SN 600 CP 400 CN 400 DP 400 DN 400 VSS 1500 TAIL 1500
     }
-    variable ports {TAIL OUTP OUTN CP CN VSS}
+    variable ports {TAIL OUTP OUTN CP CN DP DN VSS}
 
     # the right side swaps each pair, so both nets of a pair run equal lengths
-    variable mirror {OUTP OUTN OUTN OUTP SP SN SN SP CP CN CN CP VSS VSS TAIL TAIL}
-    variable paired {pmos nmos coupling}
+    variable mirror {OUTP OUTN OUTN OUTP SP SN SN SP CP CN CN CP DP DN DN DP VSS VSS TAIL TAIL}
+    variable paired {pmos nmos coupling delayed}
     variable order {
         nwell pdiff ndiff nsd psd pdc ndc nsc psc poly pc
         m1 m2 m3 m4 via1 via2 via3
@@ -524,7 +524,7 @@ proc ::margintune::magic::draw {sizes} {
     variable straps
     variable shapes
     set shapes {}
-    foreach name {pmos nmos coupling tailcap} {
+    foreach name {pmos nmos coupling delayed tailcap} {
         set device($name) [device $sizes $name]
     }
     set space [dict get $rule row_space]
@@ -533,7 +533,7 @@ proc ::margintune::magic::draw {sizes} {
     # the pMOS row is split into rows of equal units
     set unit_pitch(pmos) [expr {2 * ([dict get $device(pmos) l] + 380)}]
     set target [expr {max(10000, min(30000, [dict get $device(pmos) ng] * $unit_pitch(pmos)))}]
-    foreach name {pmos nmos coupling} {
+    foreach name {pmos nmos coupling delayed} {
         set count [expr {[dict get $device($name) ng] / 2}]
         set pitch [expr {2 * ([dict get $device($name) l] + 380)}]
         set rows($name) [expr {max(1, int(ceil(2.0 * $count * $pitch / $target)))}]
@@ -613,25 +613,26 @@ proc ::margintune::magic::draw {sizes} {
         set row_x [expr {max($row_x, [dict get $row x1])}]
         set y [expr {$y0 + $below - $space}]
     }
-    set nets_c {
-        A {drain SP gate CP source VSS} B {drain SN gate CN source VSS}
-        D {drain VSS gate VSS source VSS}
-    }
-    set finger [dict get $device(coupling) finger]
-    foreach count $counts(coupling) {
-        lassign [row_extent $finger 1 1] below above
-        set y0 [expr {$y - $above}]
-        set route [dict create top CP bottom CN drain {SP SP SN SN VSS strip} source {VSS strip} \
-            stacked {CP CN} track [dict create \
-            SP [track_centres $y0 $finger top 1] SN [track_centres $y0 $finger bottom 1]]]
-        set units [dummied [sequence $count]]
-        set row [pair_row n $units $nets_c {A top B bottom D top} $finger \
-            [dict get $device(coupling) l] $y0 $route]
-        lappend orders [list coupling $units]
-        lappend nmos_rails {*}[dict get $row rails]
-        lappend taps {*}[dict get $row taps]
-        set row_x [expr {max($row_x, [dict get $row x1])}]
-        set y [expr {$y0 + $below - $space}]
+    # coupling rows, then the delayed share's rows on their own gates
+    foreach {name gate_p gate_n} {coupling CP CN delayed DP DN} {
+        set nets_c [list A [list drain SP gate $gate_p source VSS] B [list drain SN gate $gate_n source VSS] \
+            D {drain VSS gate VSS source VSS}]
+        set finger [dict get $device($name) finger]
+        foreach count $counts($name) {
+            lassign [row_extent $finger 1 1] below above
+            set y0 [expr {$y - $above}]
+            set route [dict create top $gate_p bottom $gate_n drain {SP SP SN SN VSS strip} source {VSS strip} \
+                stacked [list $gate_p $gate_n] track [dict create \
+                SP [track_centres $y0 $finger top 1] SN [track_centres $y0 $finger bottom 1]]]
+            set units [dummied [sequence $count]]
+            set row [pair_row n $units $nets_c {A top B bottom D top} $finger \
+                [dict get $device($name) l] $y0 $route]
+            lappend orders [list $name $units]
+            lappend nmos_rails {*}[dict get $row rails]
+            lappend taps {*}[dict get $row taps]
+            set row_x [expr {max($row_x, [dict get $row x1])}]
+            set y [expr {$y0 + $below - $space}]
+        }
     }
     set nmos_bottom [expr {$y + $space}]
 
@@ -776,7 +777,7 @@ proc ::margintune::magic::draw {sizes} {
     set width [expr {$px1 - $px0}]
     set height [expr {$py1 - $py0}]
     return [dict create labels $labels box [list $px0 $py0 $px1 $py1] width $width height $height orders $orders \
-        rows [dict create pmos $rows(pmos) nmos $rows(nmos) coupling $rows(coupling) tailcap $rows_t]]
+        rows [dict create pmos $rows(pmos) nmos $rows(nmos) coupling $rows(coupling) delayed $rows(delayed) tailcap $rows_t]]
 }
 
 proc ::margintune::magic::core_script {sizes} {

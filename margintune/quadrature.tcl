@@ -32,6 +32,10 @@ namespace eval ::margintune::quadrature {
         rhigh_sheet 1360
         rhigh_head 1.6e-4
         rhigh_narrowing 0.04e-6
+        rppd_width 1e-6
+        rppd_sheet 260
+        rppd_head 70e-6
+        rppd_widening 6e-9
     }
 }
 
@@ -61,6 +65,18 @@ proc ::margintune::quadrature::rhigh {resistance} {
     return [list model rhigh spiceprefix X w [::margintune::xschem::micron $width] l [::margintune::xschem::micron $length] b 0 m 1]
 }
 
+# rppd length for a resistance at the kit's typical sheet resistance, from
+# the value expression of the kit's symbol
+proc ::margintune::quadrature::rppd {resistance} {
+    set width [figure rppd_width]
+    set length [expr {($resistance - [figure rppd_head] / $width) * ($width + [figure rppd_widening]) / [figure rppd_sheet]}]
+    set length [expr {round($length * 1e8) / 1e8}]
+    if {$length <= 0} {
+        fail "quadrature: no rppd of width $width m gives $resistance ohm"
+    }
+    return [list model rppd spiceprefix X w [::margintune::xschem::micron $width] l [::margintune::xschem::micron $length] b 0 m 1]
+}
+
 # Two cores, their tails and tank capacitors ideal, the coupling of kit parts.
 # The I core's coupling gates take Q+ and Q-, the Q core's I- and I+.
 proc ::margintune::quadrature::bench {kit spiral predictions} {
@@ -70,8 +86,8 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
     set vdd_part [expr {1.0 - [::margintune::tank::budget coupling_bias]}]
     set instances [list \
         [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
-        [dict create symbol core name XI pins {TAIL ti OUTP ip OUTN in CP gip CN gin VSS 0}] \
-        [dict create symbol core name XQ pins {TAIL tq OUTP qp OUTN qn CP gqp CN gqn VSS 0}] \
+        [dict create symbol core name XI pins {TAIL ti OUTP ip OUTN in CP gip CN gin DP dip DN din VSS 0}] \
+        [dict create symbol core name XQ pins {TAIL tq OUTP qp OUTN qn CP gqp CN gqn DP dqp DN dqn VSS 0}] \
         [dict create symbol isource name ItailI props {value {{itail}}} pins {p vdd m ti}] \
         [dict create symbol isource name ItailQ props {value {{itail}}} pins {p vdd m tq}] \
         [dict create symbol spiral_inductor name XLI props $shape pins {P ip M in B 0}] \
@@ -85,6 +101,11 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
         lappend instances \
             [dict create symbol sg13g2_pr/cap_cmim.sym name Cm_$gate props [concat {model cap_cmim spiceprefix X m 1} $coupling] pins [list c0 $drive c1 $gate]] \
             [dict create symbol sg13g2_pr/rhigh.sym name Rb_$gate props [concat [rhigh [figure bias_resistor]] {body 0}] pins [list P $gate M cb]]
+    }
+
+    # the delayed gates, each behind its lag resistor
+    foreach {gate delayed} {gip dip gin din gqp dqp gqn dqn} {
+        lappend instances [dict create symbol sg13g2_pr/rppd.sym name Rd_$delayed props [concat [rppd [::margintune::tank::budget delay_resistor]] {body 0}] pins [list P $gate M $delayed]]
     }
 
     # divider at the coupling bias, decoupled

@@ -23,6 +23,8 @@ namespace eval ::margintune::tank {
         coupling_ratio    5
         coupling_resistor 20e3
         coupling_width    2.5
+        delayed_share     0.23
+        delay_resistor    2000
         inductance_min    3e-9
         inductance_max    4e-9
     }

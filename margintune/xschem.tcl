@@ -16,7 +16,7 @@ namespace eval ::margintune::xschem {
         {^Error}
     }
 
-    variable core_ports {{TAIL inout} {OUTP inout} {OUTN inout} {CP in} {CN in} {VSS inout}}
+    variable core_ports {{TAIL inout} {OUTP inout} {OUTN inout} {CP in} {CN in} {DP in} {DN in} {VSS inout}}
 
     # name, size key, model, D G S B
     variable core_devices {
@@ -26,6 +26,8 @@ namespace eval ::margintune::xschem {
         MN2 nmos     sg13_lv_nmos {OUTN OUTP SN VSS}
         MC1 coupling sg13_lv_nmos {SP CP VSS VSS}
         MC2 coupling sg13_lv_nmos {SN CN VSS VSS}
+        MD1 delayed  sg13_lv_nmos {SP DP VSS VSS}
+        MD2 delayed  sg13_lv_nmos {SN DN VSS VSS}
         MT  tailcap  sg13_lv_nmos {VSS TAIL VSS VSS}
     }
 

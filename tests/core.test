@@ -132,7 +132,7 @@ test core-size-2 {a loop-gain target that needs too much capacitance stops with 
 proc core_deck {sizes corner current} {
     set deck "* core operating point\n[::margintune::spec::libraries $corner]\n.temp [dict get $corner temp]\n"
     append deck [join [::margintune::xschem::core_expected [dict create core $sizes]] \n] \n
-    append deck "X1 tail outp outn cb cb 0 core\n"
+    append deck "X1 tail outp outn cb cb cb cb 0 core\n"
     append deck "Vsupply vdd 0 [dict get $corner vdd]\nItail vdd tail $current\n"
     append deck "Vcoupling cb 0 [::margintune::core::coupling_bias [dict get $corner vdd]]\n"
 

@@ -68,7 +68,7 @@ test gmid-build-2 {the table records its sweep and corner} -body {
     list [dict get $table set] [dict get $table process] [dict get $table temp] \
         [dict get $table l] [dict get $table vds] [dict get $table vsb] \
         [lindex [dict get $table vgs] 1] [lindex [dict get $table vgs] end]
-} -result {reduced ss 85.0 {1.3e-07 1.8e-07} {0.002 0.01 0.1 0.6} {0 0.2} 0.02 1.14}
+} -result {reduced ss 85.0 {1.3e-07 1.8e-07} {0.001 0.002 0.01 0.1 0.6} {0 0.2} 0.02 1.14}
 
 foreach {device model corner_name} {nmos sg13_lv_nmos tt pmos sg13_lv_pmos ss_hot} {
     test gmid-point-$device {one table point matches a direct operating point within 1 %} -body {
@@ -195,7 +195,7 @@ foreach {name label position inside outside} [list \
     gm-low gm/ID 3 [list 1.8e-07 0.6 0 [expr {$gm_low + 0.01}]] [list 1.8e-07 0.6 0 [expr {$gm_low - 0.01}]] \
     l-low L 0 {1.301e-07 0.6 0 10} {1.299e-07 0.6 0 10} \
     l-high L 0 {1.799e-07 0.6 0 10} {1.801e-07 0.6 0 10} \
-    vds-low VDS 1 {1.8e-07 0.00201 0 5} {1.8e-07 0.00199 0 5} \
+    vds-low VDS 1 {1.8e-07 0.00101 0 5} {1.8e-07 0.00099 0 5} \
     vds-high VDS 1 {1.8e-07 0.5999 0 10} {1.8e-07 0.6001 0 10} \
     vsb-low VSB 2 {1.8e-07 0.6 0 10} {1.8e-07 0.6 -0.0001 10} \
     vsb-high VSB 2 {1.8e-07 0.6 0.1999 10} {1.8e-07 0.6 0.2001 10}] {

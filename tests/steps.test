@@ -34,7 +34,7 @@ proc margintune {args} {
 
 test steps-later-1 {the results that rest on a step} -body {
     list [::margintune::steps::later gmid] [::margintune::steps::later size] [::margintune::steps::later views] [::margintune::steps::later report]
-} -result {{size varactor bank spiral views check quad report} {varactor bank spiral views check quad report} {check quad report} {}}
+} -result {{size varactor bank spiral views check quad report montecarlo} {varactor bank spiral views check quad report montecarlo} {check quad report montecarlo} {}}
 
 test steps-stale-1 {a chain of current results is current} -body {
     set out [file join $base chain]
@@ -49,7 +49,7 @@ test steps-stale-2 {a result older than the step it reads names the step to run}
     set out [file join $base chain]
     ::margintune::util::write_file [file join $out size result.tcl] "size 2"
     list [::margintune::steps::stale $spec $out views] [failure {::margintune::steps::require $spec $out check}]
-} -match glob -result {{the views step in */chain is older than its size step, run 'margintune views'} {*check: the spiral step in */chain is older than its size step, run 'margintune spiral'}}
+} -match glob -result {{the views step in */chain is older than its size step, run 'margintune views'} {*check: the varactor step in */chain is older than its size step, run 'margintune varactor'}}
 
 test steps-stale-3 {a step older than its source two steps back is stale too} -body {
     set out [file join $base chain]
@@ -155,7 +155,7 @@ test steps-cli-stale {size with new sizes and no views: check stops naming the n
     set checked [margintune check --out $out]
     list [lindex $sized 0] [lindex $checked 0] [lindex $checked 1] [string match "*while executing*" [lindex $checked 1]] \
         [file exists $report] [file exists [file join $out check]]
-} -match glob -result {0 1 {margintune: check: */stale has no result of the spiral step, run 'margintune spiral'*} 0 0 0}
+} -match glob -result {0 1 {margintune: check: */stale has no result of the varactor step, run 'margintune varactor'*} 0 0 0}
 
 test steps-cli-missing {check without views gives a message, not a stack trace, and keeps the old results} -body {
     set out [copied missing]
@@ -200,7 +200,7 @@ test steps-misses-1 {misses take the tests' names; a listed one passes and anoth
         [dict create corner tt code 15 start stated settled 0 sense 0 reason "has not settled"] \
         [dict create corner tt code 0 start neutral sense 1 phase 90.1]]
     set misses [dict merge [::margintune::core::misses $invariants] [::margintune::quadrature::misses $starts]]
-    list [dict keys $misses] [llength [::margintune::cli::unlisted $misses]]
+    list [dict keys $misses] [llength [::margintune::cli::unlisted $misses [dict create quadrature-ss_hot-15-reverse listed]]]
 } -result {{invariant-loop-gain-tt quadrature-ss_hot-15-reverse quadrature-tt-15-stated} 2}
 
 test steps-listed-1 {a garbled or missing list of misses fails} -body {

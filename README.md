@@ -11,9 +11,10 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | TAIL | pMOS common source, fed by the tail DAC; the pMOS n-well is tied here |
 | OUTP, OUTN | tank nodes |
 | CP, CN | coupling gates, driven by the other core |
+| DP, DN | gates of the delayed share of the coupling, fed from CP and CN through 2 kohm resistors in the coupling network |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices and the MOS tail capacitor. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as `doc/spiral.rst` describes. The tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices, the delayed share of the coupling beside them and the MOS tail capacitor. The delay of that share selects the stated I-to-Q sequence from every start. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as `doc/spiral.rst` describes. The tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 The second cell is the bank, a differential 5-bit binary-weighted switched MIM capacitor bank, one for each core.
 
