@@ -149,9 +149,11 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [dict get $prediction current]]
 
-    # a first guess for the divider, where the operating point otherwise
-    # starts from a singular matrix at some corners
+    # a first guess for the divider, the outputs and the tails, where the
+    # operating point otherwise starts from a singular matrix at some corners
     lappend lines [format ".nodeset v(cb)=%.4f" [::margintune::core::coupling_bias [dict get $corner vdd]]]
+    lappend lines [format ".nodeset v(ip)=%.4f v(in)=%.4f v(qp)=%.4f v(qn)=%.4f v(ti)=%.4f v(tq)=%.4f" \
+        {*}[lrepeat 4 [dict get $prediction vout]] {*}[lrepeat 2 [dict get $prediction vtail]]]
     lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
         [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim]] $frequency [expr {$phase * $stated}]]
     lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] $step]
