@@ -22,14 +22,14 @@ test quadrature-rhigh-2 {a resistance under the contact heads fails} -body {
 } -match glob -result "*no rhigh of width*"
 
 test quadrature-include-1 {a Monte Carlo include takes the mismatch sections of every library} -body {
-    set prediction [dict create current 1e-3 mim 1.0 code [dict create 15 [dict create frequency 2.4e9]]]
+    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     set text [::margintune::quadrature::include $spec /nowhere ss_hot $prediction $plan 0 1e-13 15 reverse 240 1]
     list [regexp -all -line {^\.lib \S+ \S+_mismatch$} $text] [regexp {kphase=90\.0} $text] [regexp {stop=1\.0000e-07} $text]
 } -result {3 1 1}
 
 test quadrature-include-2 {a start kicks in the stated, the reverse or no sequence} -body {
-    set prediction [dict create current 1e-3 mim 1.0 code [dict create 15 [dict create frequency 2.4e9]]]
+    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     lmap start {stated reverse neutral} {
         regexp {kphase=(\S+)} [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 0 1e-13 15 $start 240 0] -> phase
