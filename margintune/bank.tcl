@@ -643,22 +643,7 @@ proc ::margintune::bank::views {out folder} {
     ::margintune::xschem::symbol [file join $folder bank.sym] bank $ports
     ::margintune::xschem::schematic [file join $folder bank.sch] $ports [instances $sizes]
     ::margintune::xschem::netlist [file join $folder bank.sch] $spice 1
-    set expected [expected $sizes]
-    set found {}
-    foreach line [split [::margintune::util::read_file $spice] \n] {
-        set line [regsub -all {\s+} [string trim $line] " "]
-        if {[regexp {^(\.subckt|\.ends|X)} $line]} {
-            lappend found $line
-        }
-    }
-    foreach line $expected {
-        if {$line ni $found} {
-            fail "bank netlist $spice lacks '$line'"
-        }
-    }
-    if {[llength $found] != [llength $expected]} {
-        fail "bank netlist $spice has [llength $found] subcircuit lines, [llength $expected] expected"
-    }
+    ::margintune::xschem::expect_lines bank $spice [expected $sizes]
     return [list $spice [file join $folder bank.sym] [file join $folder bank.sch]]
 }
 

@@ -471,7 +471,12 @@ proc ::margintune::xschem::core_views {sizes dir {spice ""}} {
     schematic [file join $dir core.sch] $core_ports [core_instances $sizes]
     netlist [file join $dir core.sch] $spice 1
 
-    # the netlist must say what LVS expects, line for line
+    expect_lines core $spice $expected
+    return $spice
+}
+
+# a cell's netlist must say what LVS expects, line for line
+proc ::margintune::xschem::expect_lines {cell spice expected} {
     set found {}
     foreach line [split [::margintune::util::read_file $spice] \n] {
         set line [regsub -all {\s+} [string trim $line] " "]
@@ -481,13 +486,12 @@ proc ::margintune::xschem::core_views {sizes dir {spice ""}} {
     }
     foreach line $expected {
         if {$line ni $found} {
-            fail "core netlist $spice lacks '$line'"
+            fail "$cell netlist $spice lacks '$line'"
         }
     }
     if {[llength $found] != [llength $expected]} {
-        fail "core netlist $spice has [llength $found] subcircuit lines, [llength $expected] expected"
+        fail "$cell netlist $spice has [llength $found] subcircuit lines, [llength $expected] expected"
     }
-    return $spice
 }
 
 proc ::margintune::xschem::spiral_symbol {path} {
