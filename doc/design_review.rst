@@ -500,6 +500,46 @@ attempt, which was not built. The core cell carries the delayed devices on
 its ports DP and DN and the 2 kohm rppd resistors sit in the coupling network
 of the quad bench.
 
+The tool's ``montecarlo`` step on the chosen selector (one instance per
+finger, the kit's MOS, MIM and resistor mismatch sections on the coupling
+network of kit parts, code 15, 400 cycles in 8 ps steps with KLU, seeds
+20261223 to 20261252) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst phase error, degree
+     - rms, degree
+     - worst amplitude error, dB
+     - latest settling, ns
+   * - tt
+     - 2.11
+     - 0.91
+     - 0.035
+     - 50
+   * - ss_hot
+     - 2.98
+     - 1.28
+     - 0.049
+     - 70
+   * - ff_cold
+     - 1.41
+     - 0.60
+     - 0.021
+     - 50
+   * - tt, one instance per device
+     - 9.52
+     - 4.75
+     - 0.133
+     - 60
+
+The worst sample at ss_hot misses the 2.5 degree row, and the 1.5 degree
+stretch row is missed at tt and ss_hot. The one-instance schematic carries
+each device's length error in one draw and reads about five times the
+per-finger spread. The first tt sample run again without KLU agreed within
+the step's limits of 0.01 degree and 0.1 % (the step fails otherwise).
+
 Review of the redesign
 ----------------------
 

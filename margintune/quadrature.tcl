@@ -182,7 +182,7 @@ proc ::margintune::quadrature::inputs {out} {
     return [list $predictions [dict get $design plan] [dict get $predictions fill] [::margintune::tank::budget wiring]]
 }
 
-# every start at every corner and code, and the solver check
+# every start at every corner and code
 proc ::margintune::quadrature::start_jobs {spec out} {
     variable codes
     variable starts
