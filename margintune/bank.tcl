@@ -522,7 +522,7 @@ proc ::margintune::bank::read_predictions {out} {
 
 # the bank step: sizes, predictions and the table of both
 proc ::margintune::bank::size {spec out} {
-    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set design [::margintune::util::read_dict [file join $out plan design.tcl] design]
     if {![dict exists $design plan total_low] || ![dict exists $design plan total_high]} {
         fail "bank: the size step's design has no plan"
     }

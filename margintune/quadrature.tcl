@@ -155,7 +155,7 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [format ".nodeset v(ip)=%.4f v(in)=%.4f v(qp)=%.4f v(qn)=%.4f v(ti)=%.4f v(tq)=%.4f" \
         {*}[lrepeat 4 [dict get $prediction vout]] {*}[lrepeat 2 [dict get $prediction vtail]]]
     lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
-        [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim]] $frequency [expr {$phase * $stated}]]
+        [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim] $name] $frequency [expr {$phase * $stated}]]
     lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] $step]
     if {$klu} {
         lappend lines ".option klu"

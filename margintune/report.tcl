@@ -80,7 +80,14 @@ proc ::margintune::report::reconciliation {spec design predictions measured} {
     foreach name [dict get $spec corners] {
         set corner [::margintune::spec::corner $spec $name]
         set point [dict get $predictions corner $name]
-        set tank [::margintune::core::worst_rp [dict get $design spiral] [dict get $design plan] $corner]
+        if {[dict exists $design plan tank]} {
+            set built [dict get $design plan tank]
+            set rps [lindex [::margintune::core::code_gains $spec $design $built $name $point [dict get $design fixed]] 2]
+            set tank [dict create rp_high [lindex $rps 0] rp_low [lindex $rps end]]
+            dict set tank rp [expr {min([lindex $rps 0], [lindex $rps end])}]
+        } else {
+            set tank [::margintune::core::worst_rp [dict get $design spiral] [dict get $design plan] $corner]
+        }
 
         # the high end of the coarse range is code 0, the low end the top code
         set code [lindex $codes end]
@@ -201,11 +208,18 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     foreach {key label source} {devices "pairs of this core at tt" tables coupling_gate "coupling gates of the other core through their MIM, at tt" tables spiral "spiral pi model" "spiral model" wiring "wiring" "budget" fill "fixed MIM fill" "what is left"} {
         lappend rows [list $label [format %.0f [expr {[dict get $fixed $key] * 1e15}]] $source]
     }
-    lappend rows [list "bank at code 0" [format %.0f [expr {[dict get $plan bank_off] * 1e15}]] "plan budget, bank not built"]
-    lappend rows [list "varactor at VDD/2" [format %.0f [expr {[dict get $plan varactor] * 1e15}]] "plan budget, varactor not built"]
-    lappend rows [list "bank range, all codes" [format %.0f [expr {[dict get $plan bank_on] * 1e15}]] "plan budget with the MIM spread"]
+    if {[dict exists $plan tank]} {
+        set built [dict get $plan tank]
+        lappend rows [list "bank at code 0" [format %.0f [expr {[dict get $built bank tt 0 c] * 1e15}]] "bank step at tt"]
+        lappend rows [list "varactor at VDD/2" [format %.0f [expr {[dict get $built varactor tt c] * 1e15}]] "varactor step at tt"]
+        lappend rows [list "bank range, all codes" [format %.0f [expr {([dict get $built bank tt 31 c] - [dict get $built bank tt 0 c]) * 1e15}]] "bank step at tt"]
+    } else {
+        lappend rows [list "bank at code 0" [format %.0f [expr {[dict get $plan bank_off] * 1e15}]] "plan budget"]
+        lappend rows [list "varactor at VDD/2" [format %.0f [expr {[dict get $plan varactor] * 1e15}]] "plan budget"]
+        lappend rows [list "bank range, all codes" [format %.0f [expr {[dict get $plan bank_on] * 1e15}]] "plan budget with the MIM spread"]
+    }
     append text [table {part fF source} $rows] \n
-    append text [format "The pairs may take at most half of the top-code capacitance, %.0f fF. The inductance is held within the plan's 3 nH to 4 nH, and what the devices leave of the fixed budget becomes a fixed MIM fill, to be built with the bank.\n\n" [expr {[dict get $plan device_limit] * 1e15}]]
+    append text [format "The pairs may take at most half of the top-code capacitance, %.0f fF. The inductance is held within the plan's 3 nH to 4 nH. The bank and the varactor are sized on the plan's budget, and the size step closes the core again on their figures, with a fixed MIM fill for what the devices and the built tank leave at tt. The wiring of the bank cell is not counted yet.\n\n" [expr {[dict get $plan device_limit] * 1e15}]]
 
     # spiral
     append text "## Spiral\n\n"

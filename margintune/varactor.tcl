@@ -292,8 +292,8 @@ proc ::margintune::varactor::size {spec out} {
     variable unit_fingers
     variable finger
     variable sizing_corner
-    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
-    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set predictions [::margintune::util::read_dict [file join $out plan predictions.tcl] predictions]
+    set design [::margintune::util::read_dict [file join $out plan design.tcl] design]
     if {$sizing_corner ni [dict get $spec corners]} {
         fail "varactor: the sizing needs corner '$sizing_corner' in the specification's list"
     }

@@ -188,7 +188,7 @@ test bank-bench-3 {a factor of 2 and a swapped bit would miss the tolerance} -bo
 test bank-sizing-1 {the default build's sizing closes every check} -body {
     lassign [built] predictions measured
     set spec [default_spec]
-    set design [::margintune::util::read_dict [file join [fixture] size design.tcl] design]
+    set design [::margintune::util::read_dict [file join [fixture] plan design.tcl] design]
     ::margintune::bank::problems $spec [dict get $design plan] [dict get $predictions corner]
 } -result {}
 

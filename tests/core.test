@@ -113,9 +113,9 @@ test core-fingers-1 {fingers are even and the width stays on the grid} -body {
 # not fit the device share at the default 25 % margin; this case asks 5 %.
 test core-size-1 {sizing from reduced tables closes with the loop-gain target at both slow points} -body {
     set spec [prepared]
-    set design [::margintune::core::size $spec $out]
+    set design [::margintune::core::plan $spec $out]
     set gains [lmap name {ss_hot ss_cold} {expr {[dict get $design points $name loop_gain] >= [dict get $design target] * 0.999}}]
-    list {*}$gains [file exists [file join $out size sizes.tcl]] [file exists [file join $out size predictions.tcl]]
+    list {*}$gains [file exists [file join $out plan sizes.tcl]] [file exists [file join $out plan predictions.tcl]]
 } -result {1 1 1 1}
 
 test core-size-2 {a loop-gain target that needs too much capacitance stops with a clear message} -body {
@@ -123,8 +123,8 @@ test core-size-2 {a loop-gain target that needs too much capacitance stops with 
     set path [file join $::test_build core_margin.yaml]
     ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 150%"} $text]
     set spec [::margintune::spec::read $path]
-    failure {::margintune::core::size $spec $out}
-} -match glob -result "*size: a budget does not close: *devices put*"
+    failure {::margintune::core::plan $spec $out}
+} -match glob -result "*plan: a budget does not close: *devices put*"
 
 # The tables' operating point against ngspice's for the same sizes, current
 # and corner. Swapping the pair widths moves V(OUT) by about 30 mV, and half
@@ -147,7 +147,7 @@ proc operate_misses {name} {
     global spec_path out
     set spec [::margintune::spec::read $spec_path]
     set corner [::margintune::spec::corner $spec $name]
-    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set design [::margintune::util::read_dict [file join $out plan design.tcl] design]
     set sizes [dict get $design sizes]
     set current [dict get $design current]
     set point [::margintune::core::operate $sizes [::margintune::core::tables $out $corner] $current [dict get $corner vdd]]
@@ -179,7 +179,7 @@ test core-size-3 {a loop-gain target past what the pairs' output conductance all
     set path [file join $::test_build core_unreachable.yaml]
     ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 400%"} $text]
     set spec [::margintune::spec::read $path]
-    failure {::margintune::core::size $spec $out}
+    failure {::margintune::core::plan $spec $out}
 } -match glob -result "*the loop gain budget does not close: * against 10.0 at the slow points*"
 
 test core-diode-1 {a current density beyond the table fails} -body {
@@ -236,28 +236,28 @@ proc sized_variant {name from to} {
     return [::margintune::spec::read $path]
 }
 
-test core-size-current {the current budget stops size just past the design's current and not just inside} -body {
+test core-size-current {the current budget stops the plan just past the design's current and not just inside} -body {
     set spec [prepared]
-    set both [expr {2.0 * [dict get [::margintune::core::size $spec $out] current]}]
+    set both [expr {2.0 * [dict get [::margintune::core::plan $spec $out] current]}]
     set past [sized_variant current_past "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {0.998e3 * $both}]]]
     set inside [sized_variant current_inside "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {1.002e3 * $both}]]]
     set tiny [sized_variant current_tiny "core_current_max: 6m" "core_current_max: 0.1m"]
-    list [failure {::margintune::core::size $past $out}] [string is double [dict get [::margintune::core::size $inside $out] current]] \
-        [failure {::margintune::core::size $tiny $out}]
-} -match glob -result {{*size: the specification cannot be met: core_current_past.yaml line 4: key 'core_current_max': both cores draw * mA*} 1 {*line 4: key 'core_current_max': * over 0.100 mA}}
+    list [failure {::margintune::core::plan $past $out}] [string is double [dict get [::margintune::core::plan $inside $out] current]] \
+        [failure {::margintune::core::plan $tiny $out}]
+} -match glob -result {{*plan: the specification cannot be met: core_current_past.yaml line 4: key 'core_current_max': both cores draw * mA*} 1 {*line 4: key 'core_current_max': * over 0.100 mA}}
 
-test core-size-band {the band's upper edge stops size just past the least code-0 frequency and not just inside} -body {
+test core-size-band {the band's upper edge stops the plan just past the least code-0 frequency and not just inside} -body {
     set spec [prepared]
-    ::margintune::core::size $spec $out
-    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
+    ::margintune::core::plan $spec $out
+    set predictions [::margintune::util::read_dict [file join $out plan predictions.tcl] predictions]
     set least [tcl::mathfunc::min {*}[lmap {name point} [dict get $predictions corner] {dict get $point code 0 frequency}]]
     set past [sized_variant band_past {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {1.001e-9 * $least}]]]
     set inside [sized_variant band_inside {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {0.999e-9 * $least}]]]
-    set written [file join $out size predictions.tcl]
+    set written [file join $out plan predictions.tcl]
     set before [file mtime $written]
-    set message [failure {::margintune::core::size $past $out}]
+    set message [failure {::margintune::core::plan $past $out}]
     list [string match "*line 2: key 'band': code 0 at * reaches up to * GHz only, under the upper edge*" $message] \
-        [expr {[file mtime $written] == $before}] [string is double [dict get [::margintune::core::size $inside $out] current]]
+        [expr {[file mtime $written] == $before}] [string is double [dict get [::margintune::core::plan $inside $out] current]]
 } -result {1 1 1}
 
 cleanupTests

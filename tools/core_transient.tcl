@@ -18,7 +18,7 @@ set predictions [::margintune::util::read_dict [file join $out size predictions.
 set design [::margintune::util::read_dict [file join $out size design.tcl] design]
 set corner [::margintune::spec::corner $spec tt]
 set include [::margintune::core::corner_include $spec $out $corner [dict get $predictions corner tt] 15 \
-    [dict get $design plan] [dict get $predictions fill] [dict get $predictions load]]
+    [dict get $design plan] [dict get $predictions fill] [dict get $predictions load] tt]
 set begin [clock milliseconds]
 set values [::margintune::ngspice::run [file join $out bench transient] $deck {swing frequency} "" [dict create corner.inc $include]]
 set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
