@@ -49,6 +49,7 @@ proc ::margintune::cli::step {name spec options} {
     ::margintune::steps::begin $out $name
     switch -- $name {
         gmid   { ::margintune::gmid::build $spec $out $reduced }
+        plan   { ::margintune::core::plan $spec $out }
         size   { ::margintune::core::size $spec $out }
         varactor { ::margintune::varactor::size $spec $out }
         bank   { ::margintune::bank::size $spec $out }
@@ -61,6 +62,7 @@ proc ::margintune::cli::step {name spec options} {
             ::margintune::core::write_benches $spec $out
             ::margintune::quadrature::write_bench $spec $out
             ::margintune::bank::write_bench $out
+            ::margintune::tune::write_bench $spec $out
             ::margintune::magic::views $spec $out
             ::margintune::varactor_layout::views $spec $out
             ::margintune::bank_layout::views $spec $out
@@ -71,6 +73,7 @@ proc ::margintune::cli::step {name spec options} {
             set varactor [::margintune::varactor::check $spec $out]
             ::margintune::bank::measure $spec $out [file join $out check]
         }
+        tune   { set result [::margintune::tune::run $spec $out] }
         quad   { set result [::margintune::quadrature::run $spec $out] }
         montecarlo { ::margintune::quadrature::montecarlo $spec $out }
         report { ::margintune::report::write $spec $out }
@@ -82,6 +85,12 @@ proc ::margintune::cli::step {name spec options} {
         set unlisted [unlisted [dict merge [::margintune::core::misses $result] [::margintune::varactor::misses $varactor]]]
         if {[llength $unlisted]} {
             fail "check: [llength $unlisted] comparisons miss and are not listed in tests/misses: [join $unlisted {; }]"
+        }
+    }
+    if {$name eq "tune"} {
+        set unlisted [unlisted [::margintune::tune::misses $result]]
+        if {[llength $unlisted]} {
+            fail "tune: [llength $unlisted] tune figures miss and are not listed in tests/misses: [join $unlisted {; }]"
         }
     }
     if {$name eq "quad"} {

@@ -556,7 +556,7 @@ proc ::margintune::core::tank_fill {spec out design tank} {
     set corner [::margintune::spec::corner $spec tt]
     set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
     set spiral [dict get $design spiral]
-    set fixed [dict create devices [dict get $point node] coupling_gate [dict get $point coupling_load] \
+    set fixed [dict create devices [dict get $point node] coupling_gate [expr {[dict get $point coupling_load] + [delayed_load $spec $point]}] \
         spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
     set total 0.0
     foreach value [dict values $fixed] {

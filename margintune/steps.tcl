@@ -1,19 +1,22 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid size varactor bank spiral views check quad report montecarlo}
+    variable order {gmid plan varactor bank size spiral views check tune quad report montecarlo}
 
     # steps that 'run' leaves out, run on their own
     variable separate {montecarlo}
 
-    # the earlier results each step reads
+    # The earlier results each step reads. The bank and the varactor are sized
+    # from the plan's core, and size closes the core again on their figures.
     variable needs {
         gmid     {}
-        size     {gmid}
-        varactor {size}
-        bank     {size}
+        plan     {gmid}
+        varactor {plan}
+        bank     {plan}
+        size     {gmid plan varactor bank}
         spiral   {size}
         views    {size varactor bank spiral}
         check    {size varactor bank spiral views}
+        tune     {size varactor bank spiral views}
         quad     {size spiral views}
         report   {size varactor spiral check quad}
         montecarlo {size spiral views}
