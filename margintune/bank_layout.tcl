@@ -1,5 +1,6 @@
 namespace eval ::margintune::bank_layout {
     namespace import ::margintune::util::fail
+    namespace import ::margintune::magic::rect ::margintune::magic::via ::margintune::magic::contact ::margintune::magic::tap
     variable order {
         nwell pdiff ndiff nsd psd pdc ndc nsc psc poly pc
         m1 m2 m3 m4 m5 via1 via2 via3 via4 mimcap mimcc m6
@@ -12,9 +13,12 @@ namespace eval ::margintune::bank_layout {
     variable mixed {P {1 0 X 1} N {1 X 0 1}}
 }
 
-# drawing rules in nm, from the SG13G2 layout rules with some slack
-proc ::margintune::bank_layout::bank_defaults {} {
+# The default design's sizes in metres, as the bank step writes them, and
+# the drawing rules in nm, from the SG13G2 layout rules with some slack.
+proc ::margintune::bank_layout::defaults {} {
     return {
+        unit {w 4.82e-6 l 4.82e-6} switch {w 7.41e-6 l 1.3e-7 ng 2}
+        pulldown {w 1.5e-7 l 1.3e-7} pullup {w 1.5e-7 l 4.73e-6}
         mim_surround 600 mim_contact_inset 200 mim_gap 600 via4_clearance 900
         line_width 500 line_pitch 900 top_space 1640 bar_height 3000
         trunk_space 400 track_space 400 track_width 400
@@ -28,16 +32,17 @@ proc ::margintune::bank_layout::nm {value} {
     return [expr {5 * round($value * 1e9 / 5.0)}]
 }
 
-# the sizes in nm, checked against what the generator draws
-proc ::margintune::bank_layout::bank_check {sizes} {
+# The sizes checked against what the generator draws. Returns the
+# parameters for draw, the sizes still in metres and the unit's side in nm.
+proc ::margintune::bank_layout::check {sizes} {
     variable rows
     ::margintune::bank::check_sizes $sizes
     set side [nm [dict get $sizes unit w]]
     if {$side != [nm [dict get $sizes unit l]]} {
-        fail "layout: the bank's MIM unit must be square, got [dict get $sizes unit w] by [dict get $sizes unit l]"
+        fail "layout: bank size keys unit.w and unit.l are [dict get $sizes unit w] and [dict get $sizes unit l], not a square MIM unit"
     }
     if {$side < 1140} {
-        fail "layout: the bank's MIM unit of $side nm is under the 1.14 um MIM width"
+        fail "layout: bank size key unit.w is [dict get $sizes unit w], under the 1.14 um MIM width"
     }
     set counts [dict create]
     foreach row $rows {
@@ -49,21 +54,17 @@ proc ::margintune::bank_layout::bank_check {sizes} {
         }
     }
     if {[dict get $sizes switch ng] % 2} {
-        fail "layout: the bank switch needs an even finger count, got [dict get $sizes switch ng]"
+        fail "layout: bank size key switch.ng is [dict get $sizes switch ng], which must be even"
     }
-    return [dict create side $side]
-}
-
-proc ::margintune::bank_layout::rect {layer x0 y0 x1 y1} {
-    ::margintune::magic::rect $layer $x0 $y0 $x1 $y1
+    return [dict merge [defaults] $sizes [dict create side $side]]
 }
 
 # one MOS device: fingers side by side on a common baseline, gates joined by a
 # poly bridge above and a metal1 bar that runs on to a via at its right end.
 # Fingers under the pad height get contact pads (a dogbone). Returns its
 # columns {x net}, the gate via's x, the gate net and the right edge.
-proc ::margintune::bank_layout::mos {rule kind x0 y0 w l ng nets gate} {
-    dict with rule {}
+proc ::margintune::bank_layout::mos {parameters kind x0 y0 w l ng nets gate} {
+    dict with parameters {}
     set finger [expr {$w / $ng}]
 
     # a dogbone's contact pads keep the poly spacing to active
@@ -86,9 +87,8 @@ proc ::margintune::bank_layout::mos {rule kind x0 y0 w l ng nets gate} {
         if {$finger < $pad} {
             rect ${kind}diff [expr {$x - $edge}] $low [expr {$x + $contact + $edge}] $high
         }
-        rect ${kind}dc $x [expr {$low + $edge}] [expr {$x + $contact}] [expr {$high - $edge}]
         set bottom [expr {$high - $low < 500 ? $low - 200 : $low + 20}]
-        rect m1 [expr {$x - 25}] $bottom [expr {$x + $contact + 25}] [expr {$high - 20}]
+        contact $kind $x $contact [expr {$low + $edge}] [expr {$high - $edge}] $bottom [expr {$high - 20}]
         lappend columns [list $x [lindex $nets [expr {$index % 2}]]]
     }
     set top $high
@@ -116,27 +116,24 @@ proc ::margintune::bank_layout::mos {rule kind x0 y0 w l ng nets gate} {
 
 # via1 on a metal1 piece, metal2 up to a track, via2, a metal3 pad and via3
 proc ::margintune::bank_layout::riser {x y_from y_track} {
-    rect via1 [expr {$x - 100}] [expr {$y_from - 100}] [expr {$x + 100}] [expr {$y_from + 100}]
+    via via1 $x $y_from
     rect m2 [expr {$x - 105}] [expr {$y_from - 150}] [expr {$x + 105}] [expr {$y_track + 150}]
-    rect via2 [expr {$x - 100}] [expr {$y_track - 100}] [expr {$x + 100}] [expr {$y_track + 100}]
+    via via2 $x $y_track
     rect m3 [expr {$x - 140}] [expr {$y_track - 280}] [expr {$x + 140}] [expr {$y_track + 280}]
-    rect via3 [expr {$x - 100}] [expr {$y_track - 100}] [expr {$x + 100}] [expr {$y_track + 100}]
+    via via3 $x $y_track
 }
 
-proc ::margintune::bank_layout::bit_width {rule bit} {
-    return [expr {min(2400, max([dict get $rule track_width], 300 * (1 << $bit)))}]
+proc ::margintune::bank_layout::bit_width {parameters bit} {
+    return [expr {min(2400, max([dict get $parameters track_width], 300 * (1 << $bit)))}]
 }
 
 # the geometry of the cell in the magic namespace's shapes; returns its
 # labels, outline and the array's order
-proc ::margintune::bank_layout::bank_draw {sizes} {
+proc ::margintune::bank_layout::plan {parameters} {
     variable rows
     variable mixed
     set ::margintune::magic::shapes {}
-    set rule [bank_defaults]
-    set checked [bank_check $sizes]
-    dict with rule {}
-    set side [dict get $checked side]
+    dict with parameters {}
     set bits $::margintune::bank::bits
 
     # tracks of the channel, bottom up, and trunks at the left
@@ -151,7 +148,7 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
     set x 0
     for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
         foreach net [list BP$bit BN$bit] {
-            set width [bit_width $rule $bit]
+            set width [bit_width $parameters $bit]
             dict set trunks $net [list $x [expr {$x + $width}]]
             set x [expr {$x + $width + $trunk_space}]
         }
@@ -160,7 +157,7 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
     set device_x [expr {$trunks_end + 1000}]
 
     # device row: switches from the MSB, then pull-downs, inverters, pull-ups
-    set devices [::margintune::bank::devices $sizes]
+    set devices [::margintune::bank::devices $parameters]
     set order {}
     foreach prefix {MS MDP MDN MIN MRN MUP MUN MIP MRP} {
         for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
@@ -186,7 +183,7 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
             set x [expr {$x + $well_space + 2 * $well_enclosure}]
             set well $x
         }
-        set cell [mos $rule $kind $x 0 [nm $w] [nm $l] $ng [list $s $d] $g]
+        set cell [mos $parameters $kind $x 0 [nm $w] [nm $l] $ng [list $s $d] $g]
         dict set cell kind $kind
         lappend placed $cell
         set x [expr {[dict get $cell x1] + $device_space}]
@@ -198,11 +195,9 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
     # taps below the row, VSS under the nMOS and VDD under the pMOS in the well
     set tap1 [expr {$bottom - $tap_gap}]
     set tap0 [expr {$tap1 - $tap_height}]
-    rect psd $device_x $tap0 [expr {$n_end - $device_space}] $tap1
-    rect psc [expr {$device_x + 170}] [expr {$tap0 + 120}] [expr {$n_end - $device_space - 170}] [expr {$tap1 - 120}]
+    tap p $device_x $tap0 [expr {$n_end - $device_space}] $tap1 170 120
     rect m1 $device_x $tap0 [expr {$n_end - $device_space}] $tap1
-    rect nsd $well $tap0 [expr {$row_end - $device_space}] $tap1
-    rect nsc [expr {$well + 170}] [expr {$tap0 + 120}] [expr {$row_end - $device_space - 170}] [expr {$tap1 - 120}]
+    tap n $well $tap0 [expr {$row_end - $device_space}] $tap1 170 120
     rect m1 $well $tap0 [expr {$row_end - $device_space}] $tap1
     rect nwell [expr {$well - $well_enclosure}] [expr {$tap0 - $well_enclosure}] \
         [expr {$row_end - $device_space + $well_enclosure}] [expr {$top + $well_enclosure}]
@@ -213,7 +208,7 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
     foreach net $nets {
         set width $track_width
         if {[regexp {^B[PN](\d)$} $net -> bit]} {
-            set width [bit_width $rule $bit]
+            set width [bit_width $parameters $bit]
         }
         dict set tracks $net [list $y [expr {$y + $width}]]
         rect m4 0 $y $row_end [expr {$y + $width}]
@@ -359,9 +354,10 @@ proc ::margintune::bank_layout::bank_draw {sizes} {
         width $x_max height [expr {$y_max - $y_min}] slots [lreverse $slots]]
 }
 
-proc ::margintune::bank_layout::bank_script {sizes} {
+# the Magic script of the cell
+proc ::margintune::bank_layout::draw {parameters} {
     variable order
-    set cell [bank_draw $sizes]
+    set cell [plan $parameters]
     set comments [list "bank: [::margintune::magic::um [dict get $cell width]] um by [::margintune::magic::um [dict get $cell height]] um"]
     foreach row [dict get $cell slots] {
         lappend comments "array row: [join $row]"
@@ -370,7 +366,7 @@ proc ::margintune::bank_layout::bank_script {sizes} {
 }
 
 proc ::margintune::bank_layout::views {spec out} {
-    set sizes [::margintune::bank::read_sizes $out]
-    set script [::margintune::util::write_file [file join $out views magic bank.tcl] [bank_script $sizes]]
-    return [::margintune::magic::run [file normalize $script] [::margintune::magic::kit_rc $spec] [file join $out views gds] bank]
+    set text [draw [check [::margintune::bank::read_sizes $out]]]
+    return [::margintune::magic::build $text [file join $out views magic] [file join $out views gds] \
+        [::margintune::magic::kit_rc $spec] bank]
 }

@@ -61,7 +61,7 @@ proc ::margintune::cli::step {name spec options} {
             ::margintune::core::write_benches $spec $out
             ::margintune::quadrature::write_bench $spec $out
             ::margintune::bank::write_bench $out
-            ::margintune::magic::views $spec $out
+            ::margintune::core_layout::views $spec $out
             ::margintune::varactor_layout::views $spec $out
             ::margintune::bank_layout::views $spec $out
             ::margintune::spiral_layout::views $spec $out

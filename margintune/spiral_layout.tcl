@@ -10,12 +10,17 @@ namespace eval ::margintune::spiral_layout {
     }
 }
 
-# Drawing values in nm. The via figures are those with which the kit's Magic
+# The default design's geometry in metres, as the spiral step writes it, and
+# drawing values in nm. The via figures are those with which the kit's Magic
 # output cuts a TopVia2 area (squares-grid 500 900 1060). The clearance holds
 # both TopMetal2 (TM2.b, 2.0 um) and TopMetal1 (TM1.b, 1.64 um) spacing
 # between a crossing and the track ends beside it.
 proc ::margintune::spiral_layout::defaults {} {
     return {
+        w 15.5e-6
+        s 2e-6
+        d 125.24e-6
+        nr_r 4
         grid 5
         clearance 2500
         stub 500
@@ -45,7 +50,8 @@ proc ::margintune::spiral_layout::snap_up {value} {
     return [expr {$grid * int(ceil(double($value) / $grid - 1e-9))}]
 }
 
-# geometry in metres to whole nm, checked against what the generator draws
+# Geometry in metres to whole nm, checked against what the generator draws.
+# Returns the parameters for draw.
 proc ::margintune::spiral_layout::check {geometry} {
     set rules [defaults]
     set grid [dict get $rules grid]
@@ -91,7 +97,7 @@ proc ::margintune::spiral_layout::check {geometry} {
         fail [format "spiral layout: inner diameter %.2f um leaves a flat of %.2f um each side, under the %.2f um that a crossing and its vias need" \
             [expr {$d / 1e3}] [expr {$flat / 1e3}] [expr {$reach / 1e3}]]
     }
-    return $sizes
+    return [dict merge $rules $sizes]
 }
 
 # half the length of a crossing along the flat, in nm: the single-metal
@@ -135,9 +141,9 @@ proc ::margintune::spiral_layout::half_side {apothem {edge outer}} {
 # The plan of the drawing in nm: every shape, the segments that are shunted
 # and those on one metal, the via blocks and the figures that the model and
 # the read-back compare.
-proc ::margintune::spiral_layout::plan {geometry} {
+proc ::margintune::spiral_layout::plan {parameters} {
     set rules [defaults]
-    set sizes [check $geometry]
+    set sizes [dict filter $parameters key w s d nr_r]
     dict with sizes {}
     set turns $nr_r
     set pitch [expr {$w + $s}]
@@ -283,10 +289,9 @@ proc ::margintune::spiral_layout::plan {geometry} {
         crossings [llength $crossings] single_length $single_length lead_length [expr {$margin + $exit}] exit $exit]
 }
 
-# the shapes and labels for the Magic script
-proc ::margintune::spiral_layout::draw {geometry} {
+# the plan's shapes in magic::shapes, and its labels
+proc ::margintune::spiral_layout::paint {plan} {
     set ::margintune::magic::shapes {}
-    set plan [plan $geometry]
     foreach points [dict get $plan metal7] {
         shape metal7 $points
     }
@@ -301,9 +306,8 @@ proc ::margintune::spiral_layout::draw {geometry} {
     # tie: p+ diffusion, contacts and metal1
     set inset [dict get [defaults] tie_inset]
     lassign [dict get $plan tie] x0 y0 x1 y1
-    ::margintune::magic::rect psd $x0 $y0 $x1 $y1
+    ::margintune::magic::tap p $x0 $y0 $x1 $y1 $inset $inset
     ::margintune::magic::rect m1 $x0 $y0 $x1 $y1
-    ::margintune::magic::rect psc [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
 
     set labels {}
     foreach name {P M} {
@@ -323,14 +327,15 @@ proc ::margintune::spiral_layout::shape {layer points} {
     }
 }
 
-proc ::margintune::spiral_layout::script {geometry source} {
+# the Magic script of the cell
+proc ::margintune::spiral_layout::draw {parameters {source "the spiral geometry"}} {
     variable order
-    set plan [draw $geometry]
+    set plan [paint [plan $parameters]]
     dict with plan {}
     set comments [list [format "spiral: w %.2f um, s %.2f um, d %.2f um, %d turns, %.2f um outer, %d TopVia2" \
         [expr {[dict get $sizes w] / 1e3}] [expr {[dict get $sizes s] / 1e3}] [expr {[dict get $sizes d] / 1e3}] \
         [dict get $sizes nr_r] [expr {$outer / 1e3}] $via_count]]
-    return [list [::margintune::magic::script spiral $source $comments $order $shapes $labels] $plan]
+    return [::margintune::magic::script spiral $source $comments $order $shapes $labels]
 }
 
 # one run of the GDS script in KLayout's batch mode; its printed lines
@@ -582,9 +587,9 @@ proc ::margintune::spiral_layout::mark {gds plan} {
 # inductor pins and texts, and the read-back. Returns the plan with the
 # geometry read back.
 proc ::margintune::spiral_layout::cell {geometry scripts folder rc source} {
-    lassign [script $geometry $source] text plan
-    set path [::margintune::util::write_file [file join $scripts spiral.tcl] $text]
-    set gds [::margintune::magic::run [file normalize $path] $rc $folder spiral]
+    set parameters [check $geometry]
+    set plan [plan $parameters]
+    set gds [::margintune::magic::build [draw $parameters $source] $scripts $folder $rc spiral]
     mark $gds $plan
     dict set plan read [read_back $gds $plan $folder]
     dict set plan gds $gds

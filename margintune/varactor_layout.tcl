@@ -2,40 +2,22 @@ namespace eval ::margintune::varactor_layout {
     namespace import ::margintune::util::fail
 }
 
-# Two rows of fingers in nm, the OUTP device above the VTUNE bar and the
-# OUTN device mirrored below it, in a p+ ring on VSS.
+# Two rows of fingers, the OUTP device above the VTUNE bar and the OUTN
+# device mirrored below it, in a p+ ring on VSS. The default design's sizes
+# are in metres, as the varactor step writes them, the drawing values in nm.
 proc ::margintune::varactor_layout::defaults {} {
-    return {w 34000 l 300 ng 17 finger_min 520 contact 160 active_contact 70 gate_contact 110
+    return {w 34e-6 l 0.3e-6 ng 17 finger_min 520 contact 160 active_contact 70 gate_contact 110
         gate_extension 180 bridge_gap 110 bridge_height 300 bar_start 180 bar_height 400
-        column_end 20 middle 400 ring_margin 500 grid 5}
+        column_end 20 middle 400 ring_margin 500 ring_width 600 grid 5}
 }
 
 # sizes in metres to parameters in nm, checked against what draw can draw
 proc ::margintune::varactor_layout::check {sizes} {
     set parameters [defaults]
-    foreach key {w l ng} {
-        if {![dict exists $sizes $key]} {
-            fail "layout: varactor size key $key is missing"
-        }
-        set value [dict get $sizes $key]
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "layout: varactor size key $key is '$value', not a positive number"
-        }
-    }
-    set ng [dict get $sizes ng]
-    if {![string is integer -strict $ng]} {
-        fail "layout: varactor size key ng is '$ng', not a whole number"
-    }
-    set grid [dict get $parameters grid]
-    set l [expr {[dict get $sizes l] * 1e9}]
-    if {abs($l - $grid * round($l / $grid)) > 0.01 || $l < 130} {
-        fail "layout: varactor length [dict get $sizes l] is off the $grid nm grid or under 0.13 um"
-    }
-    set finger [expr {$grid * round([dict get $sizes w] * 1e9 / $ng / $grid)}]
-    if {$finger < [dict get $parameters finger_min]} {
-        fail "layout: varactor fingers of [::margintune::magic::um $finger] um are under the [::margintune::magic::um [dict get $parameters finger_min]] um that draw draws"
-    }
-    dict set parameters l [expr {int($grid * round($l / $grid))}]
+    set device [::margintune::magic::fingers $sizes varactor [dict get $parameters grid] [dict get $parameters finger_min]]
+    set finger [dict get $device finger]
+    set ng [dict get $device ng]
+    dict set parameters l [dict get $device l]
     dict set parameters ng $ng
     dict set parameters finger $finger
     dict set parameters w [expr {$finger * $ng}]
@@ -54,14 +36,14 @@ proc ::margintune::varactor_layout::row {parameters y0 side} {
 
     # source and drain columns down to the bar
     set top [expr {$y0 + $finger}]
+    if {$side eq "top"} {
+        set reach [list [expr {-$middle / 2}] [expr {$top - $column_end}]]
+    } else {
+        set reach [list [expr {$y0 + $column_end}] [expr {$middle / 2}]]
+    }
     for {set index 0} {$index <= $ng} {incr index} {
         set x [expr {$x0 + $active_contact + $index * $pitch}]
-        ::margintune::magic::rect ndc $x [expr {$y0 + $active_contact}] [expr {$x + $contact}] [expr {$top - $active_contact}]
-        if {$side eq "top"} {
-            ::margintune::magic::rect m1 [expr {$x - 25}] [expr {-$middle / 2}] [expr {$x + $contact + 25}] [expr {$top - $column_end}]
-        } else {
-            ::margintune::magic::rect m1 [expr {$x - 25}] [expr {$y0 + $column_end}] [expr {$x + $contact + 25}] [expr {$middle / 2}]
-        }
+        ::margintune::magic::contact n $x $contact [expr {$y0 + $active_contact}] [expr {$top - $active_contact}] {*}$reach
     }
 
     # gates, their bridge, contact and bar
@@ -69,14 +51,11 @@ proc ::margintune::varactor_layout::row {parameters y0 side} {
     set last [expr {$first + ($ng - 1) * $pitch + $l}]
     set high [expr {$bridge_gap + $bridge_height}]
     if {$side eq "top"} {
-        set low [expr {$y0 - $gate_extension}]
-        set bridge [list [expr {$top + $bridge_gap}] [expr {$top + $high}]]
-        set cut [list [expr {$top + 180}] [expr {$top + 340}]]
+        set edge $top
         set bar [list [expr {$top + $bar_start}] [expr {$top + $bar_start + $bar_height}]]
-        set gate_span [list $low [expr {$top + $high}]]
+        set gate_span [list [expr {$y0 - $gate_extension}] [expr {$top + $high}]]
     } else {
-        set bridge [list [expr {$y0 - $high}] [expr {$y0 - $bridge_gap}]]
-        set cut [list [expr {$y0 - 340}] [expr {$y0 - 180}]]
+        set edge $y0
         set bar [list [expr {$y0 - $bar_start - $bar_height}] [expr {$y0 - $bar_start}]]
         set gate_span [list [expr {$y0 - $high}] [expr {$top + $gate_extension}]]
     }
@@ -84,14 +63,13 @@ proc ::margintune::varactor_layout::row {parameters y0 side} {
         set x [expr {$first + $index * $pitch}]
         ::margintune::magic::rect poly $x [lindex $gate_span 0] [expr {$x + $l}] [lindex $gate_span 1]
     }
-    ::margintune::magic::rect poly $first [lindex $bridge 0] $last [lindex $bridge 1]
-    ::margintune::magic::rect pc [expr {$first + 70}] [lindex $cut 0] [expr {$last - 70}] [lindex $cut 1]
+    ::margintune::magic::bridge $side $first $last $edge $bridge_gap $bridge_height
     ::margintune::magic::rect m1 $x0 [lindex $bar 0] $x1 [lindex $bar 1]
     return [dict create x0 $x0 x1 $x1 bar $bar]
 }
 
 # the shapes of the cell in magic::shapes; returns the labels and outline
-proc ::margintune::varactor_layout::draw {parameters} {
+proc ::margintune::varactor_layout::plan {parameters} {
     set ::margintune::magic::shapes {}
     dict with parameters {}
     set upper [row $parameters $middle top]
@@ -106,7 +84,7 @@ proc ::margintune::varactor_layout::draw {parameters} {
     set y_top [lindex [dict get $upper bar] 1]
     set y_bottom [lindex [dict get $lower bar] 0]
     set ring [::margintune::magic::ring p [expr {$x0 - $ring_margin}] [expr {$y_bottom - $ring_margin}] \
-        [expr {$x1 + $ring_margin}] [expr {$y_top + $ring_margin}]]
+        [expr {$x1 + $ring_margin}] [expr {$y_top + $ring_margin}] $ring_width]
     lassign $ring rx0 ry0 rx1 ry1
 
     set labels [list \
@@ -117,9 +95,9 @@ proc ::margintune::varactor_layout::draw {parameters} {
     return [dict create labels $labels box $ring width [expr {$rx1 - $rx0}] height [expr {$ry1 - $ry0}]]
 }
 
-proc ::margintune::varactor_layout::script {sizes} {
-    set parameters [check $sizes]
-    set cell [draw $parameters]
+# the Magic script of the cell
+proc ::margintune::varactor_layout::draw {parameters} {
+    set cell [plan $parameters]
     set comments [list [format "varactor: %s um by %s um, two rows of %d fingers of %s um by %s um" \
         [::margintune::magic::um [dict get $cell width]] [::margintune::magic::um [dict get $cell height]] \
         [dict get $parameters ng] [::margintune::magic::um [dict get $parameters finger]] [::margintune::magic::um [dict get $parameters l]]]]
@@ -128,7 +106,7 @@ proc ::margintune::varactor_layout::script {sizes} {
 }
 
 proc ::margintune::varactor_layout::views {spec out} {
-    set text [script [::margintune::varactor::read_sizes $out]]
-    set path [::margintune::util::write_file [file join $out views magic varactor.tcl] $text]
-    return [::margintune::magic::run [file normalize $path] [::margintune::magic::kit_rc $spec] [file join $out views gds] varactor]
+    set text [draw [check [::margintune::varactor::read_sizes $out]]]
+    return [::margintune::magic::build $text [file join $out views magic] [file join $out views gds] \
+        [::margintune::magic::kit_rc $spec] varactor]
 }

@@ -43,7 +43,7 @@ proc patched {name patch} {
 }
 
 test spiral-layout-plan-1 {the plan's via count and crossing length are the model's} -body {
-    set plan [::margintune::spiral_layout::plan $chosen]
+    set plan [::margintune::spiral_layout::plan [::margintune::spiral_layout::check $chosen]]
     set drawn [::margintune::spiral::drawn $chosen]
     list [dict get $plan via_count] [expr {int([dict get $drawn vias])}] \
         [near [dict get $plan single_length] [expr {[dict get $drawn single] * 1e9}] 0.001] \
@@ -51,7 +51,7 @@ test spiral-layout-plan-1 {the plan's via count and crossing length are the mode
 } -result {560 560 1 3 10 6}
 
 test spiral-layout-plan-2 {a single turn has its leads and no crossing} -body {
-    set plan [::margintune::spiral_layout::plan [with nr_r 1]]
+    set plan [::margintune::spiral_layout::plan [::margintune::spiral_layout::check [with nr_r 1]]]
     list [dict get $plan crossings] [dict get $plan via_count] [llength [dict get $plan shunted]]
 } -result {0 80 4}
 
@@ -83,7 +83,7 @@ test spiral-layout-check-5 {a missing, garbled, fractional or off-grid size fail
 } -match glob -result {{*needs a number for 'nr_r'*} {*needs a number for 'w'*} {*nr_r must be a whole number*} {*d 126.325 um is not a multiple of 10 nm}}
 
 test spiral-layout-script-1 {the script paints polygons and labels P, M and B as ports} -body {
-    set text [lindex [::margintune::spiral_layout::script $chosen test] 0]
+    set text [::margintune::spiral_layout::draw [::margintune::spiral_layout::check $chosen] test]
     list [regexp -line {^polygon metal7 } $text] [regexp -line {^polygon inductor } $text] \
         [regexp -all -line {^label (P|M) c metal7$} $text] [regexp -all -line {^label B c m1$} $text] \
         [regexp -line {^gds write spiral.gds$} $text]
@@ -102,7 +102,7 @@ test spiral-layout-read-2 {the read-back's lengths are the model's} -body {
 } -result 1
 
 test spiral-layout-read-3 {a missing GDS fails} -body {
-    set plan [::margintune::spiral_layout::plan $chosen]
+    set plan [::margintune::spiral_layout::plan [::margintune::spiral_layout::check $chosen]]
     failure {::margintune::spiral_layout::read_back [file join $base absent.gds] $plan $base}
 } -match glob -result {*absent.gds is missing}
 
@@ -113,7 +113,7 @@ test spiral-layout-parse-1 {a garbled line and an output that ends early fail} -
 } -match glob -result {{*garbled line 'pieces four'} {*ended early} {*garbled line 'stray words'}}
 
 test spiral-layout-compare-1 {a read-back one grid step past a drawn width, or with a via missing, fails} -body {
-    set plan [::margintune::spiral_layout::plan $geometry]
+    set plan [::margintune::spiral_layout::plan [::margintune::spiral_layout::check $geometry]]
     set found [::margintune::spiral_layout::measure $gds $plan [file join $base compare]]
     set good [dict get [::margintune::spiral_layout::compare $plan $found] nr_r]
     set wide $found

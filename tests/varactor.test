@@ -122,11 +122,11 @@ test varactor-layout-1 {the layout's parameters from the sizes, and what draw re
         [failure {::margintune::varactor_layout::check {w 3e-6 l 0.3e-6 ng 17}}] \
         [failure {::margintune::varactor_layout::check {w 34e-6 l 0.3e-6 ng 16.5}}] \
         [failure {::margintune::varactor_layout::check {w 34e-6 ng 17}}]
-} -match glob -result {2000 300 {*fingers of 0.175 um are under*} {*not a whole number} {*size key l is missing}}
+} -match glob -result {2000 300 {*give fingers of 0.175 um, under*} {*not a whole number} {*size key varactor.l is missing}}
 
 test varactor-layout-2 {ports in the schematic's order, the rows within the ring} -body {
     set parameters [::margintune::varactor_layout::check {w 34e-6 l 0.3e-6 ng 17}]
-    set cell [::margintune::varactor_layout::draw $parameters]
+    set cell [::margintune::varactor_layout::plan $parameters]
     lassign [dict get $cell box] x0 y0 x1 y1
     set inside 1
     foreach box [dict get $::margintune::magic::shapes ndiff] {
