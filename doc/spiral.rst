@@ -288,11 +288,13 @@ Layout
 ------
 
 ``margintune/spiral_layout.tcl`` draws the cell in the manner of the kit's
-Magic device generators, with ``defaults``, ``check`` and ``draw``. ``plan``
-holds every shape in nm, and ``margintune::magic::script`` and
-``margintune::magic::run`` turn it into ``views/magic/spiral.tcl`` and
-``views/gds/spiral.gds``. The views step draws the cell from the spiral step's
-geometry.
+Magic device generators, as the core, varactor and bank generators do.
+``defaults`` gives the default design's geometry and the drawing values,
+``check`` turns a geometry into the parameters in nm or stops naming the bad
+key, and ``draw`` returns the Magic script. ``plan`` holds every shape in nm,
+and ``margintune::magic::build`` writes the script to
+``views/magic/spiral.tcl`` and has Magic write ``views/gds/spiral.gds``. The
+views step draws the cell from the spiral step's geometry.
 
 Each turn is two half octagons of TopMetal2 with the same shapes on TopMetal1
 beneath, cut on the flat sides where a crossing or the leads sit. The
