@@ -63,7 +63,7 @@ proc ::margintune::cli::step {name spec options} {
             ::margintune::quadrature::write_bench $spec $out
             ::margintune::bank::write_bench $out
             ::margintune::tune::write_bench $spec $out
-            ::margintune::magic::views $spec $out
+            ::margintune::core_layout::views $spec $out
             ::margintune::varactor_layout::views $spec $out
             ::margintune::bank_layout::views $spec $out
             ::margintune::spiral_layout::views $spec $out
