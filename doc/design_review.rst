@@ -195,7 +195,7 @@ the model unchanged, so the loop gains they read are above the sized 2.5.
 The pMOS pair's n-well is tied to TAIL, its source, which keeps the body effect
 out of the stack at ss, -40 C. The core cell therefore has no VDD port.
 
-The size step checks the band, the coarse span and the current budget at
+The plan step checks the band, the coarse span and the current budget at
 every corner of the list, with the bank, fill and varactor at the plan's
 budget and the bank and fill scaled by the kit's MIM factor of the corner
 (0.9 at bcs, 1.1 at wcs, read from its corner library). With the plan's bank
@@ -203,13 +203,14 @@ sized for the span at its own capacitance, codes 0 and 31 lay 17.82 % of the
 centre apart at ff_cold, where the devices put 36 fF more on each output than
 at tt and the MIM reads 10 % low. The sizing now widens the plan's span until
 the least span over the corners meets the specification's. On the default
-specification one widening by 1.2 % gave 18.02 % at ff_cold (``make``, the
-size step's ``widen`` record in ``design.tcl``). ``tests/core.test``
+specification, closed on the devices' capacitance over the swing (Tank bench
+and the span, below), a widening by 10.3 % gave 18.04 % (``make``, the plan
+step's ``widen`` record in ``design.tcl``). ``tests/core.test``
 core-targets-1 to 4, core-least-span, core-size-current and core-size-band
 cover the checks.
 
 The varactor is an inversion-mode nMOS on each output, gate on the tank,
-source and drain on VTUNE and body on VSS, 17 fingers of 2 um by 0.3 um. The
+source and drain on VTUNE and body on VSS, 33 fingers of 2 um by 0.3 um. The
 varactor step chose it from C-V sweeps of a five-finger unit per output at
 all nine corners, in AC and in a 2.45 GHz transient at 0.6 V and 1.0 V
 differential peak about the core's predicted common mode (``make``,
@@ -222,16 +223,16 @@ between 0.7 V and 1.0 V, not at VDD/2. The plain pMOS folds as the plan says,
 14.7 fF at 0 V, 13.6 fF at VDD/2 and 36.5 fF at VDD at tt.
 
 The nMOS falls at every corner and swing, below about 0.4 V in AC and below
-about 0.6 V with the full swing. Per output at ss_hot and 1.0 V swing it
-reads 81.5 fF at VTUNE 0, 39.6 fF at VDD/2 and 37.2 fF at VDD. The least range
-over both swings is 44.3 fF against 41.8 fF needed, 1.35 times one LSB of the
-873 fF bank at the wcs MIM factor of 1.1. The largest step between
-neighbouring codes of a binary bank is one LSB, since the MSB's 496 fF
-replaces fifteen LSBs at the step from code 15 to 16. A range of 1.35 MSBs
-would take about 260 fingers with 565 fF at VDD, more than the tank has at
-its top code. The fixed part, 37 fF to 39 fF, and the 40 fF to 42 fF at VDD/2
-sit inside the plan's 100 fF varactor budget, which the core sizing still
-uses. The kit's default MOS model reads Q above 500, having a quasi-static
+about 0.6 V with the full swing. The varactor step sizes it after the bank,
+for 1.35 times the bank's largest step between neighbouring codes at every
+corner, swept about the oscillation's common mode that the plan measures. On
+the default specification ss_cold governs: the least range over both swings
+there is 67.8 fF in the cell's bench against 66.1 fF needed, and at ss_hot
+with MIM wcs 84.5 fF against 66.1 fF (``make``, ``check/varactor.md``). The
+largest step between neighbouring codes is about one LSB, since the MSB
+replaces fifteen LSBs at the step from code 15 to 16. The size step closes
+the core on the varactor's capacitance at VDD/2, in place of the plan's
+100 fF budget. The kit's default MOS model reads Q above 500, having a quasi-static
 channel and no gate resistance, so Q is read from the same unit in the kit's
 RF mode, 21 at VTUNE 0 and 22 to 28 above it, at or above the budget's 20. The
 cell's netlist keeps the default model, since the kit's symbol passes no RF
@@ -691,6 +692,163 @@ coupling device drops out once a cycle, which a small-signal coupling factor
 (m of about 0.05 at tt) misses by 5 times on the offset and 15 times on the
 sensitivity. The predictor is not in the tool; ``margintune:quadrature:sizing``
 holds it open.
+
+Tank bench and the span
+-----------------------
+
+The tune step runs one core with its spiral model, bank and varactor cells at
+every corner of the list. Its first form stepped the 32 codes and VTUNE in one
+transient per corner at the design current, 0.931 mA, and the size step
+predicted each code's frequency from the devices' small-signal capacitance.
+Three attempts followed, each on the default specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - attempt
+     - span, least overlap
+     - run
+   * - first form, design current, small-signal prediction
+     - span 15.28 % to 20.04 %, under 18 % at six corners; overlap -4.0 %
+       at ss_hot and 11.4 % at ss_cold; code 0 2.5 % to 5.8 % under the
+       prediction
+     - tune step of the first form
+   * - the same sizes, tail at the current the calibration would choose
+       (0.774 mA at tt, 0.581 mA at ff_cold)
+     - span 18.36 % at tt, 16.70 % at ff_cold
+     - study decks of the tank bench at codes 0 and 31, VTUNE = VDD/2,
+       150 ns
+   * - plan and size closed on the devices' capacitance over the swing at
+       the calibrated current, varactor sized at every corner about the
+       oscillation's common mode
+     - span 18.59 % to 23.26 %, least overlap 31.6 % (ss_cold), monotonic at
+       every corner
+     - ``make`` on the default specification, tune step
+
+The study decks of the first sizes at tt, code 0, read 2.5823 GHz with the
+bank cell, 2.5793 GHz with the bank replaced by ideal capacitors of the bank
+step's figures and 2.5810 GHz with the varactor replaced, against 2.6735 GHz
+predicted, while the core's AC bench agreed with the prediction within 1 %.
+Neither cell accounts for the gap. One core on an ideal tank at the plan's
+sizes oscillated 3 % to 5 % under its small-signal tank frequency: the pairs
+swing 0.85 V to 0.95 V differential peak, and their capacitance over the
+swing exceeds that at the bias point by 125 fF on each output at tt, code 0,
+and 60 fF at code 31 at the design current. Code 0 falls further than code
+31, so the span narrows. At the calibrated current the swing is a little
+smaller but the excess remains.
+
+The plan and size steps now measure that excess at every corner's calibrated
+current and close on it. The plan's inductance falls from 3.94 nH to its
+3.0 nH floor, the spiral from 4 turns of 15.5 um on 124 um to 3 turns of
+20.5 um on 169 um (300 um outside), the design current rises from 0.931 mA
+to 1.234 mA, and no fixed MIM fill remains. The calibrated currents are DAC
+codes 8 to 13, 0.774 mA to 1.258 mA. The tank bench then reads every code of
+every corner within 0.25 % of the size step's oscillation frequency, where
+the small-signal frequency misses code 0 by 0.6 % to 4.9 %. The excess at
+code 0 runs from 40 fF (ss_cold) to 227 fF (ff_hot_low), at code 31 from
+-64 fF to 140 fF.
+
+With the varactor swept about the core's DC operating point, the third
+attempt first read an overlap of 4.5 % at ss_cold between codes 23 and 24.
+The oscillating tank's common mode there sat at 0.375 V against the
+operating point's 0.458 V, so the varactor's gate saw less overdrive at
+VTUNE 0 and its range in the tank was 0.68 of its own sweep. The plan's
+ideal-tank runs now also read the common mode, the varactor is swept about
+it, and the rule of 1.35 largest bank steps is applied at every corner. It
+governs at ss_cold and gives 33 fingers, up from 26.
+
+The first form settled each code for 80 cycles after the step. At ss_hot code
+16 still read 2.3332, 2.3328 and 2.3322 GHz in successive 10 ns pieces of
+that segment and 2.3305 GHz in its reading segment, as the bottom plates of
+the four bits that had turned off rose through their long pull-ups. Each
+code now runs its own transient from its operating point. In those runs the
+frequency settles within 0.01 % some 25 cycles after the kick and 10 cycles
+after a VTUNE step at tt, code 0, and ss_cold, code 23.
+
+One reviewer, given the specification, the plan and a description of this
+change, reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 4 56
+
+   * - #
+     - finding
+     - sev
+     - state
+   * - T1
+     - The tune figures are taken at an estimate of the calibrated code, not
+       at the code the calibration writes. An error of three or four LSB
+       could use up the span margin at ff_cold.
+     - F
+     - Open. The calibration is not written (``margintune:step:calibrate``),
+       and the qvco cell's tune bench waits for the qvco cell
+       (``margintune:bench:tune``).
+   * - T2
+     - At 3.0 nH, the plan's floor, the span keeps about 0.6 points at
+       ff_cold, some 60 fF on each output, and the bank's wiring, the
+       coupling wires and the spiral's extraction are not counted yet.
+     - B
+     - Open. The bank cell's extracted wiring is ``margintune:cell:bank``;
+       the rest waits for the qvco cell.
+   * - T3
+     - The excess capacitance is measured on one core on an ideal tank. The
+       other core's coupling gates, the quadrature offset from resonance
+       and the real DAC at TAIL are left out.
+     - F
+     - Open until the qvco cell's tune bench exists.
+   * - T4
+     - Linear interpolation of the excess in the code is not shown to hold.
+     - F
+     - ``tests/tune.test`` tune-predicted-CORNER holds every code of every
+       corner within 1 % of the tank bench, and the worst is 0.25 %.
+   * - T5
+     - A varactor sized on a small-signal sweep about a shifted common mode
+       loses most of its range to the swing.
+     - B
+     - The varactor step sweeps in a 2.45 GHz transient at 0.6 V and 1.0 V
+       differential peak, not small-signal, now about the oscillation's common
+       mode. The tank bench reads a least overlap of 31.6 %;
+       ``tests/tune.test`` tune-overlap-CORNER.
+   * - T6
+     - The qvco cell's tune bench will meet the bottom-plate drift again,
+       and a DC start of two cores carries no sequence.
+     - F
+     - Open with ``margintune:bench:tune``.
+   * - T7
+     - The pull-ups' time constant is the design's, and the calibration must
+       wait it out after each bank change.
+     - M
+     - Open with ``margintune:step:calibrate``.
+   * - T8
+     - Phase noise at the new current, the voltage-limited swing and the
+       varactor's steep part near VTUNE 0.1 V to 0.4 V.
+     - B
+     - Open with ``margintune:bench:pnoise``.
+   * - T9
+     - The quadrature evidence predates this change, and DAC branch
+       mismatch grows with the higher codes.
+     - B
+     - The quad step's starts run on the new sizes in ``make``. The Monte
+       Carlo figures in this table are of the earlier sizes, and
+       ``margintune:quadrature:mismatch`` holds the row.
+   * - T10
+     - Headroom and loop gain at ss, -40 C at the higher current.
+     - B
+     - The check step's op and AC benches run at every corner; the sizing
+       reads a loop gain of 2.50 at ss_hot, code 31, and 3.26 at ss_cold.
+       The cal bench is ``margintune:bench:cal``.
+   * - T11
+     - The varactor form departs from the plan's preference.
+     - M
+     - The MIM-coupled form rises with VTUNE at every corner in the varactor
+       step's sweeps (Decisions above).
+   * - T12
+     - The spiral's diameter is ambiguous.
+     - M
+     - The spiral step states the geometry with its outer diameter, 300 um
+       for the 169 um inner one.
 
 Measurements
 ------------

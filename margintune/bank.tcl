@@ -24,11 +24,6 @@ namespace eval ::margintune::bank {
         drive      {n {w 1.0e-6 l 0.13e-6} p {w 2.0e-6 l 0.13e-6}}
     }
 
-    # No varactor cell exists yet. Its range on each output is taken as half
-    # of the plan's 100 fF budget at VDD/2 until the varactor sizing gives it.
-    variable varactor_range 50e-15
-    variable varactor_rule 1.35
-    variable varactor_corner ss_hot
 
     variable ports {{OUTP inout} {OUTN inout} {B0 in} {B1 in} {B2 in} {B3 in} {B4 in} {VDD inout} {VSS inout}}
     variable states {switch_on switch_off down_on down_off up_on up_off}
@@ -385,9 +380,6 @@ proc ::margintune::bank::least_q {tables} {
 # the checks that must close, each a failure naming its figure
 proc ::margintune::bank::problems {spec plan tables} {
     variable q_target
-    variable varactor_range
-    variable varactor_rule
-    variable varactor_corner
     set problems {}
     set span [expr {[dict get $plan total_low] - [dict get $plan total_high]}]
 
@@ -411,20 +403,6 @@ proc ::margintune::bank::problems {spec plan tables} {
     lassign [least_q $tables] where least
     if {$least < $q_target} {
         lappend problems [format "Q of %.1f at %s code %s, under %d" $least [lindex $where 0] [lindex $where 1] $q_target]
-    }
-
-    # the varactor's range over the largest step at ss_hot with MIM wcs
-    if {![dict exists $tables $varactor_corner]} {
-        lappend problems "the varactor rule needs corner $varactor_corner in the list"
-    } elseif {[dict get [::margintune::spec::corner $spec $varactor_corner] cap] ne "wcs"} {
-        lappend problems "the varactor rule needs MIM wcs at $varactor_corner"
-    } else {
-        set largest [largest_step [dict get $tables $varactor_corner]]
-        set needed [expr {$varactor_rule * $largest}]
-        if {$varactor_range < $needed} {
-            lappend problems [format "the varactor's range of %.1f fF is under %.2f times the largest step at %s, %.1f fF" \
-                [expr {$varactor_range * 1e15}] $varactor_rule $varactor_corner [expr {$needed * 1e15}]]
-        }
     }
     return $problems
 }
@@ -535,7 +513,7 @@ proc ::margintune::bank::size {spec out} {
         fail "bank: a figure does not close: [join $problems {; }]"
     }
     set predictions [dict create span [dict get $result span] budget_off [dict get $plan bank_off] \
-        budget_on [dict get $plan bank_on] varactor_range $::margintune::bank::varactor_range \
+        budget_on [dict get $plan bank_on] \
         history [dict get $result history] figures [dict get $result figures] corner $tables]
     set folder [file join $out bank]
     ::margintune::util::write_file [file join $folder sizes.tcl] [format_sizes $sizes]
@@ -558,8 +536,6 @@ proc ::margintune::bank::um {value} {
 proc ::margintune::bank::summary {spec sizes predictions} {
     variable bits
     variable inverters
-    variable varactor_rule
-    variable varactor_corner
     set text "# Bank\n\n| device | W/um | L/um | in bit 0 | doubled each bit |\n|---|---|---|---|---|\n"
     set unit [dict get $sizes unit]
     append text "| MIM unit | [um [dict get $unit w]] | [um [dict get $unit l]] | 1 on each output | units |\n"
@@ -586,11 +562,7 @@ proc ::margintune::bank::summary {spec sizes predictions} {
         set least [lindex [lsort -real [lmap row [lrange $rows 1 end] {dict get $row margin}]] 0]
         append text "| $name | [join [lmap row $rows {fF [dict get $row step]}] {, }] | [fF $least] |\n"
     }
-    if {[dict exists $predictions corner $varactor_corner]} {
-        set largest [largest_step [dict get $predictions corner $varactor_corner]]
-        append text [format "\nThe span needs %s fF. The varactor's range is taken as %s fF, the input figure until the varactor is sized, against %.2f times the largest step at %s, %s fF.\n" \
-            [fF [dict get $predictions span]] [fF [dict get $predictions varactor_range]] $varactor_rule $varactor_corner [fF [expr {$varactor_rule * $largest}]]]
-    }
+    append text [format "\nThe span needs %s fF. The varactor step sizes the varactor on the largest step between neighbouring codes.\n" [fF [dict get $predictions span]]]
     return $text
 }
 

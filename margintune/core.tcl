@@ -465,6 +465,9 @@ proc ::margintune::core::fixed_capacitance {spec out design spiral} {
     set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
     set parts [dict create devices [dict get $point node] coupling_gate [expr {[dict get $point coupling_load] + [delayed_load $spec $point]}] \
         spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
+    if {[dict exists $design swing]} {
+        dict set parts swing [::margintune::swing::at [dict get $design swing] tt 0]
+    }
     set total 0.0
     foreach value [dict values $parts] {
         set total [expr {$total + $value}]
@@ -490,23 +493,41 @@ proc ::margintune::core::inductance_for {spec fixed {widen 1.0}} {
 # core again on their figures.
 proc ::margintune::core::plan {spec out {folder plan}} {
     set widen 1.0
+    set swing ""
     set rounds {}
-    for {set round 0} {$round < 6} {incr round} {
-        set design [closed $spec $out $widen]
-        set problems [budgets $design]
-        if {[llength $problems]} {
-            fail "$folder: a budget does not close: [join $problems {; }]"
+    set swings {}
+    for {set pass 0} {$pass < $::margintune::swing::passes} {incr pass} {
+        for {set round 0} {$round < 6} {incr round} {
+            set design [closed $spec $out $widen $swing]
+            set problems [budgets $design]
+            if {[llength $problems]} {
+                fail "$folder: a budget does not close: [join $problems {; }]"
+            }
+            set design [calibrate $spec $out $design [budget_tank $spec $design]]
+            set predictions [predict $spec $out [dict get $design spiral] $design]
+            set least [least_span $spec $predictions]
+            lappend rounds [list $widen $least]
+            set next [expr {$least > 0 ? $widen * 1.002 * [dict get $spec coarse_span] / $least : Inf}]
+            if {$least >= [dict get $spec coarse_span] || $next * [dict get $spec coarse_span] >= 100.0} {
+                break
+            }
+            set widen $next
         }
-        set predictions [predict $spec $out [dict get $design spiral] $design]
-        set least [least_span $spec $predictions]
-        lappend rounds [list $widen $least]
-        set next [expr {$least > 0 ? $widen * 1.002 * [dict get $spec coarse_span] / $least : Inf}]
-        if {$least >= [dict get $spec coarse_span] || $next * [dict get $spec coarse_span] >= 100.0} {
+
+        # the devices' capacitance over the swing, on these sizes
+        set measured [::margintune::swing::measure $spec $out $design [file join $out $folder swing $pass]]
+        set moved [::margintune::swing::moved $swing $measured]
+        lappend swings [list $pass [format %.4g $moved]]
+        if {$moved <= $::margintune::swing::settled} {
             break
         }
-        set widen $next
+        set swing $measured
+    }
+    if {$moved > $::margintune::swing::settled} {
+        fail [format "$folder: the devices' capacitance over the swing still moves by %.1f fF after %d passes" [expr {$moved * 1e15}] [llength $swings]]
     }
     dict set design widen $rounds
+    dict set design swing_passes $swings
     set problems [targets $spec $predictions]
     if {[llength $problems]} {
         fail "$folder: the specification cannot be met: [join $problems {; }]"
@@ -551,23 +572,25 @@ proc ::margintune::core::sized {choice coupling current} {
 }
 
 # Fill on each output at tt that puts code 0 at the plan's top frequency with
-# the built bank and varactor. The bank cell's own wiring is not counted.
+# the built bank and varactor. With no room left for it, as in the plan, the
+# fill is none and the targets judge the band and span that remain. The bank
+# cell's own wiring is not counted.
 proc ::margintune::core::tank_fill {spec out design tank} {
     set corner [::margintune::spec::corner $spec tt]
     set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
     set spiral [dict get $design spiral]
     set fixed [dict create devices [dict get $point node] coupling_gate [expr {[dict get $point coupling_load] + [delayed_load $spec $point]}] \
         spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
+    if {[dict exists $design swing]} {
+        dict set fixed swing [::margintune::swing::at [dict get $design swing] tt 0]
+    }
     set total 0.0
     foreach value [dict values $fixed] {
         set total [expr {$total + $value}]
     }
     dict set fixed total $total
     set fill [expr {[dict get $design plan total_high] - [dict get $tank bank tt 0 c] - [dict get $tank varactor tt c] - $total}]
-    if {$fill < 0} {
-        fail [format "size: the fixed budget does not close: the built bank at code 0 and the varactor leave %.1f fF for the fill at tt" [expr {$fill * 1e15}]]
-    }
-    dict set fixed fill $fill
+    dict set fixed fill [expr {max(0.0, $fill)}]
     return $fixed
 }
 
@@ -605,11 +628,49 @@ proc ::margintune::core::code_gains {spec design tank name point fixed} {
 # The size step: the plan's core closed again with the built tank. The
 # inductance and the spiral stay the plan's, since the bank was sized for
 # them. The current is set for the loop-gain target at the slow points at
-# every code, and the fill for the plan's top frequency at tt.
+# every code, and the fill for the plan's top frequency at tt. At each corner
+# the tail current that the calibration would choose, and the devices'
+# capacitance over the swing at that current, give the predicted frequency
+# of the oscillation.
 proc ::margintune::core::size {spec out} {
-    variable slow_points
     set design [::margintune::util::read_dict [file join $out plan design.tcl] design]
     set tank [tank_figures $spec $out]
+    dict set design plan tank $tank
+    set swings {}
+    for {set pass 0} {$pass < $::margintune::swing::passes} {incr pass} {
+        set design [close_current $spec $out $design $tank]
+        set design [calibrate $spec $out $design $tank]
+        set measured [::margintune::swing::measure $spec $out $design [file join $out size swing $pass]]
+        set moved [::margintune::swing::moved [dict get $design swing] $measured]
+        lappend swings [list $pass [format %.4g $moved]]
+        if {$moved <= $::margintune::swing::settled} {
+            break
+        }
+        dict set design swing $measured
+    }
+    if {$moved > $::margintune::swing::settled} {
+        fail [format "size: the devices' capacitance over the swing still moves by %.1f fF after %d passes" [expr {$moved * 1e15}] [llength $swings]]
+    }
+    dict set design swing_passes $swings
+    set problems [budgets $design]
+    if {[llength $problems]} {
+        fail "size: a budget does not close: [join $problems {; }]"
+    }
+    set predictions [predict $spec $out [dict get $design spiral] $design [lsort -integer [dict keys [dict get $tank bank tt]]]]
+    set problems [targets $spec $predictions]
+    if {[llength $problems]} {
+        fail "size: the specification cannot be met: [join $problems {; }]"
+    }
+    set folder [file join $out size]
+    ::margintune::util::write_file [file join $folder sizes.tcl] [format_sizes [dict get $design sizes]]
+    ::margintune::util::write_file [file join $folder design.tcl] "# generated by margintune size\n$design\n"
+    ::margintune::util::write_file [file join $folder predictions.tcl] "# generated by margintune size\n$predictions\n"
+    return $design
+}
+
+# current for the loop-gain target at the slow points at every code
+proc ::margintune::core::close_current {spec out design tank} {
+    variable slow_points
     set target [dict get $design target]
     set current [dict get $design current]
     set history {}
@@ -645,31 +706,20 @@ proc ::margintune::core::size {spec out} {
     dict set design sizes [rounded $sizes]
     dict set design points $points
     dict set design fixed $fixed
-    dict set design plan tank $tank
     dict set design tank_history $history
-    set problems [budgets $design]
-    if {[llength $problems]} {
-        fail "size: a budget does not close: [join $problems {; }]"
-    }
-    set predictions [predict $spec $out [dict get $design spiral] $design [lsort -integer [dict keys [dict get $tank bank tt]]]]
-    set problems [targets $spec $predictions]
-    if {[llength $problems]} {
-        fail "size: the specification cannot be met: [join $problems {; }]"
-    }
-    set folder [file join $out size]
-    ::margintune::util::write_file [file join $folder sizes.tcl] [format_sizes [dict get $design sizes]]
-    ::margintune::util::write_file [file join $folder design.tcl] "# generated by margintune size\n$design\n"
-    ::margintune::util::write_file [file join $folder predictions.tcl] "# generated by margintune size\n$predictions\n"
     return $design
 }
 
 # the core and the spiral for one plan, the inductance settled
-proc ::margintune::core::closed {spec out widen} {
+proc ::margintune::core::closed {spec out widen {swing ""}} {
     lassign [::margintune::spiral::search $spec] geometry tried
     set history {}
     for {set pass 0} {$pass < 6} {incr pass} {
         set spiral [spiral_of $geometry $tried]
         set design [design $spec $out $spiral $widen]
+        if {$swing ne ""} {
+            dict set design swing $swing
+        }
         set fixed [fixed_capacitance $spec $out $design $spiral]
 
         # the plan's range of inductance; a fixed MIM fill takes up what is left
@@ -692,10 +742,18 @@ proc ::margintune::core::closed {spec out widen} {
     return $design
 }
 
+# the oscillation's frequency where the prediction holds it, the tank's otherwise
+proc ::margintune::core::running {entry} {
+    if {[dict exists $entry oscillation]} {
+        return [dict get $entry oscillation]
+    }
+    return [dict get $entry frequency]
+}
+
 proc ::margintune::core::least_span {spec predictions} {
     set least Inf
     dict for {name point} [dict get $predictions corner] {
-        set span [expr {100.0 * abs([dict get $point code 0 frequency] - [dict get $point code 31 frequency]) / [dict get $spec centre_frequency]}]
+        set span [expr {100.0 * abs([running [dict get $point code 0]] - [running [dict get $point code 31]]) / [dict get $spec centre_frequency]}]
         set least [expr {min($least, $span)}]
     }
     return $least
@@ -709,13 +767,16 @@ proc ::margintune::core::targets {spec predictions} {
     set centre [dict get $spec centre_frequency]
     set problems {}
     dict for {name point} [dict get $predictions corner] {
-        set top [dict get $point code 0 frequency]
-        set bottom [dict get $point code 31 frequency]
+        set top [running [dict get $point code 0]]
+        set bottom [running [dict get $point code 31]]
         if {$bottom > $low} {
             lappend problems [::margintune::spec::unmet $spec band [format "code 31 at %s reaches down to %.4f GHz only, above the lower edge %.4f GHz" $name [expr {$bottom * 1e-9}] [expr {$low * 1e-9}]]]
         }
         if {$top < $high} {
             lappend problems [::margintune::spec::unmet $spec band [format "code 0 at %s reaches up to %.4f GHz only, under the upper edge %.4f GHz" $name [expr {$top * 1e-9}] [expr {$high * 1e-9}]]]
+        }
+        if {[dict exists $point calibrated reached] && ![dict get $point calibrated reached]} {
+            lappend problems [::margintune::spec::unmet $spec core_current_max [format "no DAC code up to %.3f mA reaches the loop-gain target at %s" [expr {[dict get $point calibrated current] * 1e3}] $name]]
         }
         set span [expr {100.0 * abs($top - $bottom) / $centre}]
         if {$span < [dict get $spec coarse_span]} {
@@ -751,8 +812,21 @@ proc ::margintune::core::bench_capacitance {plan fill load code {mim 1.0} {name 
     return [expr {$mim * ($fill + $bank) + $load + [dict get $plan varactor]}]
 }
 
-# predicted figures at every corner of the list and the four bank codes, or
-# the codes given
+# the tank's frequency with the spiral's Cout beside a capacitance on each output
+proc ::margintune::core::tank_frequency {spiral corner capacitance} {
+    set frequency 2.45e9
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set model [spiral_at $spiral $corner $frequency]
+        set frequency [::margintune::tank::frequency [dict get $model L] [expr {$capacitance + [dict get $model Cout]}]]
+    }
+    return $frequency
+}
+
+# Predicted figures at every corner of the list and the four bank codes, or
+# the codes given. The frequency is the small-signal tank's at the design
+# current, which the core's AC bench reads. A design that holds the
+# calibrated currents and the swing figures adds the oscillation's frequency
+# at the calibrated current.
 proc ::margintune::core::predict {spec out spiral design {codes ""}} {
     if {$codes eq ""} {
         set codes $::margintune::core::codes
@@ -767,18 +841,26 @@ proc ::margintune::core::predict {spec out spiral design {codes ""}} {
         set point [operate $sizes [tables $out $corner] $current [dict get $corner vdd]]
         set mim [::margintune::tank::mim_factor [dict get $spec kit] [dict get $corner cap]]
         dict set point mim $mim
+        unset -nocomplain calibrated
+        if {[dict exists $design calibrated $name] && [dict exists $design swing]} {
+            set calibrated [operate $sizes [tables $out $corner] [dict get $design calibrated $name current] [dict get $corner vdd]]
+            dict set point calibrated [dict create code [dict get $design calibrated $name code] \
+                current [dict get $design calibrated $name current] reached [dict get $design calibrated $name reached] \
+                node [dict get $calibrated node] vout [dict get $calibrated vout]]
+        }
         foreach code $codes {
             set load [expr {[dict get $design fixed coupling_gate] + [dict get $design fixed wiring]}]
             set bench [bench_capacitance $plan [dict get $design fixed fill] $load $code $mim $name]
-            set frequency 2.45e9
-            for {set pass 0} {$pass < 4} {incr pass} {
-                set model [spiral_at $spiral $corner $frequency]
-                set total [expr {$bench + [dict get $point node] + [dict get $model Cout]}]
-                set frequency [::margintune::tank::frequency [dict get $model L] $total]
-            }
+            set frequency [tank_frequency $spiral $corner [expr {$bench + [dict get $point node]}]]
             set model [spiral_at $spiral $corner $frequency]
-            dict set point code $code [dict create bench $bench frequency $frequency \
+            set entry [dict create bench $bench frequency $frequency \
                 rp [dict get $model Rp] loop_gain [expr {[dict get $point negative] * [dict get $model Rp]}]]
+            if {[info exists calibrated]} {
+                set swing [::margintune::swing::at [dict get $design swing] $name $code]
+                dict set entry swing $swing
+                dict set entry oscillation [tank_frequency $spiral $corner [expr {$bench + [dict get $calibrated node] + $swing}]]
+            }
+            dict set point code $code $entry
         }
         dict set result corner $name $point
     }
@@ -1057,4 +1139,80 @@ proc ::margintune::core::invariant_table {rows} {
             [expr {$predicted * $scale}] [expr {$measured * $scale}] $error [expr {100 * $tolerance}] [expr {$pass ? "pass" : "miss"}]]
     }
     return $text
+}
+
+# the calibrated current of every corner of the list
+proc ::margintune::core::calibrate {spec out design tank} {
+    foreach name [dict get $spec corners] {
+        dict set design calibrated $name [calibrated_current $spec $out $design $tank $name]
+    }
+    return $design
+}
+
+# the plan's bank and varactor budget in the form of the built tank's
+# figures, at codes 0 and 31 of every corner
+proc ::margintune::core::budget_tank {spec design} {
+    set plan [dict get $design plan]
+    set tank [dict create]
+    foreach name [dict get $spec corners] {
+        set corner [::margintune::spec::corner $spec $name]
+        set mim [::margintune::tank::mim_factor [dict get $spec kit] [dict get $corner cap]]
+        foreach code {0 31} {
+            set bank [expr {$mim * ([dict get $plan bank_off] + $code / 31.0 * [dict get $plan bank_on])}]
+            dict set tank bank $name $code [dict create c $bank q [::margintune::tank::budget bank_q]]
+        }
+        dict set tank varactor $name [dict create c [dict get $plan varactor] q [::margintune::tank::budget varactor_q]]
+    }
+    return $tank
+}
+
+# The tail current that the calibration's DAC search would choose at a
+# corner: the lowest DAC code whose loop gain, in the sizing form, reaches the
+# target with its margin at bank codes 0 and 31 with the built tank. The DAC's
+# step is the current budget of one core over its 31 codes. The search runs
+# down from the code of the design current. Far below it the coupling
+# device's drain voltage falls under the tables' first point; the search then
+# stops at the lowest code the tables cover and marks the result bounded. A
+# corner where no code reaches the target keeps code 31, marked, and the
+# targets name the current budget.
+proc ::margintune::core::calibrated_current {spec out design tank name} {
+    set corner [::margintune::spec::corner $spec $name]
+    set step [expr {[dict get $spec core_current_max] / 2.0 / 31.0}]
+    set ends [dict create]
+    foreach code {0 31} {
+        dict set ends $code [dict get $tank bank $name $code]
+    }
+    set partial [dict create bank [dict create $name $ends] varactor [dict create $name [dict get $tank varactor $name]]]
+    set found ""
+    set bounded 0
+    set gain 0.0
+    set start [expr {min(31, max(1, int(ceil([dict get $design current] / $step - 1e-9))))}]
+    for {set code $start} {$code >= 1} {incr code -1} {
+        set current [expr {$code * $step}]
+        if {[catch {operate [dict get $design sizes] [tables $out $corner] $current [dict get $corner vdd]} point options]} {
+            if {![string match "*below the table*" $point] && ![string match "*outside the table*" $point]} {
+                return -options $options $point
+            }
+            set bounded 1
+            break
+        }
+        set gain [lindex [lindex [code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
+        if {$gain < [dict get $design target]} {
+            break
+        }
+        set found [dict create code $code current $current loop_gain $gain bounded 0 reached 1]
+    }
+    if {$found eq ""} {
+        for {set code [expr {$start + 1}]} {$code <= 31} {incr code} {
+            set current [expr {$code * $step}]
+            set point [operate [dict get $design sizes] [tables $out $corner] $current [dict get $corner vdd]]
+            set gain [lindex [lindex [code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
+            if {$gain >= [dict get $design target]} {
+                return [dict create code $code current $current loop_gain $gain bounded 0 reached 1]
+            }
+        }
+        return [dict create code 31 current [expr {31 * $step}] loop_gain $gain bounded 0 reached 0]
+    }
+    dict set found bounded $bounded
+    return $found
 }

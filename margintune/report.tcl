@@ -129,7 +129,10 @@ proc ::margintune::report::write {spec out} {
     if {$index < 0} {
         fail "report: the report has no section 'Not built yet' to put the varactor before"
     }
-    set text "[string range $text 0 [expr {$index - 1}]]$varactor[string range $text $index end]"
+    set tank [tank_section $spec $design $predictions \
+        [::margintune::util::read_dict [file join $out tune figures.tcl] "tune figures"] \
+        [::margintune::util::read_dict [file join $out tune frequencies.tcl] "tune frequencies"]]
+    set text "[string range $text 0 [expr {$index - 1}]]$varactor$tank[string range $text $index end]"
     set path [file join $out report report.md]
     ::margintune::util::write_file $path $text
     return $path
@@ -333,10 +336,10 @@ proc ::margintune::report::varactor_section {spec design checked} {
             [expr {[dict get $design qualified $name] ? "yes" : "no"}] [expr {[llength $reasons] ? "[llength $reasons] rises, the first [lindex $reasons 0]" : "-"}]]
     }
     append text [table {form devices "falls at every corner" rises} $rows] \n
-    append text [format "The chosen form is %s with %d fingers of %s by %s on each output, %s in all. The largest step between neighbouring bank codes is one LSB of the bank, %s at the %s corner's MIM factor of %.2f, so the range must reach %s. The predicted least range there over the two swings is %s, and the cell's bench reads %s. The MSB alone is %s, which is not a step between neighbouring codes.\n\n" \
+    append text [format "The chosen form is %s with %d fingers of %s by %s on each output, %s in all. The range must reach 1.35 times the largest step between neighbouring codes of the built bank at every corner, and the %s corner (MIM factor %.2f) takes the most fingers: its largest step is %s, so the range must reach %s there. The predicted least range there over the two swings is %s, and the cell's bench reads %s.\n\n" \
         [dict get $sizes form] [dict get $sizes ng] [si [expr {[dict get $sizes w] / [dict get $sizes ng]}] m] [si [dict get $sizes l] m] [si [dict get $sizes w] m] \
-        [si [dict get $design step] F] $::margintune::varactor::sizing_corner [dict get $design mim] [si [dict get $design need] F] \
-        [si [dict get $design range] F] [si [cell_range $checked] F] [si [dict get $design msb] F]]
+        [dict get $design governing] [dict get $design mim] [si [dict get $design step] F] [si [dict get $design need] F] \
+        [si [dict get $design range] F] [si [cell_range $checked [dict get $design governing]] F]]
     set rows {}
     foreach name [dict get $spec corners] {
         set entry [dict get $design predictions $name]
@@ -359,11 +362,47 @@ proc ::margintune::report::varactor_section {spec design checked} {
     return $text
 }
 
-proc ::margintune::report::cell_range {checked} {
+proc ::margintune::report::cell_range {checked corner} {
     foreach row [dict get $checked rows] {
-        if {[dict get $row figure] eq "range"} {
+        if {[dict get $row figure] eq "range" && [dict get $row corner] eq $corner} {
             return [dict get $row measured]
         }
     }
-    fail "report: the varactor check has no range row"
+    fail "report: the varactor check has no range row at $corner"
 }
+
+# the calibrated current, the capacitance over the swing and the tank bench
+proc ::margintune::report::tank_section {spec design predictions figures frequencies} {
+    set text "## Tank bench\n\n"
+    append text "At each corner the tail current is the one the calibration's DAC search would choose, the lowest DAC code whose loop gain in the sizing form reaches [format %.2f [dict get $design target]] at bank codes 0 and 31 with the built tank. The devices' capacitance over the swing at that current, above their capacitance at the bias point, is read from the oscillation of one core on an ideal tank at codes 0 and 31. The plan and size steps close on it, measuring again until it moves by no more than [format %.0f [expr {$::margintune::swing::settled * 1e15}]] fF.\n\n"
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set entry [dict get $design calibrated $name]
+        set swing [dict get $design swing $name]
+        lappend rows [list $name [dict get $entry code] [format %.3f [expr {[dict get $entry current] * 1e3}]] [format %.2f [dict get $entry loop_gain]] \
+            [format %.1f [expr {[dict get $swing 0] * 1e15}]] [format %.1f [expr {[dict get $swing 31] * 1e15}]] \
+            [format %.3f [dict get $swing amplitude_0]] [format %.3f [dict get $swing amplitude_31]]]
+    }
+    append text [table {corner "DAC code" "current/mA" "loop gain" "added C at code 0/fF" "added C at code 31/fF" "amplitude at code 0/V" "amplitude at code 31/V"} $rows] \n
+    append text "One core with its spiral model, bank and varactor cells, the fill and the other core's load as capacitors and an ideal tail source at the calibrated current runs one transient per code from the code's operating point, through VTUNE 0, VDD/2 and VDD.\n\n"
+    append text [::margintune::tune::table $figures] \n
+    set rows {}
+    foreach name [dict get $spec corners] {
+        set worst 0.0
+        set where 0
+        for {set code 0} {$code < 32} {incr code} {
+            set predicted [dict get $predictions corner $name code $code oscillation]
+            set measured [dict get $frequencies $name $code mid]
+            set error [expr {100.0 * ($predicted - $measured) / $measured}]
+            if {abs($error) > abs($worst)} {
+                set worst $error
+                set where $code
+            }
+        }
+        lappend rows [list $name $where [format %+.2f $worst]]
+    }
+    append text "The size step's oscillation frequency of each code at VDD/2 against the tank bench, the worst code of each corner:\n\n"
+    append text [table {corner code "error/%"} $rows] \n
+    return $text
+}
+

@@ -1,6 +1,6 @@
 namespace eval ::margintune::steps {
     namespace import ::margintune::util::fail
-    variable order {gmid plan varactor bank size spiral views check tune quad report montecarlo}
+    variable order {gmid plan bank varactor size spiral views check tune quad report montecarlo}
 
     # steps that 'run' leaves out, run on their own
     variable separate {montecarlo}
@@ -10,15 +10,15 @@ namespace eval ::margintune::steps {
     variable needs {
         gmid     {}
         plan     {gmid}
-        varactor {plan}
         bank     {plan}
+        varactor {plan bank}
         size     {gmid plan varactor bank}
         spiral   {size}
         views    {size varactor bank spiral}
         check    {size varactor bank spiral views}
         tune     {size varactor bank spiral views}
         quad     {size spiral views}
-        report   {size varactor spiral check quad}
+        report   {size varactor spiral check tune quad}
         montecarlo {size spiral views}
     }
 }

@@ -1,23 +1,24 @@
 namespace eval ::margintune::tune {
     namespace import ::margintune::util::fail
     variable bits 5
-    variable step 8e-12
+    variable step 10e-12
 
-    # Each segment lasts a fixed number of cycles of the lowest frequency the
-    # bench may see, 0.8 of the centre, and the frequency is read from the
-    # rising crossings of its last half. A bit that turns off lets its bottom
-    # plates rise through the long pull-ups, which moves the frequency for
-    # some 40 ns, so every code opens with a settling segment that is not
-    # read. The lead covers the start from the kick.
+    # Each code runs on its own from its DC operating point, so the bottom
+    # plates of the bits that are off start at their settled voltage. Behind
+    # their long pull-ups they would take longer than 100 ns to settle after a
+    # code step at ss_hot. The segments last a fixed number of cycles of the
+    # lowest frequency the bench may see, 0.8 of the centre, and the frequency
+    # is read from the rising crossings of each read segment's last half. The
+    # lead covers the start from the kick.
     variable floor 0.8
-    variable cycles 30
-    variable settle_cycles 80
-    variable lead_cycles 60
+    variable lead_cycles 30
+    variable settle_cycles 10
+    variable cycles 16
     variable read_share 0.5
     variable edge 50e-12
     variable crossings_min 8
 
-    # the VTUNE points of each code, snaking so that VTUNE never jumps end to end
+    # the VTUNE points each code runs through
     variable points {0 mid vdd}
 
     # the locked tune figures of signoff/qvco.limits.toml
@@ -30,63 +31,42 @@ namespace eval ::margintune::tune {
     }
 }
 
-# every segment as {code point}, in the order the bench runs them
-proc ::margintune::tune::segments {} {
-    variable bits
-    variable points
-    set result {}
-    for {set code 0} {$code < (1 << $bits)} {incr code} {
-        set order [expr {$code % 2 ? [lreverse $points] : $points}]
-        foreach point $order {
-            lappend result [list $code $point]
-        }
-    }
-    return $result
-}
-
-proc ::margintune::tune::segment_length {spec} {
+proc ::margintune::tune::cycle {spec} {
     variable floor
-    variable cycles
-    return [expr {$cycles / ($floor * [dict get $spec centre_frequency])}]
+    return [expr {1.0 / ($floor * [dict get $spec centre_frequency])}]
 }
 
-proc ::margintune::tune::lead_length {spec} {
-    variable floor
-    variable lead_cycles
-    return [expr {$lead_cycles / ($floor * [dict get $spec centre_frequency])}]
-}
-
-# start and end of each segment after the lead, each code's settling
-# segment first, at the VTUNE point of its first read segment
+# The segments of one code's run as {point start end kind}: the lead and the
+# first read at VTUNE 0, then a settling and a read segment at each further
+# point.
 proc ::margintune::tune::windows {spec} {
+    variable points
+    variable lead_cycles
     variable settle_cycles
     variable cycles
-    set length [segment_length $spec]
-    set settle [expr {$length * $settle_cycles / double($cycles)}]
-    set start [lead_length $spec]
+    set period [cycle $spec]
+    set start 0.0
     set result {}
-    set previous ""
-    foreach segment [segments] {
-        lassign $segment code point
-        if {$code ne $previous} {
-            lappend result [list $code $point $start [expr {$start + $settle}] settle]
-            set start [expr {$start + $settle}]
-            set previous $code
-        }
-        lappend result [list $code $point $start [expr {$start + $length}] read]
-        set start [expr {$start + $length}]
+    foreach point $points {
+        set settle [expr {$period * ($point eq [lindex $points 0] ? $lead_cycles : $settle_cycles)}]
+        lappend result [list $point $start [expr {$start + $settle}] settle]
+        set start [expr {$start + $settle}]
+        lappend result [list $point $start [expr {$start + $period * $cycles}] read]
+        set start [expr {$start + $period * $cycles}]
     }
     return $result
 }
 
-# a PWL value holding one value per segment, edges at the segment starts
-proc ::margintune::tune::pwl {values windows} {
+# VTUNE through the points, each step at the start of its settling segment
+proc ::margintune::tune::pwl {windows} {
     variable edge
-    set pairs [list 0 [lindex $values 0]]
-    set previous [lindex $values 0]
-    foreach value [lrange $values 1 end] window [lrange $windows 1 end] {
-        set start [lindex $window 2]
+    set first [vtune [lindex $windows 0 0]]
+    set pairs [list 0 $first]
+    set previous $first
+    foreach window [lrange $windows 1 end] {
+        set value [vtune [lindex $window 0]]
         if {$value ne $previous} {
+            set start [lindex $window 1]
             lappend pairs [format %.6e $start] $previous [format %.6e [expr {$start + $edge}]] $value
         }
         set previous $value
@@ -103,16 +83,14 @@ proc ::margintune::tune::vtune {point} {
     fail "tune: unknown VTUNE point '$point'"
 }
 
-# the bit and VTUNE sources, the supply left to the corner's include
+# the bit sources at the run's code and the VTUNE source, the supply left to the include
 proc ::margintune::tune::sources {spec} {
     variable bits
-    set windows [windows $spec]
     set instances {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        set values [lmap window $windows {expr {(([lindex $window 0] >> $bit) & 1) ? "{vdd}" : 0}}]
-        lappend instances [dict create symbol vsource name Vb$bit props [list value [pwl $values $windows]] pins [list p b$bit m 0]]
+        lappend instances [dict create symbol vsource name Vb$bit props [list value "{b$bit}"] pins [list p b$bit m 0]]
     }
-    lappend instances [dict create symbol vsource name Vtune props [list value [pwl [lmap window $windows {vtune [lindex $window 1]}] $windows]] pins {p vtune m 0}]
+    lappend instances [dict create symbol vsource name Vtune props [list value [pwl [windows $spec]]] pins {p vtune m 0}]
     return $instances
 }
 
@@ -129,9 +107,9 @@ proc ::margintune::tune::bench {spec spiral} {
     set instances [list \
         [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
         [dict create symbol isource name Itail props {value {{itail}}} pins {p vdd m tail}] \
-        [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cb CN cb VSS 0}] \
+        [dict create symbol core name X1 pins {TAIL tail OUTP outp OUTN outn CP cb CN cb DP cb DN cb VSS 0}] \
         [dict create symbol vsource name Vcoupling props {value {{vcb}}} pins {p cb m 0}] \
-        [dict create symbol spiral name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
+        [dict create symbol spiral_inductor name XL1 props [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]] \
             pins {P outp M outn B 0}] \
         [dict create symbol bank name Xbank pins $pins] \
         [dict create symbol varactor name Xvar pins {OUTP outp OUTN outn VTUNE vtune VSS 0}] \
@@ -156,18 +134,26 @@ proc ::margintune::tune::write_bench {spec out} {
     return [::margintune::xschem::bench_deck $out $name $instances $code]
 }
 
-# the corner's models, the design current, the fixed capacitance and the sources
-proc ::margintune::tune::include {spec out name prediction fixed} {
+# the corner's models, the calibrated current, the fixed capacitance and the sources
+proc ::margintune::tune::include {spec out name prediction fixed code} {
     variable step
+    variable bits
     set corner [::margintune::spec::corner $spec $name]
-    set windows [windows $spec]
-    set stop [lindex $windows end 3]
+    set stop [lindex [windows $spec] end 2]
     set lines [list "* tune include written by margintune tune" [::margintune::spec::libraries $corner]]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".include [file join $out spiral models spiral.spice]"
     lappend lines [::margintune::spiral::spice_parameter $corner]
+    if {![dict exists $prediction calibrated current]} {
+        fail "tune: the size step's predictions have no calibrated current at $name"
+    }
     lappend lines [format ".param vdd=%.4f itail=%.6e vcb=%.4f cfixed=%.6e fkick=%.6e" [dict get $corner vdd] \
-        [dict get $prediction current] [::margintune::core::coupling_bias [dict get $corner vdd]] $fixed [dict get $spec centre_frequency]]
+        [dict get $prediction calibrated current] [::margintune::core::coupling_bias [dict get $corner vdd]] $fixed [dict get $spec centre_frequency]]
+    set levels {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend levels "b$bit=[expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    lappend lines ".param [join $levels]"
     lappend lines [format ".csparam stop=%.6e step=%.4e" $stop $step]
     lappend lines ".option klu"
     return "[join $lines \n]\n"
@@ -197,19 +183,19 @@ proc ::margintune::tune::frequency {times values from to} {
     return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
 }
 
-# the frequency of every segment, as code -> point -> Hz
-proc ::margintune::tune::read_segments {spec times values} {
+# the frequency of each VTUNE point of one code's run, as point -> Hz
+proc ::margintune::tune::read_points {spec times values} {
     variable read_share
-    set table [dict create]
+    set points [dict create]
     foreach window [windows $spec] {
-        lassign $window code point start end kind
+        lassign $window point start end kind
         if {$kind ne "read"} {
             continue
         }
         set from [expr {$end - $read_share * ($end - $start)}]
-        dict set table $code $point [frequency $times $values $from $end]
+        dict set points $point [frequency $times $values $from $end]
     }
-    return $table
+    return $points
 }
 
 proc ::margintune::tune::at {table code point} {
@@ -331,36 +317,43 @@ proc ::margintune::tune::judge {figures} {
     return $found
 }
 
-# the tank bench at every corner, or at the corners given, one transient each
+# the tank bench at every corner, or at the corners given, one transient per code
 proc ::margintune::tune::run {spec out {corners ""}} {
+    variable bits
     if {$corners eq ""} {
         set corners [dict get $spec corners]
     }
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set deck [::margintune::util::read_file [file join $out views decks tb_tune.spice]]
     set folder [file join $out tune]
+    file delete -force [file join $folder runs]
     set jobs {}
+    set keys {}
     foreach name $corners {
-        set include [include $spec $out $name [dict get $predictions corner $name] [fixed $predictions $name]]
-        lappend jobs [list [file join $folder runs $name] $deck {tune_done} [dict create tune.inc $include]]
+        for {set code 0} {$code < (1 << $bits)} {incr code} {
+            set include [include $spec $out $name [dict get $predictions corner $name] [fixed $predictions $name] $code]
+            lappend jobs [list [file join $folder runs $name $code] $deck {tune_done} [dict create tune.inc $include]]
+            lappend keys [list $name $code]
+        }
     }
-    ::margintune::ngspice::run_pool $jobs [expr {min(3, [::margintune::util::cores])}]
+    ::margintune::ngspice::run_pool $jobs
     set frequencies [dict create]
-    set figures [dict create]
-    foreach name $corners {
-        set rows [::margintune::ngspice::read_wrdata [file join $folder runs $name tune.dat]]
+    foreach key $keys job $jobs {
+        lassign $key name code
+        set path [file join [lindex $job 0] tune.dat]
+        set rows [::margintune::ngspice::read_wrdata $path]
         set times [lmap row $rows {lindex $row 0}]
         set values [lmap row $rows {lindex $row 1}]
-        set table [read_segments $spec $times $values]
-        dict set frequencies $name $table
-        dict set figures $name [figures $table [dict get $spec centre_frequency]]
+        dict set frequencies $name $code [read_points $spec $times $values]
+        file delete $path
+    }
+    set figures [dict create]
+    foreach name $corners {
+        dict set figures $name [figures [dict get $frequencies $name] [dict get $spec centre_frequency]]
     }
     ::margintune::util::write_file [file join $folder frequencies.tcl] "# generated by margintune tune\n$frequencies\n"
     ::margintune::util::write_file [file join $folder figures.tcl] "# generated by margintune tune\n$figures\n"
     ::margintune::util::write_file [file join $folder tune.md] [table $figures]
-    foreach name $corners {
-        file delete [file join $folder runs $name tune.dat]
-    }
     puts [table $figures]
     return $figures
 }

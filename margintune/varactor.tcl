@@ -263,10 +263,13 @@ proc ::margintune::varactor::choose {all} {
     fail "varactor: no form falls with VTUNE at every corner: [join [lmap name $preference {format "%s (%s)" $name [lindex [rises [dict get $all $name]] 0]}] {; }]"
 }
 
-# the largest step between neighbouring bank codes on each output: one LSB
-# of the bank's range, at the corner's MIM factor
-proc ::margintune::varactor::largest_step {plan mim} {
-    return [expr {$mim * [dict get $plan bank_on] / 31.0}]
+# the largest step between neighbouring codes of the bank step's
+# predictions at a corner
+proc ::margintune::varactor::largest_step {bank name} {
+    if {![dict exists $bank corner $name]} {
+        fail "varactor: the bank step's predictions have no corner $name"
+    }
+    return [::margintune::bank::largest_step [dict get $bank corner $name]]
 }
 
 # fingers of the chosen form for the range, from its least range per finger
@@ -277,8 +280,14 @@ proc ::margintune::varactor::fingers_for {need per_finger} {
     return [expr {max(2, int(ceil($need / $per_finger - 1e-9)))}]
 }
 
-# tank's common mode at a corner, from the core's predicted operating point
-proc ::margintune::varactor::common_mode {predictions name} {
+# The tank's common mode at a corner: the mean of the oscillation's at codes
+# 0 and 31 where the plan measured it, the core's predicted operating point
+# otherwise. With the full swing the common mode sits tens of millivolts
+# under the operating point, which moves the varactor's range.
+proc ::margintune::varactor::common_mode {predictions name {swing ""}} {
+    if {[dict exists $swing $name common_0] && [dict exists $swing $name common_31]} {
+        return [expr {([dict get $swing $name common_0] + [dict get $swing $name common_31]) / 2.0}]
+    }
     if {![dict exists $predictions corner $name vout]} {
         fail "varactor: the size step's predictions have no output voltage at $name"
     }
@@ -294,6 +303,7 @@ proc ::margintune::varactor::size {spec out} {
     variable sizing_corner
     set predictions [::margintune::util::read_dict [file join $out plan predictions.tcl] predictions]
     set design [::margintune::util::read_dict [file join $out plan design.tcl] design]
+    set swing_figures [expr {[dict exists $design swing] ? [dict get $design swing] : ""}]
     if {$sizing_corner ni [dict get $spec corners]} {
         fail "varactor: the sizing needs corner '$sizing_corner' in the specification's list"
     }
@@ -305,7 +315,7 @@ proc ::margintune::varactor::size {spec out} {
     foreach name [dict keys $forms] {
         foreach corner_name [dict get $spec corners] {
             set corner [::margintune::spec::corner $spec $corner_name]
-            set vcm [common_mode $predictions $corner_name]
+            set vcm [common_mode $predictions $corner_name $swing_figures]
             foreach swing $swings {
                 set keys_printed {c_ac q_ac c_tran q_tran}
                 if {$name eq "inversion_nmos"} {
@@ -324,16 +334,30 @@ proc ::margintune::varactor::size {spec out} {
         dict set all $name $corner_name $swing [sweep_of $values $keys_printed]
     }
 
+    # the fingers for the rule at every corner, the most of them kept
     set chosen [choose $all]
-    set mim [::margintune::tank::mim_factor [dict get $spec kit] [dict get [::margintune::spec::corner $spec $sizing_corner] cap]]
-    set step [largest_step [dict get $design plan] $mim]
-    set need [expr {[::margintune::tank::budget varactor_margin] * $step}]
-    lassign [least_range [dict get $all $chosen $sizing_corner]] swing unit_range
-    set count [fingers_for $need [expr {$unit_range / $unit_fingers}]]
+    set bank [::margintune::bank::read_predictions $out]
+    set needs [dict create]
+    set count 0
+    foreach name [dict get $spec corners] {
+        set corner_step [largest_step $bank $name]
+        set corner_need [expr {[::margintune::tank::budget varactor_margin] * $corner_step}]
+        lassign [least_range [dict get $all $chosen $name]] corner_swing corner_range
+        dict set needs $name $corner_need
+        set corner_count [fingers_for $corner_need [expr {$corner_range / $unit_fingers}]]
+        if {$corner_count > $count} {
+            set count $corner_count
+            set governing $name
+        }
+    }
+    set mim [::margintune::tank::mim_factor [dict get $spec kit] [dict get [::margintune::spec::corner $spec $governing] cap]]
+    set step [largest_step $bank $governing]
+    set need [dict get $needs $governing]
+    lassign [least_range [dict get $all $chosen $governing]] swing unit_range
     set sizes [dict create form $chosen w [expr {$count * $finger}] l [dict get $forms $chosen l] ng $count]
-    set result [dict create sizes $sizes step $step need $need mim $mim swing $swing \
+    set result [dict create sizes $sizes governing $governing needs $needs step $step need $need mim $mim swing $swing \
         unit_range $unit_range range [expr {$unit_range * $count / $unit_fingers}] \
-        msb [expr {16.0 * $step}] vcm [dict map {name point} [dict get $predictions corner] {dict get $point vout}]]
+        vcm [dict map {name point} [dict get $predictions corner] {common_mode $predictions $name $swing_figures}]]
     dict set result predictions [predict $spec [dict get $all $chosen] $count]
     dict set result qualified [dict map {name sweeps} $all {expr {[llength [rises $sweeps]] == 0}}]
     dict set result rises [dict map {name sweeps} $all {rises $sweeps}]
@@ -490,7 +514,6 @@ proc ::margintune::varactor::check {spec out} {
     variable swings
     variable small_swing
     set design [load $out]
-    set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
     set deck [::margintune::util::read_file [file join $out views decks tb_varactor_cv.spice]]
     set folder [file join $out check]
     set jobs {}
@@ -498,7 +521,7 @@ proc ::margintune::varactor::check {spec out} {
     foreach name [dict get $spec corners] {
         set corner [::margintune::spec::corner $spec $name]
         foreach swing [concat $small_swing $swings] {
-            set include [corner_include $corner [common_mode $predictions $name] $swing]
+            set include [corner_include $corner [dict get $design vcm $name] $swing]
             lappend jobs [list [file join $folder runs $name.varactor$swing] $deck [expected] [dict create corner.inc $include]]
             lappend keys [list $name $swing]
         }
@@ -516,12 +539,11 @@ proc ::margintune::varactor::check {spec out} {
 
 # The predicted capacitance, the unit's AC figure scaled to the cell, against
 # the cell's transient at a small swing; the cell's fall with VTUNE at the
-# plan's swings; its least range at the sizing corner against the need.
+# plan's swings; its least range at every corner against the need there.
 proc ::margintune::varactor::compare {spec design measured {tolerance 0.10}} {
     variable points
     variable small_swing
     variable swings
-    variable sizing_corner
     set middle [expr {($points - 1) / 2}]
     set rows {}
     foreach name [dict get $spec corners] {
@@ -539,11 +561,10 @@ proc ::margintune::varactor::compare {spec design measured {tolerance 0.10}} {
         set problems [rises [dict create $name $by_swing]]
         lappend rows [dict create corner $name figure falls vtune - predicted 1 measured [expr {[llength $problems] == 0}] \
             limit 1 pass [expr {[llength $problems] == 0}] details $problems]
-        if {$name eq $sizing_corner} {
-            lassign [least_range $by_swing] swing least
-            lappend rows [dict create corner $name figure range vtune - predicted [dict get $design need] measured $least \
-                limit [dict get $design need] pass [expr {$least >= [dict get $design need]}]]
-        }
+        lassign [least_range $by_swing] swing least
+        set need [dict get $design needs $name]
+        lappend rows [dict create corner $name figure range vtune - predicted $need measured $least \
+            limit $need pass [expr {$least >= $need}]]
     }
     return $rows
 }

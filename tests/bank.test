@@ -75,20 +75,6 @@ test bank-q-1 {Q just under the target fails, just over passes} -body {
         [::margintune::bank::problems $spec [plan_of 800e-15] [tables_of [binary_table 30e-15 180e-15 30.1]]]
 } -result {{{Q of 29.9 at tt code 0, under 30}} {}}
 
-test bank-varactor-1 {the varactor rule just past its limit fails, just inside passes} -body {
-    set spec [default_spec]
-    set range $::margintune::bank::varactor_range
-    set step [expr {$range / 1.35}]
-    list [::margintune::bank::problems $spec [plan_of 800e-15] [tables_of [binary_table [expr {$step * 1.001}]]]] \
-        [::margintune::bank::problems $spec [plan_of 800e-15] [tables_of [binary_table [expr {$step * 0.999}]]]]
-} -match glob -result {{*the varactor's range of 50.0 fF is under 1.35 times the largest step at ss_hot*} {}}
-
-test bank-varactor-2 {the rule needs ss_hot with MIM wcs} -body {
-    set spec [default_spec]
-    dict set spec corner ss_hot cap typ
-    ::margintune::bank::problems $spec [plan_of 800e-15] [tables_of [binary_table]]
-} -match glob -result "*needs MIM wcs at ss_hot*"
-
 test bank-largest-step-1 {the largest step between neighbouring codes, wherever it lies} -body {
     set first [binary_table]
     dict set first 1 c [expr {[dict get $first 1 c] + 5e-15}]

@@ -110,7 +110,8 @@ test core-fingers-1 {fingers are even and the width stays on the grid} -body {
 } -result {8 37.320}
 
 # The reduced tables hold only the two shortest lengths, whose capacitance does
-# not fit the device share at the default 25 % margin; this case asks 5 %.
+# not fit the device share at the default 25 % margin, nor at 5 % once the
+# plan counts the devices' capacitance over the swing; this case asks 2 %.
 test core-size-1 {sizing from reduced tables closes with the loop-gain target at both slow points} -body {
     set spec [prepared]
     set design [::margintune::core::plan $spec $out]
@@ -121,7 +122,7 @@ test core-size-1 {sizing from reduced tables closes with the loop-gain target at
 test core-size-2 {a loop-gain target that needs too much capacitance stops with a clear message} -body {
     set text [::margintune::util::read_file $spec_path]
     set path [file join $::test_build core_margin.yaml]
-    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 150%"} $text]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 2%" "loop_gain_margin: 150%"} $text]
     set spec [::margintune::spec::read $path]
     failure {::margintune::core::plan $spec $out}
 } -match glob -result "*plan: a budget does not close: *devices put*"
@@ -177,7 +178,7 @@ foreach name {ss_hot tt} {
 test core-size-3 {a loop-gain target past what the pairs' output conductance allows stops with a clear message} -body {
     set text [::margintune::util::read_file $spec_path]
     set path [file join $::test_build core_unreachable.yaml]
-    ::margintune::util::write_file $path [string map {"loop_gain_margin: 5%" "loop_gain_margin: 400%"} $text]
+    ::margintune::util::write_file $path [string map {"loop_gain_margin: 2%" "loop_gain_margin: 400%"} $text]
     set spec [::margintune::spec::read $path]
     failure {::margintune::core::plan $spec $out}
 } -match glob -result "*the loop gain budget does not close: * against 10.0 at the slow points*"
@@ -223,6 +224,20 @@ test core-least-span {the least span over the corners, in either order} -body {
         [format %.3f [::margintune::core::least_span $target_spec [predicted 1e-3 b 2.70e9 2.20e9 a 2.70e9 2.25e9]]]
 } -result {18.367 18.367}
 
+test core-targets-5 {a corner whose DAC codes all miss the loop-gain target fails naming the current budget} -body {
+    set predictions [predicted 1e-3 a 2.70e9 2.20e9 b 2.70e9 2.20e9]
+    dict set predictions corner b calibrated [dict create code 31 current 3e-3 reached 0]
+    dict set predictions corner a calibrated [dict create code 12 current 1.16e-3 reached 1]
+    ::margintune::core::targets $target_spec $predictions
+} -match glob -result {{*line 4: key 'core_current_max': no DAC code up to 3.000 mA reaches the loop-gain target at b}}
+
+test core-running-1 {span and band take the oscillation's frequency where the prediction holds it} -body {
+    set predictions [predicted 1e-3 a 2.70e9 2.20e9]
+    dict set predictions corner a code 0 oscillation 2.65e9
+    list [::margintune::core::running [dict get $predictions corner a code 0]] [::margintune::core::running [dict get $predictions corner a code 31]] \
+        [format %.3f [::margintune::core::least_span $target_spec $predictions]]
+} -result {2.65e9 2.20e9 18.367}
+
 test core-targets-garbled {predictions without a code end fail} -body {
     failure {::margintune::core::targets $target_spec [dict create current 1e-3 corner {a {code {0 {frequency 2.7e9}}}}]}
 } -match glob -result "*key \"31\" not known*"
@@ -236,21 +251,24 @@ proc sized_variant {name from to} {
     return [::margintune::spec::read $path]
 }
 
-test core-size-current {the current budget stops the plan just past the design's current and not just inside} -body {
+# The DAC's step is the current budget over its codes, and the calibrated
+# currents, the swing and so the design current follow it, so the plan's
+# cases stand 1 % past and 5 % inside; core-targets-4 holds the edge itself.
+test core-size-current {the current budget stops the plan past the design's current and not inside} -body {
     set spec [prepared]
     set both [expr {2.0 * [dict get [::margintune::core::plan $spec $out] current]}]
-    set past [sized_variant current_past "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {0.998e3 * $both}]]]
-    set inside [sized_variant current_inside "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {1.002e3 * $both}]]]
+    set past [sized_variant current_past "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {0.99e3 * $both}]]]
+    set inside [sized_variant current_inside "core_current_max: 6m" [format "core_current_max: %.6fm" [expr {1.05e3 * $both}]]]
     set tiny [sized_variant current_tiny "core_current_max: 6m" "core_current_max: 0.1m"]
     list [failure {::margintune::core::plan $past $out}] [string is double [dict get [::margintune::core::plan $inside $out] current]] \
         [failure {::margintune::core::plan $tiny $out}]
-} -match glob -result {{*plan: the specification cannot be met: core_current_past.yaml line 4: key 'core_current_max': both cores draw * mA*} 1 {*line 4: key 'core_current_max': * over 0.100 mA}}
+} -match glob -result {{*plan: the specification cannot be met: *core_current_past.yaml line 4: key 'core_current_max': both cores draw * mA*} 1 {*line 4: key 'core_current_max': * over 0.100 mA}}
 
 test core-size-band {the band's upper edge stops the plan just past the least code-0 frequency and not just inside} -body {
     set spec [prepared]
     ::margintune::core::plan $spec $out
     set predictions [::margintune::util::read_dict [file join $out plan predictions.tcl] predictions]
-    set least [tcl::mathfunc::min {*}[lmap {name point} [dict get $predictions corner] {dict get $point code 0 frequency}]]
+    set least [tcl::mathfunc::min {*}[lmap {name point} [dict get $predictions corner] {::margintune::core::running [dict get $point code 0]}]]
     set past [sized_variant band_past {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {1.001e-9 * $least}]]]
     set inside [sized_variant band_inside {band: [2.40G, 2.4835G]} [format {band: [2.40G, %.6fG]} [expr {0.999e-9 * $least}]]]
     set written [file join $out plan predictions.tcl]

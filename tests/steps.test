@@ -34,12 +34,12 @@ proc margintune {args} {
 
 test steps-later-1 {the results that rest on a step} -body {
     list [::margintune::steps::later gmid] [::margintune::steps::later size] [::margintune::steps::later views] [::margintune::steps::later report]
-} -result {{plan varactor bank size spiral views check tune quad report montecarlo} {spiral views check tune quad report montecarlo} {check tune quad report montecarlo} {}}
+} -result {{plan bank varactor size spiral views check tune quad report montecarlo} {spiral views check tune quad report montecarlo} {check tune quad report montecarlo} {}}
 
 test steps-stale-1 {a chain of current results is current} -body {
     set out [file join $base chain]
     file delete -force $out
-    foreach step {gmid plan varactor bank size spiral views} {
+    foreach step {gmid plan bank varactor size spiral views} {
         made $out $step "$step 1"
     }
     ::margintune::steps::stale $spec $out views
@@ -53,7 +53,7 @@ test steps-stale-2 {a result older than the step it reads names the step to run}
 
 test steps-stale-3 {a step older than its source two steps back is stale too} -body {
     set out [file join $base chain]
-    foreach step {gmid plan varactor bank size spiral views} {
+    foreach step {gmid plan bank varactor size spiral views} {
         made $out $step "$step 1"
     }
     ::margintune::util::write_file [file join $out gmid result.tcl] "gmid 2"
@@ -76,7 +76,7 @@ test steps-stale-4 {a missing, an unfinished and a garbled stamp, and another sp
 
 test steps-stale-5 {run folders and logs are no part of a result} -body {
     set out [file join $base chain]
-    foreach step {gmid plan varactor bank size spiral views} {
+    foreach step {gmid plan bank varactor size spiral views} {
         made $out $step "$step 1"
     }
     ::margintune::util::write_file [file join $out size runs one deck.sp] "changed"

@@ -53,26 +53,40 @@ test tune-frequency-3 {a waveform whose values do not match its times fails} -bo
     failure {::margintune::tune::frequency $times [lrange $values 1 end] 1e-9 8e-9}
 } -match glob -result "*a waveform of*"
 
-test tune-segments-1 {every code at three VTUNE points, snaking, each code opened by a settling segment} -body {
+test tune-windows-1 {each code runs the three VTUNE points, each opened by a settling segment, end to end} -body {
     set windows [::margintune::tune::windows $spec]
-    set read [lmap window $windows {expr {[lindex $window 4] eq "read" ? [lrange $window 0 1] : [continue]}}]
     set joined 1
     foreach this [lrange $windows 0 end-1] next [lrange $windows 1 end] {
-        if {abs([lindex $this 3] - [lindex $next 2]) > 1e-15} {
+        if {abs([lindex $this 2] - [lindex $next 1]) > 1e-15} {
             set joined 0
         }
     }
-    list [llength $read] [lrange $read 0 5] [llength $windows] $joined
-} -result {96 {{0 0} {0 mid} {0 vdd} {1 vdd} {1 mid} {1 0}} 128 1}
+    list [lmap window $windows {list [lindex $window 0] [lindex $window 3]}] [expr {[lindex $windows 0 1] == 0.0}] $joined
+} -result {{{0 settle} {0 read} {mid settle} {mid read} {vdd settle} {vdd read}} 1 1}
 
-test tune-segments-2 {a read segment holds its cycles at 0.8 of the centre} -body {
-    set window [lindex [::margintune::tune::windows $spec] 1]
-    format %.1f [expr {([lindex $window 3] - [lindex $window 2]) * 0.8 * 2.45e9}]
-} -result 30.0
+test tune-windows-2 {the lead, a settling and a read segment hold their cycles at 0.8 of the centre} -body {
+    lmap window [lrange [::margintune::tune::windows $spec] 0 3] {format %.1f [expr {([lindex $window 2] - [lindex $window 1]) * 0.8 * 2.45e9}]}
+} -result {30.0 16.0 10.0 16.0}
 
-test tune-pwl-1 {a PWL value changes only where the value does, after the edge} -body {
-    ::margintune::tune::pwl [list 0 0 "{vdd}" "{vdd}" 0] {{0 0 0 1e-9} {0 0 1e-9 2e-9} {1 0 2e-9 3e-9} {1 0 3e-9 4e-9} {2 0 4e-9 5e-9}}
-} -result {pwl(0 0 2.000000e-09 0 2.050000e-09 {vdd} 4.000000e-09 {vdd} 4.050000e-09 0)}
+test tune-pwl-1 {VTUNE changes only where the point does, after the edge} -body {
+    ::margintune::tune::pwl {{0 0 1e-9 settle} {0 1e-9 2e-9 read} {mid 2e-9 3e-9 settle} {mid 3e-9 4e-9 read} {vdd 4e-9 5e-9 settle}}
+} -result {pwl(0 0 2.000000e-09 0 2.050000e-09 {vdd/2} 4.000000e-09 {vdd/2} 4.050000e-09 {vdd})}
+
+test tune-pwl-2 {an unknown VTUNE point fails} -body {
+    failure {::margintune::tune::pwl {{0 0 1e-9 settle} {top 1e-9 2e-9 read}}}
+} -match glob -result "*unknown VTUNE point 'top'*"
+
+test tune-points-1 {each read segment's frequency, one per VTUNE point} -body {
+    set end [lindex [::margintune::tune::windows $spec] end 2]
+    lassign [sine 2.45e9 [expr {int(ceil($end * 2.45e9)) + 1}]] times values
+    lmap {point value} [::margintune::tune::read_points $spec $times $values] {list $point [format %.5g $value]}
+} -result {{0 2.45e+09} {mid 2.45e+09} {vdd 2.45e+09}}
+
+test tune-points-2 {a waveform that stops before the last read segment fails} -body {
+    set end [lindex [::margintune::tune::windows $spec] end 1]
+    lassign [sine 2.45e9 [expr {int($end * 2.45e9)}]] times values
+    failure {::margintune::tune::read_points $spec $times $values}
+} -match glob -result "*rising crossings between*under 8*"
 
 test tune-overlap-limit-1 {an overlap of 20.1 % of a step passes the limit} -body {
     set figures [::margintune::tune::figures [overlapping 20.1] 2.45e9]
@@ -212,20 +226,33 @@ foreach corner [dict get $spec corners] {
         past $corner f_high_ghz
     } -result {}
 
-    # 5 %, as for the core bench's tank frequency; a factor of 2 in the
-    # capacitance of any part moves a frequency by far more.
-    test tune-predicted-$corner "the size step's frequency of every code at VDD/2 within 5 % of the tank bench at $corner" -body {
+    # 1 %. The capacitance over the swing moves code 0 by 2.5 % to 5 % at
+    # every corner but ss_cold, so a prediction without it, or with it
+    # doubled, misses there.
+    test tune-predicted-$corner "the size step's oscillation frequency of every code at VDD/2 within 1 % of the tank bench at $corner" -body {
         set found {}
         for {set code 0} {$code < 32} {incr code} {
-            set predicted [dict get $predictions corner $corner code $code frequency]
+            set predicted [dict get $predictions corner $corner code $code oscillation]
             set measured [dict get $frequencies $corner $code mid]
-            if {![::margintune::core::within $predicted $measured 0.05]} {
+            if {![::margintune::core::within $predicted $measured 0.01]} {
                 lappend found [format "code %d: predicted %.4f GHz, ngspice %.4f GHz" $code [expr {$predicted * 1e-9}] [expr {$measured * 1e-9}]]
             }
         }
         set found
     } -result {}
 }
+
+test tune-predicted-swing {at tt, code 0, the prediction without the swing term or with it doubled misses the bench by more than 1 %} -body {
+    set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+    set corner [::margintune::spec::corner $spec tt]
+    set entry [dict get $predictions corner tt code 0]
+    set node [dict get $predictions corner tt calibrated node]
+    set doubled [::margintune::core::tank_frequency [dict get $design spiral] $corner [expr {[dict get $entry bench] + $node + 2.0 * [dict get $entry swing]}]]
+    set none [::margintune::core::tank_frequency [dict get $design spiral] $corner [expr {[dict get $entry bench] + $node}]]
+    set measured [dict get $frequencies tt 0 mid]
+    list [::margintune::core::within [dict get $entry oscillation] $measured 0.01] [::margintune::core::within $none $measured 0.01] \
+        [::margintune::core::within $doubled $measured 0.01]
+} -result {1 0 0}
 
 # The planted fault on a copy of the tool: the views of the default build made
 # again with the MSB halved, and the tank bench at tt.

@@ -86,10 +86,18 @@ test varactor-fingers-1 {a need of exactly whole fingers, and one just past} -bo
         [::margintune::varactor::fingers_for [expr {16 * $per * 1.0001}] $per]
 } -result {16 17}
 
-test varactor-step-1 {the largest step is one LSB of the bank at the MIM factor} -body {
-    set plan [dict create bank_on 31e-15]
-    format %.4g [::margintune::varactor::largest_step $plan 1.1]
-} -result 1.1e-15
+test varactor-step-1 {the largest step is the bank step's, wherever it lies, at the sizing corner} -body {
+    set bank [dict create corner [dict create ss_hot {} tt {}]]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set bank corner ss_hot $code c [expr {(100 + 10 * $code + ($code >= 16 ? 4 : 0)) * 1e-15}]
+        dict set bank corner tt $code c [expr {(100 + 20 * $code) * 1e-15}]
+    }
+    list [format %.4g [::margintune::varactor::largest_step $bank ss_hot]] [format %.4g [::margintune::varactor::largest_step $bank tt]]
+} -result {1.4e-14 2e-14}
+
+test varactor-step-2 {bank predictions without the sizing corner fail} -body {
+    failure {::margintune::varactor::largest_step [dict create corner [dict create tt {}]] ss_hot}
+} -match glob -result "*no corner ss_hot*"
 
 test varactor-sweep-1 {a complete printed sweep reads back} -body {
     set sweep [::margintune::varactor::sweep_of [printed $falling]]
@@ -179,20 +187,42 @@ test varactor-independent-2 {a prediction twice too large or half too small miss
     set result
 } -result {27 27}
 
-test varactor-range-1 {the range just under the need misses, at the need it passes} -body {
+# the range row of a corner in the check's rows
+proc range_row {rows name} {
+    foreach row $rows {
+        if {[dict get $row figure] eq "range" && [dict get $row corner] eq $name} {
+            return $row
+        }
+    }
+    error "no range row at $name"
+}
+
+test varactor-range-1 {the range just under the need misses, at the need it passes, at ss_hot and at ss_cold} -body {
     set measured [dict get $checked measured]
-    set least [lindex [::margintune::varactor::least_range [dict get $measured ss_hot]] 1]
     set result {}
-    foreach need [list [expr {$least * (1 + 1e-9)}] $least] {
-        set rows [::margintune::varactor::compare $spec [dict replace $design need $need] $measured]
-        lappend result [dict get [lindex [lsearch -inline -all -index 3 $rows range] 0] pass]
+    foreach name {ss_hot ss_cold} {
+        set least [lindex [::margintune::varactor::least_range [dict get $measured $name]] 1]
+        foreach need [list [expr {$least * (1 + 1e-9)}] $least] {
+            set planted $design
+            dict set planted needs $name $need
+            set rows [::margintune::varactor::compare $spec $planted $measured]
+            lappend result [dict get [range_row $rows $name] pass]
+        }
     }
     set result
-} -result {0 1}
+} -result {0 1 0 1}
 
-test varactor-build-1 {the build chose the inversion-mode nMOS and its range meets 1.35 LSB at ss_hot} -body {
-    list [dict get $design sizes form] [expr {[dict get $design range] >= 1.35 * [dict get $design step]}] \
+test varactor-build-1 {the build chose the inversion-mode nMOS and its range meets 1.35 largest bank steps at every corner} -body {
+    set bank [::margintune::bank::read_predictions $built]
+    set short {}
+    foreach name [dict get $spec corners] {
+        set step [::margintune::varactor::largest_step $bank $name]
+        if {[dict get $design needs $name] < 1.35 * $step * 0.999999} {
+            lappend short $name
+        }
+    }
+    list [dict get $design sizes form] $short [expr {[dict get $design range] >= [dict get $design need]}] \
         [llength [dict keys [::margintune::varactor::misses [dict get $checked rows]]]]
-} -result {inversion_nmos 1 0}
+} -result {inversion_nmos {} 1 0}
 
 cleanupTests

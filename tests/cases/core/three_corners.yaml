@@ -3,7 +3,7 @@ band: [2.40G, 2.4835G]
 coarse_span: 18%
 core_current_max: 6m
 loop_gain_min: 2
-loop_gain_margin: 5%
+loop_gain_margin: 2%
 phase_noise: -105 at 1M
 sequence: i_leads_q
 supply: 1.2V

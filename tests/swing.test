@@ -1,0 +1,102 @@
+source [file join [file dirname [info script]] common.tcl]
+
+set spec_path [file join $::test_root specs qvco_2g45.yaml]
+set spec [::margintune::spec::read $spec_path]
+
+# swing figures of two corners, in farads
+proc figures {args} {
+    set swing [dict create]
+    foreach {name low high} $args {
+        dict set swing $name [dict create 0 $low 31 $high amplitude_0 0.8 amplitude_31 0.7]
+    }
+    return $swing
+}
+
+test swing-at-1 {the added capacitance is linear in the code between codes 0 and 31} -body {
+    set swing [figures tt 140e-15 50e-15]
+    lmap code {0 31 15.5} {format %.1f [expr {[::margintune::swing::at $swing tt $code] * 1e15}]}
+} -result {140.0 50.0 95.0}
+
+test swing-at-2 {a corner without code 31 fails} -body {
+    failure {::margintune::swing::at [dict create tt [dict create 0 140e-15]] tt 3}
+} -match glob -result "*no codes 0 and 31 at tt*"
+
+test swing-at-3 {a corner that was not measured fails} -body {
+    failure {::margintune::swing::at [figures tt 140e-15 50e-15] ss_hot 3}
+} -match glob -result "*no codes 0 and 31 at ss_hot*"
+
+test swing-moved-1 {the largest move over corners and codes, whichever pass comes first} -body {
+    set one [figures tt 140e-15 50e-15 ss_hot 100e-15 20e-15]
+    set two [figures tt 141e-15 50e-15 ss_hot 100e-15 24e-15]
+    list [format %.1f [expr {[::margintune::swing::moved $one $two] * 1e15}]] \
+        [format %.1f [expr {[::margintune::swing::moved $two $one] * 1e15}]]
+} -result {4.0 4.0}
+
+test swing-moved-2 {a first pass, or a corner missing from the pass before, has not settled} -body {
+    set one [figures tt 140e-15 50e-15]
+    set two [figures tt 140e-15 50e-15 ss_hot 100e-15 20e-15]
+    list [::margintune::swing::moved "" $one] [::margintune::swing::moved $one $two]
+} -result {Inf Inf}
+
+test swing-deck-1 {the deck holds the core with its sizes, the ideal tank and the period between fixed crossings} -body {
+    set sizes {pmos {w 100e-6 l 0.13e-6 ng 20} nmos {w 60e-6 l 0.26e-6 ng 12} coupling {w 200e-6 l 0.18e-6 ng 40}
+        delayed {w 60e-6 l 0.18e-6 ng 12} tailcap {w 100e-6 l 1e-6 ng 20}}
+    set deck [::margintune::swing::deck $sizes]
+    list [regexp -all -line {^XM} $deck] [regexp -line {^XMC1 SP CP VSS VSS sg13_lv_nmos w=200u l=0.18u ng=40 m=1$} $deck] \
+        [regexp -line {^L1 outp middle \{ltank\}$} $deck] [regexp -line {^R1 outp outn \{rtank\}$} $deck] \
+        [regexp -line {^meas tran period trig vd val=0 rise=40 targ vd val=0 rise=120$} $deck] \
+        [regexp -line {^let frequency = 80 / period$} $deck]
+} -result {9 1 1 1 1 1}
+
+# The default build's sizing: swing figures at every corner from the last
+# pass, which moved by no more than the settling figure, and the calibrated
+# current at every corner the lowest DAC code that reaches the loop-gain target.
+set out [fixture]
+set design [::margintune::util::read_dict [file join $out size design.tcl] design]
+set tank [dict get $design plan tank]
+
+test swing-size-1 {the size step's swing figures cover every corner and settled} -body {
+    set missing {}
+    foreach name [dict get $spec corners] {
+        if {![dict exists $design swing $name 0] || ![dict exists $design swing $name 31]} {
+            lappend missing $name
+        }
+    }
+    list $missing [expr {[lindex [dict get $design swing_passes] end 1] <= $::margintune::swing::settled}]
+} -result {{} 1}
+
+foreach name [dict get $spec corners] {
+    test swing-calibrated-$name "the calibrated code at $name reaches the target and the code under it does not" -body {
+        set entry [dict get $design calibrated $name]
+        set step [expr {[dict get $spec core_current_max] / 62.0}]
+        set corner [::margintune::spec::corner $spec $name]
+        set ends [dict create]
+        foreach code {0 31} {
+            dict set ends $code [dict get $tank bank $name $code]
+        }
+        set partial [dict create bank [dict create $name $ends] varactor [dict create $name [dict get $tank varactor $name]]]
+        set gains {}
+        foreach code [list [dict get $entry code] [expr {[dict get $entry code] - 1}]] {
+            set point [::margintune::core::operate [dict get $design sizes] [::margintune::core::tables $out $corner] [expr {$code * $step}] [dict get $corner vdd]]
+            lappend gains [lindex [lindex [::margintune::core::code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
+        }
+        list [expr {[lindex $gains 0] >= [dict get $design target]}] [expr {[lindex $gains 1] < [dict get $design target]}] \
+            [expr {abs([dict get $entry current] - [dict get $entry code] * $step) < 1e-12}]
+    } -result {1 1 1}
+}
+
+test swing-calibrated-high {a target that no DAC code reaches keeps code 31, marked} -body {
+    set entry [::margintune::core::calibrated_current $spec $out [dict replace $design target 100.0] $tank ss_hot]
+    list [dict get $entry code] [dict get $entry reached]
+} -result {31 0}
+
+test swing-calibrated-low {a target that every code reaches takes the lowest code the tables cover} -body {
+    set entry [::margintune::core::calibrated_current $spec $out [dict replace $design target 0.1] $tank tt]
+    expr {[dict get $entry code] == 1 || [dict get $entry bounded] == 1}
+} -result 1
+
+test swing-calibrated-bounded {the default build's calibrated codes lie above the tables' lowest point} -body {
+    lmap name [dict get $spec corners] {dict get $design calibrated $name bounded}
+} -result {0 0 0 0 0 0 0 0 0}
+
+cleanupTests

@@ -43,22 +43,26 @@ make          # every step on specs/qvco_2g45.yaml into build/qvco, then refresh
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `size`, `varactor`, `bank`, `spiral`, `views`, `check`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+`make build` runs the same steps without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
 | gmid | | `gmid/` | gm/ID tables of both device types at every corner, reused while the models, corner and sweep are unchanged |
-| size | gmid | `size/` | pair lengths, widths, coupling device, tail capacitor, the spiral geometry for the tank inductance, and the predictions at every corner, checked against the band, the coarse span and the current budget |
-| varactor | size | `varactor/` | C-V sweeps of three varactor forms at every corner in AC and in a 2.45 GHz transient, the choice of the form that falls with VTUNE everywhere, its size for 1.35 bank steps of range at ss_hot, and its C and Q at VTUNE 0, VDD/2 and VDD at every corner |
-| bank | size | `bank/` | MIM unit, switch, pull-down and pull-up sizes from the devices characterised at every corner, and the predicted capacitance and Q of each output at all 32 codes, checked for the span at the lowest-capacitance corner, each bit's step over the lower steps, a Q of 30 and the varactor's range |
+| plan | gmid | `plan/` | pair lengths, widths, coupling device and the spiral geometry for the tank inductance on the plan's bank and varactor budget, closed on the devices' capacitance over the swing and widened until the least predicted span meets the specification's |
+| bank | plan | `bank/` | MIM unit, switch, pull-down and pull-up sizes from the devices characterised at every corner, and the predicted capacitance and Q of each output at all 32 codes, checked for the span at the lowest-capacitance corner, each bit's step over the lower steps and a Q of 30 |
+| varactor | plan, bank | `varactor/` | C-V sweeps of three varactor forms at every corner in AC and in a 2.45 GHz transient, the choice of the form that falls with VTUNE everywhere, its size for 1.35 times the bank's largest step at ss_hot, and its C and Q at VTUNE 0, VDD/2 and VDD at every corner |
+| size | gmid, plan, bank, varactor | `size/` | the plan's core closed again on the built bank and varactor: the current for the loop-gain target at the slow corners at every code, the fixed MIM fill, the tail capacitor, the calibrated current and the capacitance over the swing at every corner, and the predictions at every corner and code, checked against the band, the coarse span and the current budget |
 | spiral | size | `spiral/` | the chosen spiral's closed-form model at every corner and its `inductor2` subcircuit |
 | views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor, the bank and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
+| tune | size, varactor, bank, spiral, views | `tune/` | the tank bench at every corner, one transient per code at VTUNE 0, VDD/2 and VDD, and the tune figures |
 | quad | size, spiral, views | `quad/` | two cores with the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each, and one start again without KLU |
 | montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with one instance per finger, and the same seeds at tt on one instance per device; `run` leaves it out, `make montecarlo` runs it |
-| report | size, varactor, spiral, check, quad | `report/` | the sizing report |
+| report | size, varactor, spiral, check, tune, quad | `report/` | the sizing report |
 
-Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check` and `quad` exit non-zero when a comparison or a start misses and `tests/misses` does not list it.
+Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check`, `tune` and `quad` exit non-zero when a comparison, a tune figure or a start misses and `tests/misses` does not list it.
+
+The bank and the varactor are sized from the plan's core, and the core is sized again from their figures. The loop is closed by order: `plan` fixes the inductance, the spiral and the span the bank must cover, `bank` is sized on it and `varactor` on the bank's largest step, and `size` keeps the plan's spiral and pair densities and sets the current and the fill for the built tank. If the span, band or current then cannot close, `size` stops naming the figure.
 
 The specification is read in full before anything is written. Every key is checked against its range: positive frequencies and currents, a band inside the coarse span around the centre, a phase-noise level below 0 dBc/Hz, and supplies and temperatures inside the range at which the kit characterises its standard cells (1.08 V to 1.32 V and -40 C to 125 C in SG13G2 0.3.0). An error names the key and its line.
 
@@ -66,9 +70,37 @@ The specification is read in full before anything is written. Every key is check
 
 ## Bank sizing
 
-The unit is set so that the 31 steps, with each bit's off-state capacitance taken off, cover the span of the size step's plan at the corner with the least range, with the MIM factors of the kit's corner library (0.9 at bcs, 1.1 at wcs). The switch width gives each output a Q of at least 30 with its bit on at every corner, and the pull-up's length a Q of at least 30 with its bit off. 30 is the bank Q on which the core's loop gain was closed, and a wider switch or a shorter pull-up would raise the code-0 capacitance. Pull-downs and pull-ups are 0.15 um wide in bit 0. The inverters are the same in every bit. The varactor is not sized yet, so its range on each output is taken as 50 fF, half of the plan's 100 fF varactor budget, against 1.35 times the largest step between neighbouring codes at ss_hot with MIM wcs. Each check that does not close stops the step with its figure and corner.
+The unit is set so that the 31 steps, with each bit's off-state capacitance taken off, cover the span of the size step's plan at the corner with the least range, with the MIM factors of the kit's corner library (0.9 at bcs, 1.1 at wcs). The switch width gives each output a Q of at least 30 with its bit on at every corner, and the pull-up's length a Q of at least 30 with its bit off. 30 is the bank Q on which the core's loop gain was closed, and a wider switch or a shorter pull-up would raise the code-0 capacitance. Pull-downs and pull-ups are 0.15 um wide in bit 0. The inverters are the same in every bit. The varactor step then sizes the varactor for 1.35 times the largest step between neighbouring codes at ss_hot with MIM wcs. Each check that does not close stops the step with its figure and corner.
 
-The check step runs the bank alone at every corner on its schematic netlist: the outputs driven in antiphase at 2.45 GHz about the core's predicted output voltage, all 32 codes. `tests/bank.test` holds each output's capacitance to 3 % and its Q to 10 % of the prediction, which a factor of 2 or two bits swapped miss, and requires the capacitance to rise at every code. The core sizing still takes the plan's bank budget (bank_off_fraction, bank_q) until it takes the bank's figures.
+The check step runs the bank alone at every corner on its schematic netlist: the outputs driven in antiphase at 2.45 GHz about the core's predicted output voltage, all 32 codes. `tests/bank.test` holds each output's capacitance to 3 % and its Q to 10 % of the prediction, which a factor of 2 or two bits swapped miss, and requires the capacitance to rise at every code.
+
+## Core sizing with the built tank
+
+The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The bank cell's extracted wiring (about 1547 fF over all its nets) is not counted yet, the outputs' part of it included.
+
+The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The pairs' capacitance over the full swing exceeds their small-signal capacitance at the bias point, by 60 fF to 200 fF on each output at code 0 on the default specification, which lowers code 0 more than code 31 and so narrows the span. The plan and size steps therefore run one core on an ideal tank (the spiral's inductance and Cout, the bench capacitance and the tank's loss as one resistor) at each corner's calibrated current at codes 0 and 31, read the oscillation's frequency between its 40th and 120th rising crossings, and take the difference from the small-signal tank as capacitance added on each output, linear in the code between the two. They close again on it until no figure moves by more than 3 fF, within four passes. The predictions then hold both the small-signal tank frequency at the design current, which the core's AC bench reads, and the oscillation's frequency at the calibrated current, which the tank bench reads and which the band and span targets take.
+
+## Tank bench
+
+The tune step runs one core with its tank at every corner: the core cell, the spiral's `inductor2` model, the bank cell, the varactor cell, the fill and the other core's load as capacitors, and an ideal tail source at the corner's calibrated current. Each code runs its own transient from its operating point, with VTUNE stepped by a PWL source.
+
+| part | length |
+|---|---|
+| lead at VTUNE 0, the start from a 1 mA kick | 30 cycles |
+| reading segment at each of VTUNE 0, VDD/2 and VDD | 16 cycles |
+| settling segment before the VDD/2 and VDD segments | 10 cycles |
+| reading window, the end of each reading segment | half of the segment |
+
+Cycles are counted at 0.8 of the centre frequency, so each segment holds at least that many. The frequency settles within 0.01 % some 25 cycles after the kick and 10 cycles after a VTUNE step at tt and ss_cold. The time step is 10 ps, which reads 0.07 % under 8 ps at tt, code 0, the same for every code. The codes run apart because a bit that turns off lets its bottom plates rise through the long pull-ups, which at ss_hot still moves the frequency 100 ns after the step. The frequency is the mean over the rising zero crossings of the differential output in the reading window. The step writes `tune/figures.tcl`, `tune/frequencies.tcl` and `tune/tune.md`.
+
+| figure | definition |
+|---|---|
+| span_pct | codes 0 and 31 at VTUNE = VDD/2, as a share of 2.45 GHz |
+| f_low_ghz, f_high_ghz | lowest and highest frequency over every code at both VTUNE ends |
+| overlap_min_pct | least over k of the common part of the analog ranges of codes k and k+1, over the distance of their frequencies at VDD/2 |
+| monotonic | 1 when every code step moves the frequency at VDD/2 the same way |
+
+`tests/tune.test` holds the locked limits of these figures at every corner and the size step's oscillation frequency of every code at VDD/2 against the bench. `tests/faults/bank_msb_halved.patch` halves the MSB in the bank's schematic, and the test that applies it to a copy of the tool runs the bench at tt and requires the overlap and monotonic figures to fail.
 
 ## Tools
 
