@@ -418,22 +418,44 @@ added to each I output at tt, which tracked the Monte Carlo spread (the 16 of
 same seeds). "52 + 12" keeps the 52 coupling fingers and adds 12 delayed
 ones, "16 of 52" moves 16 of them behind the resistor.
 
+The rows from 52 + 12 on the tool's bench down are a second round on the
+tool's own two-core bench (the coupling network of kit parts, 8 ps steps,
+400 cycles), each after the size step had sized the cores with the change.
+"6 on 530 ohm" names the delayed fingers and their resistor, and the counts
+in brackets are the size step's coupling and delayed fingers. "All five" are
+the reverse starts at codes 15 and 31 at tt and ff_cold and at code 15 at
+ss_hot. Frequency and swing are those of the stated start at tt, code 15,
+against 52 + 12 on 2 kohm on the same bench, or their range over the 27
+stated starts against the quad step's run of 52 + 12 on 2 kohm where all 81
+starts ran. The size step closes its loop gain at ss_hot at 2.54 on every
+row, so the current per core carries the cost. The phase error is the worst
+and rms of 30 samples. The run column names the study's run folder.
+
 .. list-table::
    :header-rows: 1
-   :widths: 26 34 12 12 10
+   :widths: 17 27 9 9 7 15 8 8
 
    * - change
      - sense of the reverse start
      - frequency
      - swing
      - deg/fF
+     - phase error, degree
+     - current per core
+     - run
    * - present coupling
      - -1 at tt and ff_cold, +1 at ss_hot without settling in 100 ns
      - 0
      - 0
      - -0.392
+     -
+     -
+     -
    * - 16 of 52 on 300 ohm
      - -1 at tt
+     -
+     -
+     -
      -
      -
      -
@@ -442,50 +464,268 @@ ones, "16 of 52" moves 16 of them behind the resistor.
      - +2.2 to +2.6 %
      - -1.68 to -1.35 dB
      - -0.877
+     -
+     -
+     -
    * - 26 of 52 on 300 to 1000 ohm
      - +1, settled in 68 to 94 ns
      - +3.6 to +5.5 %
      - -2.44 to -1.18 dB
+     -
+     -
+     -
      -
    * - 8 of 52 on 2000 ohm
      - +1 at code 15
      - +1.1 to +1.3 %
      - -0.90 to -0.58 dB
      - -0.679
+     -
+     -
+     -
    * - 52 + 8 on 2000 ohm
      - -1 at code 31 at tt and ff_cold
      - -0.3 to +0.1 %
      - -0.93 to -0.64 dB
      - -0.615
+     -
+     -
+     -
    * - 52 + 12 on 2000 ohm, ideal resistor
      - +1 at code 31 at tt and ff_cold
      -
      -
      - -0.791
+     -
+     -
+     -
    * - coupling length 0.35 um
      - +1 at tt and ff_cold
      - -7.3 to -6.7 %
      - -0.69 dB
      - -0.468
+     -
+     -
+     -
    * - 52 + 8 long-channel fingers, no resistor
      - -1 at ff_cold
      -
      -
      - -0.349 to -0.378
+     -
+     -
+     -
    * - 16 of 52 on 300 ohm behind an ideal unity buffer
      - +1 at codes 15 and 31, tt and ff_cold
      - +1.6 to +2.2 %
      - -0.43 to -0.17 dB
      - -0.379
-   * - 52 + 12 on a 2 kohm rppd (chosen)
+     -
+     -
+     -
+   * - 52 + 12 on a 2 kohm rppd (first choice)
      - +1 from stated, reverse and neutral starts at tt, ss_hot and ff_cold,
        codes 0, 15 and 31, and from reverse starts at code 15 at the other
        six corners
      - -0.4 to +0.3 %
      - -1.12 to -0.69 dB
      - -0.791
+     -
+     -
+     -
+   * - 52 + 12 on a 2 kohm rppd on the tool's bench
+     - +1 at all five
+     - 0
+     - 0
+     - -0.810
+     - 2.11 / 0.91 at tt, 2.98 / 1.28 at ss_hot, 1.41 / 0.60 at ff_cold, the
+       montecarlo step's table below
+     - 915 uA
+     - a00, the montecarlo step
+   * - 6 on 530 ohm (58 + 6)
+     - the bank step misses its varactor rule, 52.1 fF against the 50 fF
+       range, and with that rule set aside -1 at all five
+     - +0.09 %
+     - +0.55 dB
+     - -0.297
+     -
+     - 1045 uA
+     - b01, b01w
+   * - 4 on 530 ohm (56 + 4)
+     - the bank step misses its varactor rule, 50.4 fF
+     -
+     -
+     -
+     -
+     - 1012 uA
+     - b02
+   * - 6 on 1000 ohm (54 + 6)
+     - -1 at all five
+     - +0.15 %
+     - +0.24 dB
+     - -0.385
+     -
+     - 978 uA
+     - b03
+   * - 4 on 1500 ohm (52 + 4)
+     - -1 at all five, at ss_hot without settling
+     - +0.03 %
+     - +0.39 dB
+     - -0.377
+     -
+     - 943 uA
+     - b04
+   * - 6 of the coupling fingers on 1000 ohm (44 + 6)
+     - +1 at ss_hot code 15 only
+     - +0.07 %
+     - +0.24 dB
+     - -0.437
+     -
+     - 910 uA
+     - b05
+   * - 8 on 790 ohm (54 + 8)
+     - -1 at all five
+     - +0.31 %
+     - +0.05 dB
+     - -0.429
+     -
+     - 983 uA
+     - b06
+   * - 12 on 1000 ohm (52 + 12)
+     - +1 at code 15, tt code 31 ends at 139 degrees
+     - +0.37 %
+     - -0.25 dB
+     - -0.756
+     -
+     - 924 uA
+     - c03
+   * - 10 on 2000 ohm (50 + 10)
+     - +1 at all five, settled in 80 to 140 ns
+     - -0.03 %
+     - +0.04 dB
+     - -0.737
+     -
+     - 904 uA
+     - c04
+   * - 10 on 2500 ohm (52 + 10, best of the second round)
+     - +1 at all 81 starts of the quad step, the latest settled at 170 ns
+     - -0.14 to -0.05 %
+     - +0.09 to +0.12 dB
+     - -0.727
+     - 2.47 / 1.26 at ss_hot, 1.57 / 0.81 at tt, 0.95 / 0.50 at ff_cold
+     - 917 uA
+     - c07, final c07
+   * - 14 on 3000 ohm (50 + 14)
+     - +1 at all five
+     - -0.23 %
+     - +0.10 dB
+     - -0.898
+     -
+     - 907 uA
+     - c08
+   * - coupling MIM 7 times the gate (52 + 12)
+     - +1 at all five
+     - +0.22 %
+     - -0.07 dB
+     - -0.788
+     -
+     - 940 uA
+     - c06
+   * - coupling MIM 10 times the gate (56 + 12)
+     - the bank step misses its varactor rule, 50.8 fF
+     -
+     -
+     -
+     -
+     - 1013 uA
+     - c02
+   * - 10 on 2500 ohm, MIM 7 times the gate (52 + 10)
+     - +1 at all five
+     - +0.12 %
+     - +0.06 dB
+     - -0.707
+     -
+     - 944 uA
+     - c09
+   * - coupling width 3 times the switch's (72 + 16)
+     - the bank step misses its varactor rule, 54.8 fF at 3.30 nH with 3.8 fF
+       of fill left, and with that rule set aside +1 at all five
+     - -0.06 %
+     - +0.12 dB
+     - -0.646
+     -
+     - 1084 uA
+     - c01, c01w
+   * - coupling width 3.5 times the switch's
+     - the size step misses the span, 18.00 % at ff_cold
+     -
+     -
+     -
+     -
+     -
+     - c05
+   * - coupling width 2.7 times the switch's, 10 on 2500 ohm (58 + 10)
+     - +1 at all five with the count held at 10, and 77 of 81 in the tool's
+       run with a share of 0.17, where tt code 31 reverse ends at -109 degrees
+       and code 31 reverse at ss_hot, fs and ff_mim_wcs does not settle in 400
+       cycles
+     - -0.07 %
+     - +0.14 dB
+     - -0.633
+     - ss_hot stopped after 8 samples, one at 3.58
+     - 980 uA
+     - c10, final c10
+   * - delayed length 0.13 um (52 + 12 on 2 kohm)
+     - 79 of 81, code 31 reverse at ss_hot and ff_mim_wcs does not settle in
+       400 cycles
+     - -0.07 to -0.01 %
+     - +0.01 to +0.09 dB
+     - -0.679
+     -
+     - 915 uA
+     - d01
+   * - 0.13 um, 10 on 2500 ohm (52 + 10)
+     - -1 at code 31 at tt and ff_cold
+     - -0.11 %
+     - +0.14 dB
+     - -0.620
+     -
+     - 918 uA
+     - d02
+   * - 0.13 um, 12 on 2500 ohm (50 + 12)
+     - +1 at all five
+     - -0.18 %
+     - +0.10 dB
+     - -0.712
+     -
+     - 910 uA
+     - d03
+   * - 0.13 um, 10 on 2000 ohm (50 + 10)
+     - -1 at code 31 at tt and ff_cold
+     - -0.10 %
+     - +0.09 dB
+     - -0.606
+     -
+     - 904 uA
+     - d04
+   * - 0.13 um, MIM 7 times the gate (52 + 12)
+     - +1 at all five
+     - +0.16 %
+     - -0.03 dB
+     - -0.659
+     -
+     - 940 uA
+     - d05
+   * - 0.13 um, coupling width 2.7 times the switch's (58 + 14)
+     - +1 at all five
+     - -0.03 %
+     - +0.01 dB
+     - -0.672
+     -
+     - 975 uA
+     - d06
 
-The chosen selector adds no current. A lag on part of the coupling turns a
+The first choice adds no current. A lag on part of the coupling turns a
 share sin(phi) of the coupling current into phase with the tank voltage in the
 stated sequence and against it in the reverse one, so the stated mode gains
 negative conductance. A lead would favour the reverse sequence. Its 30-seed
@@ -498,10 +738,10 @@ the 2.5 degree row. Every resistor-only selector that held code 31 made the
 phase 1.7 to 2.2 times more sensitive to a capacitance difference between the
 cores, and the ideal-buffer rows point to a buffer-driven lag as the next
 attempt, which was not built. The core cell carries the delayed devices on
-its ports DP and DN and the 2 kohm rppd resistors sit in the coupling network
+its ports DP and DN and the rppd delay resistors sit in the coupling network
 of the quad bench.
 
-The tool's ``montecarlo`` step on the chosen selector (one instance per
+The tool's ``montecarlo`` step on the first choice (one instance per
 finger, the kit's MOS, MIM and resistor mismatch sections on the coupling
 network of kit parts, code 15, 400 cycles in 8 ps steps with KLU, seeds
 20261223 to 20261252) read:
@@ -541,6 +781,74 @@ each device's length error in one draw and reads about five times the
 per-finger spread. The first tt sample run again without KLU agreed within
 the step's limits of 0.01 degree and 0.1 % (the step fails otherwise).
 
+In the second round, four to eight delayed fingers near the lag's flat point,
+at wRC of about 0.3 to 1 scaled from the review's figure, selected nothing,
+whether added or taken from the coupling. The review's 5 fingers on 530 ohm
+sit among them. Selection needed ten or more fingers at wRC of about 3 or
+more, and the sensitivity followed the delayed count more than the resistor.
+A stronger coupling lowers the sensitivity and loads the tank. The inductance
+falls and the bank's largest step grows, so the bank step's varactor rule
+holds at a coupling width of 2.7 times the switch's with 0.8 fF to spare and
+fails at 3 times, and at a MIM of 10 times the gate. Delayed fingers of
+0.13 um lower the sensitivity by about a sixth and leave reverse starts at
+code 31 unsettled in 400 cycles. Ten delayed fingers on 2.5 kohm are the
+least selector found that settles all 81 starts, as a delayed share of 0.19
+on a 2500 ohm delay resistor. The tool's ``run`` of that budget (final c07)
+passed every step, with a least span of 18.03 % after
+one widening and a largest bank step that needs 45.9 fF of the 50 fF varactor
+range.
+
+Its Monte Carlo takes the ``montecarlo`` step's own samples (one instance per
+finger, the three mismatch sections, code 15, 400 cycles in 8 ps steps with
+KLU, the same seeds) one corner at a time on the design of final c07, since
+the whole step did not fit the study's time. The step's per-device samples
+and its solver check were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst phase error, degree
+     - rms, degree
+     - worst amplitude error, dB
+     - latest settling, ns
+   * - tt
+     - 1.57
+     - 0.81
+     - 0.029
+     - 50
+   * - ss_hot
+     - 2.47
+     - 1.26
+     - 0.045
+     - 70
+   * - ff_cold
+     - 0.95
+     - 0.50
+     - 0.020
+     - 40
+
+The worst sample at ss_hot, seed 20261230, is under the 2.5 degree row by
+0.03 degree, and the rms there is about the first choice's. The same sample
+reads 92.18 degrees over the last 20 ns of its 400 cycles, since the phase
+still relaxes when the settling rule fires. The DAC's branch mismatch is not
+in the samples (R1), so the row is not closed by these figures.
+
+The sensitivity screen did not carry over to the worst sample. With the
+coupling 2.7 times the switch's (-0.633 deg/fF) the samples at ss_hot were
+stopped after eight, and seed 20261230 read 3.58 degrees among them. That
+seed is the worst of the first choice at all three corners. With the MIM and
+resistor mismatch sections taken out it reads the same 92.98 degrees at
+ss_hot (a00), so the MOS mismatch alone sets it.
+
+The second round ran on the sizes before the tank closure (Tank bench and the
+span, below). The closure raised the design current to 1.234 mA and the
+coupling to 68 fingers, where the budget's share of 0.23 on 2 kohm gives 16
+delayed fingers, and all 81 starts of the quad step settle in the stated
+sequence with them (``make``). The second round's choice is not in the
+budget: on the present sizes a share of 0.19 would give 12 fingers, not the
+ten studied, and it has not run there.
+
 Review of the redesign
 ----------------------
 
@@ -570,8 +878,11 @@ worked cases by hand and with small-signal runs of its own.
        quadrature transconductance falls by about a fifth, which fits the tt
        rms rising from 0.485 to 0.807 degrees.
      - B
-     - Open. Restoring the coupling strength with the delayed share in place
-       is the next attempt.
+     - Open. On the sizes before the tank closure, ten delayed fingers on
+       2.5 kohm read a worst of 2.47 degrees at ss_hot; a coupling of 3 times
+       the switch's width or a MIM of 10 times the gate failed the bank
+       step's varactor rule of that time (quadrature sequence study). The
+       present sizes keep a share of 0.23 on 2 kohm.
    * - R3
      - The span has no margin: up to +22.6 fF per output against about 20 fF
        of fill, and the resistors outside the core lengthen CP.
@@ -591,7 +902,9 @@ worked cases by hand and with small-signal runs of its own.
        selecting share follows the resistor's spread and the code frequency.
        About 5 fingers on about 530 ohm would give the same share.
      - R
-     - Open, for the sizing of the selector.
+     - Tried. Four to eight fingers near wRC of 1, six on 530 ohm among
+       them, held the reverse sequence at every start tried on the sizes
+       before the tank closure (quadrature sequence study).
    * - R6
      - The tool and the loop-gain bench treat the coupling as purely
        imaginary; each delayed gate loads CP with 0.42 to 0.53 mS.

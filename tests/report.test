@@ -102,7 +102,7 @@ test report-units-1 {the invariants table gives each figure in its unit} -body {
 
 test report-units-2 {the build's invariants table is in mA and GHz} -body {
     set text [report_text]
-    list [regexp {\n\| tt \| - \| core current \| mA \| 0\.9\d\d \| 0\.9\d\d \|} $text] \
+    list [regexp {\n\| tt \| - \| core current \| mA \| \d\.\d{3} \| \d\.\d{3} \|} $text] \
         [regexp {\n\| tt \| 15 \| tank frequency \| GHz \| 2\.\d{3} \| 2\.\d{3} \|} $text] \
         [regexp {\n\| tt \| 15 \| loop gain \| - \| \d+\.\d{3} \|} $text]
 } -result {1 1 1}

@@ -91,10 +91,10 @@ test spiral-layout-script-1 {the script paints polygons and labels P, M and B as
 
 test spiral-layout-read-1 {the build's GDS reads back as the chosen geometry} -body {
     list [near [dict get $read w] [dict get $geometry w] 1e-6] [near [dict get $read s] [dict get $geometry s] 1e-6] \
-        [near [dict get $read d] [dict get $geometry d] 1e-6] [dict get $read nr_r] [expr {[dict get $read nr_r] == [dict get $geometry nr_r]}] \
+        [near [dict get $read d] [dict get $geometry d] 1e-6] [expr {[dict get $read nr_r] >= 1}] [expr {[dict get $read nr_r] == [dict get $geometry nr_r]}] \
         [near [dict get $read vias] [dict get [::margintune::spiral::drawn $geometry] vias] 0] \
         [near [dict get $read lead] [expr {20e-6 + 4e-6}] 1e-6]
-} -result {1 1 1 4 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test spiral-layout-read-2 {the read-back's lengths are the model's} -body {
     set drawn [::margintune::spiral::drawn $geometry]
@@ -123,8 +123,8 @@ test spiral-layout-compare-1 {a read-back one grid step past a drawn width, or w
     dict set wide tracks6 $tracks
     set short $found
     dict set short vias [expr {[dict get $found vias] - 1}]
-    list $good [failure {::margintune::spiral_layout::compare $plan $wide}] [failure {::margintune::spiral_layout::compare $plan $short}]
-} -match glob -result {4 {*a track is * nm wide, * nm drawn*} {*TopVia2, 0 of them outside both metals, * drawn}}
+    list [expr {$good == [dict get $geometry nr_r]}] [failure {::margintune::spiral_layout::compare $plan $wide}] [failure {::margintune::spiral_layout::compare $plan $short}]
+} -match glob -result {1 {*a track is * nm wide, * nm drawn*} {*TopVia2, 0 of them outside both metals, * drawn}}
 
 test spiral-layout-patch-shunt {a layout without one shunt segment stops with a message} -body {
     set copy [patched shunt_tool spiral_shunt_removed.patch]

@@ -49,7 +49,7 @@ test steps-stale-2 {a result older than the step it reads names the step to run}
     set out [file join $base chain]
     ::margintune::util::write_file [file join $out size result.tcl] "size 2"
     list [::margintune::steps::stale $spec $out views] [failure {::margintune::steps::require $spec $out check}]
-} -match glob -result {{the views step in */chain is older than its size step, run 'margintune views'} {*check: the varactor step in */chain is older than its size step, run 'margintune varactor'}}
+} -match glob -result {{the views step in */chain is older than its size step, run 'margintune views'} {*check: the spiral step in */chain is older than its size step, run 'margintune spiral'}}
 
 test steps-stale-3 {a step older than its source two steps back is stale too} -body {
     set out [file join $base chain]
@@ -155,7 +155,7 @@ test steps-cli-stale {size with new sizes and no views: check stops naming the n
     set checked [margintune check --out $out]
     list [lindex $sized 0] [lindex $checked 0] [lindex $checked 1] [string match "*while executing*" [lindex $checked 1]] \
         [file exists $report] [file exists [file join $out check]]
-} -match glob -result {0 1 {margintune: check: */stale has no result of the varactor step, run 'margintune varactor'*} 0 0 0}
+} -match glob -result {0 1 {margintune: check: */stale has no result of the spiral step, run 'margintune spiral'*} 0 0 0}
 
 test steps-cli-missing {check without views gives a message, not a stack trace, and keeps the old results} -body {
     set out [copied missing]

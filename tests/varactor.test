@@ -201,7 +201,11 @@ test varactor-range-1 {the range just under the need misses, at the need it pass
     set measured [dict get $checked measured]
     set result {}
     foreach name {ss_hot ss_cold} {
-        set least [lindex [::margintune::varactor::least_range [dict get $measured $name]] 1]
+        set by_swing [dict create]
+        foreach swing $::margintune::varactor::swings {
+            dict set by_swing $swing [dict get $measured $name $swing]
+        }
+        set least [lindex [::margintune::varactor::least_range $by_swing] 1]
         foreach need [list [expr {$least * (1 + 1e-9)}] $least] {
             set planted $design
             dict set planted needs $name $need
