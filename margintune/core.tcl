@@ -576,20 +576,8 @@ proc ::margintune::core::sized {choice coupling current} {
 # fill is none and the targets judge the band and span that remain. The bank
 # cell's own wiring is not counted.
 proc ::margintune::core::tank_fill {spec out design tank} {
-    set corner [::margintune::spec::corner $spec tt]
-    set point [operate [dict get $design sizes] [tables $out $corner] [dict get $design current] [dict get $corner vdd]]
-    set spiral [dict get $design spiral]
-    set fixed [dict create devices [dict get $point node] coupling_gate [expr {[dict get $point coupling_load] + [delayed_load $spec $point]}] \
-        spiral [dict get $spiral cout] wiring [::margintune::tank::budget wiring]]
-    if {[dict exists $design swing]} {
-        dict set fixed swing [::margintune::swing::at [dict get $design swing] tt 0]
-    }
-    set total 0.0
-    foreach value [dict values $fixed] {
-        set total [expr {$total + $value}]
-    }
-    dict set fixed total $total
-    set fill [expr {[dict get $design plan total_high] - [dict get $tank bank tt 0 c] - [dict get $tank varactor tt c] - $total}]
+    set fixed [fixed_capacitance $spec $out $design [dict get $design spiral]]
+    set fill [expr {[dict get $design plan total_high] - [dict get $tank bank tt 0 c] - [dict get $tank varactor tt c] - [dict get $fixed total]}]
     dict set fixed fill [expr {max(0.0, $fill)}]
     return $fixed
 }
