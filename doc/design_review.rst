@@ -1166,8 +1166,8 @@ change, reported the findings below.
 Measurements
 ------------
 
-These are benchmarks taken on this machine with ``taskset -c 0,1``, not timed
-tests.
+These are benchmarks taken on this machine, not timed tests. Each row names
+its cores; ``.ci/run`` ran under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -1175,29 +1175,19 @@ tests.
    * - what
      - seconds
      - run
-   * - ``.ci/run``, install stage
-     - 0
-     - clean clone, empty HOME, packages already present, last run on main
-   * - ``.ci/run``, build stage (``make build``, with the 18 two-core runs)
-     - 79
-     - same run
-   * - ``.ci/run``, test stage (``make test``, 291 cases and 9 listed misses)
-     - 11
-     - same run
-   * - ``.ci/run``, sign-off stage
-     - 10
-     - same run
-   * - ``.ci/run``, whole
-     - 101
-     - same run
-   * - ``make`` from an empty ``build/``
+   * - ``.ci/run``, test stage (``make test``: the default build from source,
+       tune and quad steps included, and 630 cases)
+     - 2138
+     - clean clone of d021b16, empty HOME; two cases failed there and were
+       fixed in the next commit, and the sign-off stage did not run
+   * - tune step, 288 runs (32 codes at nine corners)
+     - about 420
+     - four workers on four cores, the test build of d021b16
+   * - one code of the tank bench, 71 ns at 8 ps, tt, code 0
+     - 12.6
+     - one core, a study copy of that code's deck; the step runs 50 ns at
+       10 ps
+   * - plan step, two passes of one core on an ideal tank (18 runs of 70 ns
+       each)
      - 93
-     - clean clone, ``taskset -c 0,1 make`` at the sizes before the sizing
-       loop gain changed; the committed views came out unchanged
-   * - core bench transient, seconds per simulated ns
-     - 0.116
-     - ``taskset -c 0 tclsh tools/core_transient.tcl build/qvco 40``
-   * - two-core bench transient, seconds per simulated ns
-     - 0.076
-     - one 160 ns run of tb_core_quadrature at tt, code 15, on one core, at
-       the sizes of the first coupling width
+     - four workers on four cores, a study build of the same code

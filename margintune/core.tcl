@@ -505,6 +505,7 @@ proc ::margintune::core::plan {spec out {folder plan}} {
             }
             set design [calibrate $spec $out $design [budget_tank $spec $design]]
             set predictions [predict $spec $out [dict get $design spiral] $design]
+            short_of_current $spec $design $predictions $folder
             set least [least_span $spec $predictions]
             lappend rounds [list $widen $least]
             set next [expr {$least > 0 ? $widen * 1.002 * [dict get $spec coarse_span] / $least : Inf}]
@@ -628,6 +629,7 @@ proc ::margintune::core::size {spec out} {
     for {set pass 0} {$pass < $::margintune::swing::passes} {incr pass} {
         set design [close_current $spec $out $design $tank]
         set design [calibrate $spec $out $design $tank]
+        short_of_current $spec $design [predict $spec $out [dict get $design spiral] $design {0 31}] size
         set measured [::margintune::swing::measure $spec $out $design [file join $out size swing $pass]]
         set moved [::margintune::swing::moved [dict get $design swing] $measured]
         lappend swings [list $pass [format %.4g $moved]]
@@ -853,6 +855,21 @@ proc ::margintune::core::predict {spec out spiral design {codes ""}} {
         dict set result corner $name $point
     }
     return $result
+}
+
+# A corner that no DAC code holds at the loop-gain target stops the step
+# before the swing is measured at a current the tables may not cover.
+proc ::margintune::core::short_of_current {spec design predictions folder} {
+    set short {}
+    dict for {name entry} [dict get $design calibrated] {
+        if {![dict get $entry reached]} {
+            lappend short [::margintune::spec::unmet $spec core_current_max [format "no DAC code up to %.3f mA reaches the loop-gain target at %s" [expr {[dict get $entry current] * 1e3}] $name]]
+        }
+    }
+    if {[llength $short]} {
+        set problems [lsort -unique [concat $short [targets $spec $predictions]]]
+        fail "$folder: the specification cannot be met: [join $problems {; }]"
+    }
 }
 
 # the calibrated current of every corner of the list
