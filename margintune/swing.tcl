@@ -57,15 +57,19 @@ proc ::margintune::swing::deck {sizes} {
 
 # the tank at one code: the built cells' figures where the design holds them,
 # the plan's budget otherwise
-proc ::margintune::swing::tank_parts {design name code} {
+proc ::margintune::swing::tank_parts {spec design name code} {
     set plan [dict get $design plan]
-    if {[dict exists $plan tank bank $name $code]} {
-        set bank [dict get $plan tank bank $name $code]
-        set varactor [dict get $plan tank varactor $name]
-        return [list [dict get $bank c] [dict get $bank q] [dict get $varactor c] [dict get $varactor q]]
+    if {[dict exists $plan tank]} {
+        set tank [dict get $plan tank]
+    } else {
+        set tank [::margintune::core::budget_tank $spec $design]
     }
-    set bank [expr {[dict get $plan bank_off] + $code / 31.0 * [dict get $plan bank_on]}]
-    return [list $bank [::margintune::tank::budget bank_q] [dict get $plan varactor] [::margintune::tank::budget varactor_q]]
+    if {![dict exists $tank bank $name $code c] || ![dict exists $tank varactor $name c]} {
+        fail "the tank has no figures at $name, code $code"
+    }
+    set bank [dict get $tank bank $name $code]
+    set varactor [dict get $tank varactor $name]
+    return [list [dict get $bank c] [dict get $bank q] [dict get $varactor c] [dict get $varactor q]]
 }
 
 proc ::margintune::swing::include {corner point tank frequency} {
@@ -102,7 +106,7 @@ proc ::margintune::swing::measure {spec out design folder} {
             set bench [dict get $predictions corner $name code $code bench]
             set frequency [::margintune::core::tank_frequency $spiral $corner [expr {$bench + [dict get $point node]}]]
             set model [::margintune::core::spiral_at $spiral $corner $frequency]
-            lassign [tank_parts $design $name $code] bank bank_q varactor varactor_q
+            lassign [tank_parts $spec $design $name $code] bank bank_q varactor varactor_q
             set resistance [::margintune::tank::parallel [dict get $model Rp] \
                 [::margintune::tank::loss $bank $bank_q $frequency] [::margintune::tank::loss $varactor $varactor_q $frequency]]
             set tank [dict create inductance [dict get $model L] resistance $resistance \

@@ -55,6 +55,21 @@ set out [fixture]
 set design [::margintune::util::read_dict [file join $out size design.tcl] design]
 set tank [dict get $design plan tank]
 
+test swing-parts-1 {the plan alone gives its bank budget at the corner's MIM factor, the built tank its own figures} -body {
+    set plan_only [dict replace $design plan [dict remove [dict get $design plan] tank]]
+    set plan [dict get $design plan]
+    set corner [::margintune::spec::corner $spec ss_mim_bcs]
+    set mim [::margintune::tank::mim_factor [dict get $spec kit] [dict get $corner cap]]
+    set budget [lindex [::margintune::swing::tank_parts $spec $plan_only ss_mim_bcs 31] 0]
+    set built [lindex [::margintune::swing::tank_parts $spec $design ss_mim_bcs 31] 0]
+    list [expr {abs($budget / ($mim * ([dict get $plan bank_off] + [dict get $plan bank_on])) - 1.0) < 1e-9}] \
+        [expr {$built == [dict get $tank bank ss_mim_bcs 31 c]}] [expr {$mim != 1.0}]
+} -result {1 1 1}
+
+test swing-parts-2 {a code the tank does not hold fails} -body {
+    failure {::margintune::swing::tank_parts $spec $design tt 40}
+} -match glob -result "*no figures at tt, code 40*"
+
 test swing-size-1 {the size step's swing figures cover every corner and settled} -body {
     set missing {}
     foreach name [dict get $spec corners] {
