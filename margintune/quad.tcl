@@ -178,6 +178,16 @@ proc ::margintune::quad::settle {times in_phase quadrature sequence {window 10e-
     fail [format "quadrature: the phase has not settled in %.0f ns, the last two windows differ by %.2f degrees" [expr {$end * 1e9}] $drift]
 }
 
+# the I-to-Q phase in the run's last window, which shows how far the phase
+# still moved after the settling rule fired
+proc ::margintune::quad::last {times in_phase quadrature sequence {window 10e-9}} {
+    set end [lindex $times end]
+    if {$end eq "" || $end < $window} {
+        fail [format "quadrature: the run is shorter than one window of %.0f ns" [expr {$window * 1e9}]]
+    }
+    return [measure $times $in_phase $quadrature [expr {$end - $window}] $end $sequence]
+}
+
 # the sample with the greatest value of a figure
 proc ::margintune::quad::worst {samples key} {
     if {![llength $samples]} {

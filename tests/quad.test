@@ -110,6 +110,16 @@ test quad-settle-2 {the first settled pair of windows decides, not a later one} 
     list [format %.0f [expr {[dict get $result settled] * 1e9}]] [format %.2f [dict get $result phase]]
 } -result {20 70.05}
 
+test quad-last-1 {the last window reads the phase after the settled pair} -body {
+    set last [::margintune::quad::last {*}[stepped {70 70.05 95 95}] i_leads_q]
+    list [format %.2f [dict get $last phase]] [format %.2f [dict get $last phase_error]]
+} -result {95.00 5.00}
+
+test quad-last-2 {a run shorter than one window fails} -body {
+    lassign [stepped {70 70.05}] times in_phase quadrature
+    failure {::margintune::quad::last [lrange $times 0 1000] [lrange $in_phase 0 1000] [lrange $quadrature 0 1000] i_leads_q}
+} -match glob -result "*shorter than one window of 10 ns"
+
 test quad-settle-3 {a run that never oscillates fails} -body {
     set times {}
     set flat {}
