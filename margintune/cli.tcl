@@ -94,9 +94,10 @@ proc ::margintune::cli::step {name spec options} {
         }
     }
     if {$name eq "quad"} {
-        set unlisted [unlisted [::margintune::quadrature::misses [dict get $result starts]]]
+        set unlisted [unlisted [dict merge [::margintune::quadrature::misses [dict get $result starts]] \
+            [::margintune::quadrature::prediction_misses [dict get $result prediction]]]]
         if {[llength $unlisted]} {
-            fail "quad: [llength $unlisted] starts miss and are not listed in tests/misses: [join $unlisted {; }]"
+            fail "quad: [llength $unlisted] starts or predictions miss and are not listed in tests/misses: [join $unlisted {; }]"
         }
     }
 }

@@ -22,6 +22,18 @@ namespace eval ::margintune::quadrature {
     variable window 10e-9
     variable limit 0.1
 
+    # The predictor drives one core through the coupling network with an
+    # ideal quadrature source at code 15, from the free-running frequency up
+    # in steps of a thousandth. Two cores with the bench capacitors set apart
+    # by the step below check it, and each figure must agree within the
+    # factor.
+    variable predict_code 15
+    variable drive_steps 9
+    variable drive_step 0.001
+    variable predict_cycles 300
+    variable capacitance_step 2e-15
+    variable agreement 2.0
+
     # coupling network of kit parts: MIM per coupling gate, a bias resistor to
     # the divider, and the divider from the supply with its decoupling MIM
     variable network {
@@ -175,6 +187,104 @@ proc ::margintune::quadrature::deck {out {per_finger 0}} {
     return $text
 }
 
+# The bench with the bench capacitors of the cores apart, I's by cdelta up
+# and Q's by cdelta down.
+proc ::margintune::quadrature::stepped_deck {text} {
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(C_(i|q)[pn] \S+ 0) \{cquad\}(.*)$} $line -> head side tail]} {
+            set line "$head {cquad [expr {$side eq "i" ? "+" : "-"}] cdelta}$tail"
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count != 4} {
+        fail "quad: the bench holds $count of the four bench capacitors"
+    }
+    return [join $lines \n]
+}
+
+# The I core alone, its coupling gates driven by an ideal quadrature source
+# on Q's outputs at the amplitude amp and common mode vcm. Q's tank and kick
+# go, and the Q core stays so that I's outputs keep the load of its coupling
+# gates. The run also prints I's common mode over its second half.
+proc ::margintune::quadrature::driven_deck {text} {
+    set removed {}
+    set lines {}
+    foreach line [split $text \n] {
+        set first [lindex [split [string trim $line] " "] 0]
+        if {$first in {XXLQ C_qp C_qn IkickQ}} {
+            lappend removed $first
+            continue
+        }
+        lappend lines $line
+        if {$first eq "Vsupply"} {
+            lappend lines "Vqp qp 0 sin({vcm} {amp} {fdrive} 0 0 0)" "Vqn qn 0 sin({vcm} {-amp} {fdrive} 0 0 0)"
+            lappend removed $first
+        }
+        if {$first eq "let" && [lindex $line 1] eq "vq"} {
+            lappend lines "let common = (v(ip) + v(in)) / 2" "let half = stop / 2" "meas tran common_mode avg common from=\$&half to=\$&stop"
+            lappend removed vq
+        }
+    }
+    if {[llength $removed] != 6} {
+        fail "quad: the bench lacks some of Vsupply, XXLQ, C_qp, C_qn, IkickQ and vq, found [join $removed {, }]"
+    }
+    return [join $lines \n]
+}
+
+# The corner's include for one run of the predictor or its check. With the
+# bench capacitors cdelta apart, I's own frequency minus Q's is the core
+# alone at +cdelta minus the core alone at -cdelta.
+proc ::margintune::quadrature::predict_include {spec out name prediction plan fill load cycles values} {
+    variable predict_code
+    set text [include $spec $out $name $prediction $plan $fill $load $predict_code stated $cycles 0]
+    set lines {}
+    dict for {key value} $values {
+        lappend lines [format "%s=%.6g" $key $value]
+    }
+    append text ".param [join $lines]\n"
+    return $text
+}
+
+# The drive frequency where the I-to-Q phase crosses the stated sequence's
+# phase, by linear interpolation between the two points around it, and the
+# fall of the phase there in degrees per hertz. Points are {frequency phase}
+# in rising frequency.
+proc ::margintune::quadrature::crossing {points sequence} {
+    set target [::margintune::quad::target $sequence]
+    if {[llength $points] < 2} {
+        fail "quad: the drive sweep has [llength $points] points, at least two are needed"
+    }
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first low low_phase
+        lassign $second high high_phase
+        if {$high <= $low} {
+            fail "quad: the drive frequencies do not rise at [format %.6g $high] Hz"
+        }
+        set below [::margintune::quad::wrap [expr {$low_phase - $target}]]
+        set above [::margintune::quad::wrap [expr {$high_phase - $target}]]
+        if {$below >= 0 && $above <= 0 && $below > $above} {
+            set share [expr {$below / ($below - $above)}]
+            return [list [expr {$low + $share * ($high - $low)}] [expr {($below - $above) / ($high - $low)}]]
+        }
+    }
+    fail [format "quad: no drive frequency from %.6g to %.6g Hz brings the I-to-Q phase across %.0f degrees" \
+        [lindex $points 0 0] [lindex $points end 0] $target]
+}
+
+# A predicted figure against the bench's: the ratio must lie within the
+# agreement factor, which a swapped sense fails too.
+proc ::margintune::quadrature::agrees {predicted bench} {
+    variable agreement
+    if {![string is double -strict $predicted] || ![string is double -strict $bench] || $bench == 0} {
+        fail "quad: cannot compare the prediction '$predicted' with the bench's '$bench'"
+    }
+    set ratio [expr {$predicted / $bench}]
+    return [expr {$ratio >= 1.0 / $agreement && $ratio <= $agreement}]
+}
+
 # the bench's common inputs
 proc ::margintune::quadrature::inputs {out} {
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
@@ -274,11 +384,139 @@ proc ::margintune::quadrature::run {spec out} {
         }
         lappend starts $row
     }
+    set prediction [predict $spec $out]
     set folder [file join $out quad]
     ::margintune::util::write_file [file join $folder starts.tcl] "# generated by margintune quad\n[list rows $starts]\n"
-    ::margintune::util::write_file [file join $folder quadrature.md] [start_table $starts]
+    ::margintune::util::write_file [file join $folder prediction.tcl] "# generated by margintune quad\n$prediction\n"
+    ::margintune::util::write_file [file join $folder quadrature.md] "[start_table $starts]\n[prediction_table $prediction]"
     puts [start_table $starts]
-    return [dict create starts $starts]
+    puts [prediction_table $prediction]
+    return [dict create starts $starts prediction $prediction]
+}
+
+# The quadrature frequency offset and the phase-error sensitivity at each
+# locked corner, predicted from one driven core and checked against two
+# cores. The free-running frequency, amplitude and common mode are the mean
+# of the core alone with its bench capacitor cdelta up and down. The offset
+# is in percent of the free-running frequency, the sensitivity in degrees of
+# I-to-Q phase per percent of the difference between the cores' own
+# frequencies, I's minus Q's.
+proc ::margintune::quadrature::predict {spec out} {
+    variable locked
+    variable drive_steps
+    variable drive_step
+    variable predict_cycles
+    variable start_cycles
+    variable capacitance_step
+    lassign [inputs $out] predictions plan fill load
+    set schematic [deck $out]
+    set stepped [stepped_deck $schematic]
+    set driven [driven_deck $stepped]
+    set folder [file join $out quad runs predict]
+    file delete -force $folder
+    set sequence [dict get $spec sequence]
+
+    # the core alone and two cores, each with the capacitors apart both ways
+    set jobs {}
+    foreach name $locked {
+        set prediction [dict get $predictions corner $name]
+        set vout [dict get $prediction vout]
+        foreach sign {1 -1} {
+            set delta [expr {$sign * $capacitance_step}]
+            lappend jobs [list [file join $folder $name.alone$sign] $driven {quadrature_done common_mode} [dict create corner.inc \
+                [predict_include $spec $out $name $prediction $plan $fill $load $predict_cycles [dict create cdelta $delta amp 0 vcm $vout fdrive 1e9]]]]
+            lappend jobs [list [file join $folder $name.two$sign] $stepped {quadrature_done} [dict create corner.inc \
+                [predict_include $spec $out $name $prediction $plan $fill $load $start_cycles [dict create cdelta $delta]]]]
+        }
+    }
+    set results [::margintune::ngspice::run_pool $jobs]
+    set figures [dict create]
+    foreach name $locked {
+        foreach sign {1 -1} {
+            set result [lindex $results 0]
+            set results [lrange $results 2 end]
+            set rundir [file join $folder $name.alone$sign]
+            lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase -
+            set last [::margintune::quad::last $times $in_phase $in_phase $sequence]
+            dict set figures $name alone$sign [dict create frequency [dict get $last frequency] \
+                amplitude [expr {[dict get $last amplitude_i] / 2.0}] common [dict get $result common_mode]]
+            dict set figures $name two$sign [measure $spec [file join $folder $name.two$sign]]
+        }
+    }
+
+    # the drive swept from the free-running frequency up
+    set jobs {}
+    foreach name $locked {
+        set prediction [dict get $predictions corner $name]
+        set free [dict create]
+        foreach key {frequency amplitude common} {
+            dict set free $key [expr {([dict get $figures $name alone1 $key] + [dict get $figures $name alone-1 $key]) / 2.0}]
+        }
+        dict set figures $name free $free
+        set drives {}
+        for {set step 0} {$step < $drive_steps} {incr step} {
+            set drive [expr {[dict get $free frequency] * (1.0 + $step * $drive_step)}]
+            lappend jobs [list [file join $folder $name.drive$step] $driven {quadrature_done} [dict create corner.inc \
+                [predict_include $spec $out $name $prediction $plan $fill $load $predict_cycles \
+                    [dict create cdelta 0 amp [dict get $free amplitude] vcm [dict get $free common] fdrive $drive]]]]
+            lappend drives $drive
+        }
+        dict set figures $name drives $drives
+    }
+    ::margintune::ngspice::run_pool $jobs
+
+    # prediction and check
+    set result [dict create]
+    foreach name $locked {
+        set points {}
+        set step 0
+        foreach drive [dict get $figures $name drives] {
+            set rundir [file join $folder $name.drive$step]
+            lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
+            lappend points [list $drive [dict get [::margintune::quad::last $times $in_phase $quadrature $sequence] phase]]
+            incr step
+        }
+        set free [dict get $figures $name free frequency]
+        lassign [crossing $points $sequence] locked_at fall
+        set two [expr {([dict get $figures $name two1 frequency] + [dict get $figures $name two-1 frequency]) / 2.0}]
+        set apart [expr {100.0 * ([dict get $figures $name alone1 frequency] - [dict get $figures $name alone-1 frequency]) / $free}]
+        set entry [dict create \
+            free $free amplitude [dict get $figures $name free amplitude] common [dict get $figures $name free common] \
+            points $points quadrature $locked_at two $two apart $apart \
+            offset_predicted [expr {100.0 * ($locked_at / $free - 1.0)}] \
+            offset_bench [expr {100.0 * ($two / $free - 1.0)}] \
+            sensitivity_predicted [expr {$fall * 0.01 * $locked_at / 2.0}] \
+            sensitivity_bench [expr {[::margintune::quad::wrap [expr {[dict get $figures $name two1 phase] - [dict get $figures $name two-1 phase]}]] / (2.0 * $apart)}] \
+            phase_up [dict get $figures $name two1 phase] phase_down [dict get $figures $name two-1 phase]]
+        dict set entry offset_agrees [agrees [dict get $entry offset_predicted] [dict get $entry offset_bench]]
+        dict set entry sensitivity_agrees [agrees [dict get $entry sensitivity_predicted] [dict get $entry sensitivity_bench]]
+        dict set result $name $entry
+    }
+    return $result
+}
+
+# the predicted figures that miss the bench's, under the tests' names
+proc ::margintune::quadrature::prediction_misses {prediction} {
+    set found [dict create]
+    dict for {name entry} $prediction {
+        foreach figure {offset sensitivity} {
+            if {![dict get $entry ${figure}_agrees]} {
+                dict set found quadrature-predicted-$figure-$name [format "predicted %.4g against %.4g on the bench" \
+                    [dict get $entry ${figure}_predicted] [dict get $entry ${figure}_bench]]
+            }
+        }
+    }
+    return $found
+}
+
+proc ::margintune::quadrature::prediction_table {prediction} {
+    set text "| corner | free-running/GHz | offset predicted/% | offset on two cores/% | sensitivity predicted/(deg/%) | sensitivity on two cores/(deg/%) | within the factor |\n|---|---|---|---|---|---|---|\n"
+    dict for {name entry} $prediction {
+        dict with entry {}
+        append text [format "| %s | %.4f | %+.3f | %+.3f | %.1f | %.1f | %s |\n" $name [expr {$free * 1e-9}] $offset_predicted $offset_bench \
+            $sensitivity_predicted $sensitivity_bench [expr {$offset_agrees && $sensitivity_agrees ? "yes" : "no"}]]
+    }
+    return $text
 }
 
 # The kit's .spiceinit warns that KLU does not serve every simulation, so one

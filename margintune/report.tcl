@@ -118,6 +118,7 @@ proc ::margintune::report::write {spec out} {
     set spiral_result [::margintune::spiral::load $out]
     set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
     set quadrature [dict create starts [dict get $starts rows] \
+        prediction [::margintune::util::read_dict [file join $out quad prediction.tcl] "quadrature prediction"] \
         montecarlo_missing [::margintune::steps::stale $spec $out montecarlo]]
     if {[dict get $quadrature montecarlo_missing] eq ""} {
         dict set quadrature montecarlo [::margintune::util::read_dict [file join $out montecarlo montecarlo.tcl] "Monte Carlo"]
@@ -312,6 +313,8 @@ proc ::margintune::report::quadrature_text {spec quadrature} {
     set text "Two cores with ideal tail sources, the spiral model and ideal bench capacitors, coupled through the network of kit parts (cap_cmim coupling capacitors, rhigh bias resistors and divider), start from decaying current kicks in the stated sequence, in the reverse one and in phase (neutral) at every corner of the list and at codes [join $::margintune::quadrature::codes {, }]. Each runs $::margintune::quadrature::start_cycles cycles of the predicted frequency. The phase is the fundamental's by a DFT over the whole periods of successive [format %.0f [expr {$::margintune::quadrature::window * 1e9}]] ns windows, and a run has settled at the end of the first window whose phase agrees with the window before within $::margintune::quadrature::limit degree. A start settles in the stated sequence when it has settled with a sense of +1.\n\n"
     append text [::margintune::quadrature::start_table [dict get $quadrature starts]] \n
     append text "Every start runs in 8 ps steps with the default solver.\n\n"
+    append text "The quadrature frequency offset and the phase-error sensitivity are predicted at code $::margintune::quadrature::predict_code from the I core alone, its coupling gates driven through the network by an ideal quadrature source at the core's own amplitude and common mode, swept from its free-running frequency up in steps of [format %.1f [expr {$::margintune::quadrature::drive_step * 100}]] %. The offset is where the I-to-Q phase crosses the stated sequence's, the sensitivity half the phase's fall per percent of drive frequency there. Two cores with their bench capacitors [format %.0f [expr {$::margintune::quadrature::capacitance_step * 1e15}]] fF apart either way check both, and each must agree within a factor of $::margintune::quadrature::agreement. The sensitivity is the move of the I-to-Q phase per percent of the cores' own frequency difference, I's minus Q's.\n\n"
+    append text [::margintune::quadrature::prediction_table [dict get $quadrature prediction]] \n
     if {[dict get $quadrature montecarlo_missing] ne ""} {
         append text "The Monte Carlo is a step of its own, which 'margintune run' leaves out because its cost does not fit the CI budget yet. It has not run on this build: [dict get $quadrature montecarlo_missing].\n\n"
         return $text

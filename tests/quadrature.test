@@ -57,6 +57,76 @@ test quadrature-solver-1 {the solver check just inside and just past its limits}
         [failure {::margintune::quadrature::solver_check [dict replace $sample phase 89.989] $reference}]
 } -match glob -result {1 {*differ by 0.0110 degree*} {*differ by * and 0.1042 %*} {*differ by 0.0110 degree*}}
 
+set bench_lines {Vsupply vdd 0 {vdd}
+XI ti ip in gip gin dip din 0 core
+XQ tq qp qn gqp gqn dqp dqn 0 core
+XXLQ qp qn 0 inductor2 w=2e-5 s=2e-6 d=1.7e-4 nr_r=3
+C_ip ip 0 {cquad} m=1
+C_in in 0 {cquad} m=1
+C_qp qp 0 {cquad} m=1
+C_qn qn 0 {cquad} m=1
+IkickQ qn qp sin(0 {kick} {fkick} 0 2e9 {kphase})
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)}
+
+test quadrature-stepped-1 {I's bench capacitors take cdelta up and Q's down, other lines stay} -body {
+    set text [::margintune::quadrature::stepped_deck $bench_lines]
+    list [regexp -all -line {^C_i[pn] i[pn] 0 \{cquad \+ cdelta\} m=1$} $text] [regexp -all -line {^C_q[pn] q[pn] 0 \{cquad - cdelta\} m=1$} $text] \
+        [llength [split $text \n]]
+} -result {2 2 11}
+
+test quadrature-stepped-2 {a bench without all four bench capacitors fails} -body {
+    failure {::margintune::quadrature::stepped_deck [regsub -line {^C_qn .*$} $bench_lines ""]}
+} -match glob -result "*holds 3 of the four bench capacitors"
+
+test quadrature-driven-1 {Q's tank and kick go, the drive and the common mode come} -body {
+    set text [::margintune::quadrature::driven_deck $bench_lines]
+    list [regexp -line {^(XXLQ|C_qp|C_qn|IkickQ) } $text] [regexp -line {^XQ } $text] \
+        [regexp -line {^Vqp qp 0 sin\(\{vcm\} \{amp\} \{fdrive\} 0 0 0\)$} $text] \
+        [regexp -line {^Vqn qn 0 sin\(\{vcm\} \{-amp\} \{fdrive\} 0 0 0\)$} $text] \
+        [regexp -line {^meas tran common_mode avg common } $text]
+} -result {0 1 1 1 1}
+
+test quadrature-driven-2 {a bench without Q's kick fails} -body {
+    failure {::margintune::quadrature::driven_deck [regsub -line {^IkickQ .*$} $bench_lines ""]}
+} -match glob -result "*lacks some of*found Vsupply, XXLQ, C_qp, C_qn, vq"
+
+test quadrature-crossing-1 {the phase crossing 90 degrees between two drive frequencies, and its fall there} -body {
+    lassign [::margintune::quadrature::crossing {{2.400e9 100.0} {2.402e9 94.0} {2.404e9 86.0} {2.406e9 70.0}} i_leads_q] frequency fall
+    list [format %.4f [expr {$frequency * 1e-9}]] [format %.2f [expr {$fall * 1e6}]]
+} -result {2.4030 4.00}
+
+test quadrature-crossing-2 {just above 90 at the last point, or just below at the first, has no crossing} -body {
+    list [failure {::margintune::quadrature::crossing {{2.400e9 100.0} {2.402e9 90.01}} i_leads_q}] \
+        [failure {::margintune::quadrature::crossing {{2.400e9 89.99} {2.402e9 80.0}} i_leads_q}] \
+        [lindex [::margintune::quadrature::crossing {{2.400e9 100.0} {2.402e9 90.0}} i_leads_q] 0]
+} -match glob -result {{*no drive frequency from 2.4e+09 to 2.402e+09 Hz*across 90 degrees} {*across 90 degrees} 2402000000.0}
+
+test quadrature-crossing-3 {the opposite stated sequence crosses -90 degrees} -body {
+    format %.4f [expr {[lindex [::margintune::quadrature::crossing {{2.400e9 -80.0} {2.402e9 -100.0}} q_leads_i] 0] * 1e-9}]
+} -result 2.4010
+
+test quadrature-crossing-4 {a single point or falling frequencies fail} -body {
+    list [failure {::margintune::quadrature::crossing {{2.400e9 100.0}} i_leads_q}] \
+        [failure {::margintune::quadrature::crossing {{2.402e9 100.0} {2.400e9 80.0}} i_leads_q}]
+} -match glob -result {{*has 1 points*} {*do not rise*}}
+
+test quadrature-agrees-1 {a factor of two just inside and just past, in both orders, and a swapped sense} -body {
+    list [::margintune::quadrature::agrees 2.0 1.0] [::margintune::quadrature::agrees 2.01 1.0] \
+        [::margintune::quadrature::agrees 1.0 2.0] [::margintune::quadrature::agrees 1.0 2.01] \
+        [::margintune::quadrature::agrees -30.0 30.0]
+} -result {1 0 1 0 0}
+
+test quadrature-agrees-2 {a missing or zero figure fails} -body {
+    list [failure {::margintune::quadrature::agrees "" 1.0}] [failure {::margintune::quadrature::agrees 1.0 0}]
+} -match glob -result {{*cannot compare*} {*cannot compare*}}
+
+test quadrature-prediction-misses-1 {a figure outside the factor is a miss under its corner's name} -body {
+    set prediction [dict create tt [dict create offset_predicted 0.36 offset_bench 0.32 offset_agrees 1 \
+        sensitivity_predicted 39.0 sensitivity_bench -34.0 sensitivity_agrees 0]]
+    ::margintune::quadrature::prediction_misses $prediction
+} -result {quadrature-predicted-sensitivity-tt {predicted 39 against -34 on the bench}}
+
 # the default build's quad step
 set out [fixture]
 set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
@@ -69,6 +139,13 @@ foreach row [dict get $starts rows] {
     set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
     test $name "two cores at [dict get $row corner], code [dict get $row code], [dict get $row start] start, settle in the stated sequence" -body [list \
         list [dict exists $row phase] [expr {[dict exists $row sense] ? [dict get $row sense] : 0}]] -result {1 1}
+}
+
+set prediction [::margintune::util::read_dict [file join $out quad prediction.tcl] prediction]
+
+foreach name $::margintune::quadrature::locked {
+    test quadrature-predicted-$name "the predicted offset and sensitivity at $name agree with two cores within the factor, in the same sense" -body [list \
+        list [dict get $prediction $name offset_agrees] [dict get $prediction $name sensitivity_agrees]] -result {1 1}
 }
 
 cleanupTests
