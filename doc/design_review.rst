@@ -781,6 +781,56 @@ each device's length error in one draw and reads about five times the
 per-finger spread. The first tt sample run again without KLU agreed within
 the step's limits of 0.01 degree and 0.1 % (the step fails otherwise).
 
+The same step on the sizes closed on the built tank (398bf86 on the build of
+5707373, the same seeds) reads its phase where the rule fires and, since
+398bf86, again over the run's last window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst phase error, degree
+     - rms, degree
+     - worst at the end of the run, degree
+     - largest move after the rule, degree
+     - worst amplitude error, dB
+     - latest settling, ns
+   * - tt
+     - 1.47
+     - 0.62
+     - 1.42
+     - 0.09
+     - 0.023
+     - 50
+   * - ss_hot
+     - 2.33
+     - 1.08
+     - 2.18
+     - 0.24
+     - 0.039
+     - 70
+   * - ff_cold
+     - 1.01
+     - 0.39
+     - 1.00
+     - 0.01
+     - 0.016
+     - 40
+   * - tt, one instance per device
+     - 8.60
+     - 4.26
+     - 8.13
+     - 0.47
+     - 0.116
+     - 50
+
+Every locked corner is under the 2.5 degree row on the bench's mismatch. The
+1.5 degree stretch row is met at tt and ff_cold and missed at ss_hot. The
+samples carry no DAC mismatch, since the tails are ideal sources, and no bank
+or varactor mismatch, since the tank capacitors are ideal bench capacitors.
+The first tt sample without KLU agreed within 1e-8 degree. The step took 54
+minutes of six workers on a machine whose other two cores ran a test build.
+
 In the second round, four to eight delayed fingers near the lag's flat point,
 at wRC of about 0.3 to 1 scaled from the review's figure, selected nothing,
 whether added or taken from the coupling. The review's 5 fingers on 530 ohm
@@ -870,8 +920,10 @@ worked cases by hand and with small-signal runs of its own.
        seeds.
      - B
      - Open: ``margintune:quadrature:mismatch``. The quad bench's Monte Carlo
-       takes the kit's MIM and resistor mismatch sections on cap_cmim and
-       rppd parts; the DAC is not built.
+       takes the kit's MIM and resistor mismatch sections on the coupling
+       network's cap_cmim, rhigh and rppd parts, and on the present sizes
+       reads a worst of 2.33 degrees at ss_hot. The DAC is not built and the
+       bank and varactor are ideal bench capacitors in that bench.
    * - R2
      - The delayed fingers are mostly a static conductance beside the
        coupling device: DP carries 0.22 to 0.29 of CP's swing, and the
@@ -992,6 +1044,68 @@ matrix on one corner start of the schematic bench, so the starts run with the
 default solver. A per-finger netlist gives each finger unshared diffusion and
 oscillates about 6 % lower than the schematic (2.242 against 2.385 GHz at tt).
 
+A 400-cycle sample with one instance per finger, seed 20261223, on the build
+of 35580b1, one ngspice thread per core with all eight cores busy, cost the
+CPU seconds below. The deviation is against 8 ps over the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step
+     - CPU s
+     - phase where the rule fires, degree
+     - phase deviation, degree
+     - frequency deviation
+   * - tt
+     - 8 ps
+     - 187
+     - 88.537
+     - 0
+     - 0
+   * - tt
+     - 12 ps
+     - 141
+     - 88.529
+     - 0.008
+     - 0.12 %
+   * - tt
+     - 16 ps
+     - 110
+     - 88.507
+     - 0.030
+     - 0.29 %
+   * - ss_hot
+     - 8 ps
+     - 184
+     - 87.683
+     - 0
+     - 0
+   * - ss_hot
+     - 12 ps
+     - 136
+     - 87.667
+     - 0.015
+     - 0.13 %
+   * - ss_hot
+     - 16 ps
+     - 108
+     - 87.645
+     - 0.037
+     - 0.31 %
+
+The rule fired at 50 ns at tt and 70 ns at ss_hot. At tt the phase closes on
+its final value with a time constant near 6 ns after the first window. At
+ss_hot it was still moving by 0.01 degree per window at the end of the run,
+and read 87.82 degrees there against 87.68 where the rule fired. The cheapest
+setting measured, 16 ps, with each run cut to 100 ns, the latest settling
+with two windows to spare, would cost about 61 s a sample, or about 46 minutes
+of two cores for the 90 samples. The test stage alone takes 34 minutes of the
+60 (Measurements below), so the Monte Carlo stays out of ``run``, in 8 ps
+steps and 400 cycles, which also give the phase at the end of the run. A cost
+that fits needs a shorter run, such as a start from the settled state of the
+nominal bench, which was not built.
+
 Quadrature predictions
 ----------------------
 
@@ -1003,8 +1117,50 @@ missed the 25 % aim: the offset by 40 to 90 % at most points (4 times at
 ss_hot stated), the sensitivity by 1.5 to 3 times at tt and ff_cold. The
 coupling device drops out once a cycle, which a small-signal coupling factor
 (m of about 0.05 at tt) misses by 5 times on the offset and 15 times on the
-sensitivity. The predictor is not in the tool; ``margintune:quadrature:sizing``
-holds it open.
+sensitivity.
+
+The quad step now predicts both from a describing-function bench instead.
+The I core runs alone with its coupling gates driven through the network by
+an ideal quadrature source at its own free-running amplitude and common
+mode, and the Q core stays in place so that I's outputs keep their load. The
+drive is swept from the free-running frequency up in steps of 0.1 %. The
+core locks to the drive, and the frequency where the I-to-Q phase crosses 90
+degrees is the predicted quadrature frequency. With the cores' own
+frequencies f_I and f_Q, each core's phase follows the swept curve shifted by
+its own frequency, so the error is half the curve's fall times f_I - f_Q.
+Two cores with the bench capacitors 2 fF apart either way check both
+figures. The quad step of 6935689 read, at code 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset predicted
+     - offset on two cores
+     - sensitivity predicted, degree per %
+     - sensitivity on two cores, degree per %
+   * - tt
+     - +0.361 %
+     - +0.323 %
+     - 39.3
+     - 34.5
+   * - ss_hot
+     - +0.253 %
+     - +0.237 %
+     - 58.9
+     - 59.4
+   * - ff_cold
+     - +0.461 %
+     - +0.441 %
+     - 28.8
+     - 22.5
+
+The offsets agree within 12 % and the sensitivities within 28 %, all in the
+same sense, inside the step's factor of two. The higher sensitivity at
+ss_hot matches its larger Monte Carlo error. The 2 fF step moves the cores'
+own frequencies about 0.065 % apart. The bench is a simulation, so the tool
+still does not size the selector from the tables;
+``margintune:quadrature:sizing`` holds that open.
 
 Tank bench and the span
 -----------------------
@@ -1061,6 +1217,12 @@ every corner within 0.25 % of the size step's oscillation frequency, where
 the small-signal frequency misses code 0 by 0.6 % to 4.9 %. The excess at
 code 0 runs from 40 fF (ss_cold) to 227 fF (ff_hot_low), at code 31 from
 -64 fF to 140 fF.
+
+In the plan step the ideal tank's bank loss left out the corner's MIM
+factor that its capacitance carried. With it counted (5707373) the design
+current is 1.230 mA and the device widths fall by about 0.3 %. The tank
+bench of that build reads spans of 18.51 to 23.17 %, a least overlap of
+33.0 % of a step (ss_cold, code 23), and every code monotonic.
 
 With the varactor swept about the core's DC operating point, the third
 attempt first read an overlap of 4.5 % at ss_cold between codes 23 and 24.
@@ -1143,9 +1305,11 @@ change, reported the findings below.
      - The quadrature evidence predates this change, and DAC branch
        mismatch grows with the higher codes.
      - B
-     - The quad step's starts run on the new sizes in ``make``. The Monte
-       Carlo figures in this table are of the earlier sizes, and
-       ``margintune:quadrature:mismatch`` holds the row.
+     - The quad step's starts run on the new sizes in ``make``. The
+       ``montecarlo`` step on them reads worsts of 1.47, 2.33 and 1.01
+       degrees at tt, ss_hot and ff_cold (Quadrature sequence study). DAC
+       mismatch is not in the samples, and ``margintune:quadrature:mismatch``
+       holds the row.
    * - T10
      - Headroom and loop gain at ss, -40 C at the higher current.
      - B
@@ -1177,9 +1341,13 @@ its cores; ``.ci/run`` ran under ``taskset -c 0,1``.
      - run
    * - ``.ci/run``, test stage (``make test``: the default build from source,
        tune and quad steps included, and 630 cases)
-     - 2138
-     - clean clone of d021b16, empty HOME; two cases failed there and were
-       fixed in the next commit, and the sign-off stage did not run
+     - 2058
+     - clean clone of 35580b1, empty HOME, 630 passed and 0 failed; the
+       sign-off stage after it took 13
+   * - ``make test`` alone on a clean clone of 6935689, empty HOME (the
+       default build with the quad step's predictor, and 648 cases)
+     - about 2280
+     - cores 0 and 1; the other six cores ran the ``montecarlo`` step
    * - tune step, 288 runs (32 codes at nine corners)
      - about 420
      - four workers on four cores, the test build of d021b16

@@ -413,8 +413,8 @@ Rs at 1 Hz, typ and 26.85 C with the DC resistance of the drawn spiral. KLayout
 builds the resistance network of the GDS from the process file's sheet
 resistances and TopVia2 resistance (``tests/spiral_resistance.py``), and
 ngspice solves it between the outer ends of the two stubs. They may differ by
-10 %. In the last run of that case the model gave 1.374 ohm and the drawn
-spiral 1.317 ohm, 4.3 % apart.
+10 %. In the last run of that case, on the build of 6935689, the model gave
+0.9225 ohm and the drawn spiral 0.8818 ohm, 4.6 % apart.
 
 KLayout's net extractor triangulates a concave shape coarsely and gave 7.83
 squares for an L-shaped bar of about 11.06, so the script solves each merged
