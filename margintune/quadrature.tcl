@@ -418,6 +418,7 @@ proc ::margintune::quadrature::predict {spec out} {
 
     # the core alone and two cores, each with the capacitors apart both ways
     set jobs {}
+    set keys {}
     foreach name $locked {
         set prediction [dict get $predictions corner $name]
         set vout [dict get $prediction vout]
@@ -425,27 +426,29 @@ proc ::margintune::quadrature::predict {spec out} {
             set delta [expr {$sign * $capacitance_step}]
             lappend jobs [list [file join $folder $name.alone$sign] $driven {quadrature_done common_mode} [dict create corner.inc \
                 [predict_include $spec $out $name $prediction $plan $fill $load $predict_cycles [dict create cdelta $delta amp 0 vcm $vout fdrive 1e9]]]]
+            lappend keys [list $name alone$sign]
             lappend jobs [list [file join $folder $name.two$sign] $stepped {quadrature_done} [dict create corner.inc \
                 [predict_include $spec $out $name $prediction $plan $fill $load $start_cycles [dict create cdelta $delta]]]]
+            lappend keys [list $name two$sign]
         }
     }
-    set results [::margintune::ngspice::run_pool $jobs]
     set figures [dict create]
-    foreach name $locked {
-        foreach sign {1 -1} {
-            set result [lindex $results 0]
-            set results [lrange $results 2 end]
-            set rundir [file join $folder $name.alone$sign]
-            lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase -
-            set last [::margintune::quad::last $times $in_phase $in_phase $sequence]
-            dict set figures $name alone$sign [dict create frequency [dict get $last frequency] \
-                amplitude [expr {[dict get $last amplitude_i] / 2.0}] common [dict get $result common_mode]]
-            dict set figures $name two$sign [measure $spec [file join $folder $name.two$sign]]
+    foreach key $keys job $jobs run [::margintune::ngspice::run_pool $jobs] {
+        lassign $key name kind
+        set rundir [lindex $job 0]
+        if {[string match two* $kind]} {
+            dict set figures $name $kind [measure $spec $rundir]
+            continue
         }
+        lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase -
+        set last [::margintune::quad::last $times $in_phase $in_phase $sequence]
+        dict set figures $name $kind [dict create frequency [dict get $last frequency] \
+            amplitude [expr {[dict get $last amplitude_i] / 2.0}] common [dict get $run common_mode]]
     }
 
     # the drive swept from the free-running frequency up
     set jobs {}
+    set keys {}
     foreach name $locked {
         set prediction [dict get $predictions corner $name]
         set free [dict create]
@@ -453,36 +456,33 @@ proc ::margintune::quadrature::predict {spec out} {
             dict set free $key [expr {([dict get $figures $name alone1 $key] + [dict get $figures $name alone-1 $key]) / 2.0}]
         }
         dict set figures $name free $free
-        set drives {}
         for {set step 0} {$step < $drive_steps} {incr step} {
             set drive [expr {[dict get $free frequency] * (1.0 + $step * $drive_step)}]
             lappend jobs [list [file join $folder $name.drive$step] $driven {quadrature_done} [dict create corner.inc \
                 [predict_include $spec $out $name $prediction $plan $fill $load $predict_cycles \
                     [dict create cdelta 0 amp [dict get $free amplitude] vcm [dict get $free common] fdrive $drive]]]]
-            lappend drives $drive
+            lappend keys [list $name $drive]
         }
-        dict set figures $name drives $drives
     }
     ::margintune::ngspice::run_pool $jobs
+    set sweeps [dict create]
+    foreach key $keys job $jobs {
+        lassign $key name drive
+        lassign [::margintune::quad::read_waves [file join [lindex $job 0] quadrature.dat]] times in_phase quadrature
+        dict lappend sweeps $name [list $drive [dict get [::margintune::quad::last $times $in_phase $quadrature $sequence] phase]]
+    }
 
     # prediction and check
     set result [dict create]
     foreach name $locked {
-        set points {}
-        set step 0
-        foreach drive [dict get $figures $name drives] {
-            set rundir [file join $folder $name.drive$step]
-            lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
-            lappend points [list $drive [dict get [::margintune::quad::last $times $in_phase $quadrature $sequence] phase]]
-            incr step
-        }
+        set sweep [dict get $sweeps $name]
         set free [dict get $figures $name free frequency]
-        lassign [crossing $points $sequence] locked_at fall
+        lassign [crossing $sweep $sequence] locked_at fall
         set two [expr {([dict get $figures $name two1 frequency] + [dict get $figures $name two-1 frequency]) / 2.0}]
         set apart [expr {100.0 * ([dict get $figures $name alone1 frequency] - [dict get $figures $name alone-1 frequency]) / $free}]
         set entry [dict create \
             free $free amplitude [dict get $figures $name free amplitude] common [dict get $figures $name free common] \
-            points $points quadrature $locked_at two $two apart $apart \
+            points $sweep quadrature $locked_at two $two apart $apart \
             offset_predicted [expr {100.0 * ($locked_at / $free - 1.0)}] \
             offset_bench [expr {100.0 * ($two / $free - 1.0)}] \
             sensitivity_predicted [expr {$fall * 0.01 * $locked_at / 2.0}] \
