@@ -1104,7 +1104,94 @@ of two cores for the 90 samples. The test stage alone takes 34 minutes of the
 60 (Measurements below), so the Monte Carlo stays out of ``run``, in 8 ps
 steps and 400 cycles, which also give the phase at the end of the run. A cost
 that fits needs a shorter run, such as a start from the settled state of the
-nominal bench, which was not built.
+nominal bench.
+
+That start was tried on the same bench (build of 476bb3d, ideal bench
+capacitors, one instance per finger, 8 ps with KLU, code 15) in two forms.
+The first took every node voltage and both spiral currents from the end of a
+400-cycle run without mismatch and started the sample from them without an
+operating point. ngspice sets only named nodes that way, not the internal
+gate, source and noise nodes of the kit's PSP devices, which start at 0 V. At
+the first step the tank nodes fall by 0.23 V within 1 ps, and a run without
+mismatch reads 52.98, 73.05 and 82.15 degrees in its first three windows
+against 90.01 at the end of the long run. KLU also refused an initial
+condition on the supply node. The second form holds the slow nodes (coupling
+and delayed gates, divider, tails and each tank's common mode) at their means
+over the whole periods of the long run's last 10 ns during the operating
+point, and starts with a 10 mA kick instead of 1 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - start
+     - rule fires, ns
+     - phase there, degree
+     - phase at the end, degree
+   * - tt, no mismatch
+     - held slow nodes, 40 ns run
+     - 40
+     - 90.023
+     - 90.023
+   * - tt, no mismatch
+     - 10 mA kick alone, 40 ns run
+     - 40
+     - 89.966
+     - 89.966
+   * - tt, 20261223
+     - as the step, 163 ns run
+     - 50
+     - 88.530
+     - 88.576
+   * - tt, 20261223
+     - held slow nodes, 200 ns run
+     - 40
+     - 88.526
+     - 88.585
+   * - tt, 20261230
+     - as the step, 163 ns run
+     - 50
+     - 89.631
+     - 89.616
+   * - tt, 20261230
+     - held slow nodes, 60 ns run
+     - 40
+     - 89.569
+     - 89.561
+   * - ss_hot, 20261223
+     - as the step, 163 ns run
+     - 70
+     - 87.671
+     - 87.819
+   * - ss_hot, 20261223
+     - held slow nodes, 200 ns run
+     - 60
+     - 87.514
+     - 87.781
+   * - ss_hot, 20261230
+     - as the step, 163 ns run
+     - 70
+     - 89.550
+     - 89.537
+   * - ss_hot, 20261230
+     - held slow nodes, 80 ns run
+     - 60
+     - 89.405
+     - 89.393
+
+The held start saves one window of the rule and removes the growth of the
+oscillation, but each sample keeps a slow mode of its own. The 200 ns run at
+ss_hot still moved by 0.012 degree per window at its end, a time constant near
+95 ns, and the one at tt by 0.0015. The coupling gates' bias (20 kohm on the
+2.8 pF coupling MIM, 56 ns) and the divider's decoupling set that mode, and
+the mismatch moves the gates' mean voltage under the swing, so a preset from
+the run without mismatch starts it no closer. Reading a sample within 0.05
+degree of its end value at ss_hot takes about 200 ns from either start, at
+least 175 CPU s a sample, or about 2.2 hours of two cores for the 90 samples.
+This is the third attempt at the cost after the time step and KLU and after
+cutting the run, and the Monte Carlo stays out of ``run`` with its fresh
+start. A shorter time constant in the coupling bias would change the design
+and was not tried.
 
 Quadrature predictions
 ----------------------
