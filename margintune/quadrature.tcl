@@ -14,6 +14,11 @@ namespace eval ::margintune::quadrature {
     # sample is run again without it and must agree.
     variable step 8e-12
 
+    # The Monte Carlo's per-finger samples, with the bank and varactor cells,
+    # cost about twice as much as with ideal tank capacitors. At 12 ps the
+    # phase moved by at most 0.015 degree against 8 ps at tt and ss_hot.
+    variable sample_step 12e-12
+
     # run lengths in cycles of the predicted frequency
     variable start_cycles 400
     variable sample_cycles 400
@@ -89,8 +94,10 @@ proc ::margintune::quadrature::rppd {resistance} {
     return [list model rppd spiceprefix X w [::margintune::xschem::micron $width] l [::margintune::xschem::micron $length] b 0 m 1]
 }
 
-# Two cores, their tails and tank capacitors ideal, the coupling of kit parts.
-# The I core's coupling gates take Q+ and Q-, the Q core's I- and I+.
+# Two cores, each with its spiral, bank and varactor cells, the coupling of
+# kit parts, the tails ideal. The bench capacitor on each output holds the
+# MIM fill and the wiring budget. The I core's coupling gates take Q+ and Q-,
+# the Q core's I- and I+.
 proc ::margintune::quadrature::bench {kit spiral predictions} {
     set geometry [dict get $spiral geometry]
     set shape [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]]
@@ -107,6 +114,21 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
     foreach node {ip in qp qn} {
         lappend instances [dict create symbol capa name C_$node props {value {{cquad}}} pins [list p $node m 0]]
     }
+
+    # banks and varactors, their bits and VTUNE from sources
+    foreach {side positive negative} {i ip in q qp qn} {
+        set pins [dict create OUTP $positive OUTN $negative VDD vdd VSS 0]
+        for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
+            dict set pins B$bit b$bit
+        }
+        lappend instances \
+            [dict create symbol bank name Xbank_$side pins $pins] \
+            [dict create symbol varactor name Xvar_$side pins [list OUTP $positive OUTN $negative VTUNE vtune VSS 0]]
+    }
+    for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
+        lappend instances [dict create symbol vsource name Vb$bit props [list value "{b$bit}"] pins [list p b$bit m 0]]
+    }
+    lappend instances [dict create symbol vsource name Vtune props {value {{vdd/2}}} pins {p vtune m 0}]
 
     # coupling capacitors and bias resistors
     foreach {gate drive} {gip qp gin qn gqp in gqn ip} {
@@ -147,6 +169,7 @@ echo quadrature_done = 1
 # the corner's models, with their mismatch sections for a Monte Carlo sample
 proc ::margintune::quadrature::include {spec out name prediction plan fill load code start cycles mismatch {klu 0}} {
     variable step
+    variable sample_step
     set corner [::margintune::spec::corner $spec $name]
     set stated [::margintune::quad::target [dict get $spec sequence]]
     set phase [dict get {stated -1 reverse 1 neutral 0} $start]
@@ -167,8 +190,13 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [format ".nodeset v(ip)=%.4f v(in)=%.4f v(qp)=%.4f v(qn)=%.4f v(ti)=%.4f v(tq)=%.4f" \
         {*}[lrepeat 4 [dict get $prediction vout]] {*}[lrepeat 2 [dict get $prediction vtail]]]
     lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
-        [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim] $name] $frequency [expr {$phase * $stated}]]
-    lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] $step]
+        [expr {[dict get $prediction mim] * $fill + $load}] $frequency [expr {$phase * $stated}]]
+    set levels {}
+    for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
+        lappend levels "b$bit=[expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    lappend lines ".param [join $levels]"
+    lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] [expr {$mismatch ? $sample_step : $step}]]
     if {$klu} {
         lappend lines ".option klu"
     }
@@ -206,15 +234,15 @@ proc ::margintune::quadrature::stepped_deck {text} {
 }
 
 # The I core alone, its coupling gates driven by an ideal quadrature source
-# on Q's outputs at the amplitude amp and common mode vcm. Q's tank and kick
-# go, and the Q core stays so that I's outputs keep the load of its coupling
+# on Q's outputs at the amplitude amp and common mode vcm. Q's tank, bank,
+# varactor and kick go, and the Q core stays so that I's outputs keep the load of its coupling
 # gates. The run also prints I's common mode over its second half.
 proc ::margintune::quadrature::driven_deck {text} {
     set removed {}
     set lines {}
     foreach line [split $text \n] {
         set first [lindex [split [string trim $line] " "] 0]
-        if {$first in {XXLQ C_qp C_qn IkickQ}} {
+        if {$first in {XXLQ C_qp C_qn Xbank_q Xvar_q IkickQ}} {
             lappend removed $first
             continue
         }
@@ -228,8 +256,8 @@ proc ::margintune::quadrature::driven_deck {text} {
             lappend removed vq
         }
     }
-    if {[llength $removed] != 6} {
-        fail "quad: the bench lacks some of Vsupply, XXLQ, C_qp, C_qn, IkickQ and vq, found [join $removed {, }]"
+    if {[llength $removed] != 8} {
+        fail "quad: the bench lacks some of Vsupply, XXLQ, C_qp, C_qn, Xbank_q, Xvar_q, IkickQ and vq, found [join $removed {, }]"
     }
     return [join $lines \n]
 }

@@ -37,6 +37,26 @@ test quadrature-include-2 {a start kicks in the stated, the reverse or no sequen
     }
 } -result {-90.0 90.0 0.0}
 
+test quadrature-include-3 {the bench capacitor holds the fill at the MIM factor and the wiring, the bits follow the code} -body {
+    set prediction [dict create current 1e-3 mim 1.1 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9] 16 [dict create frequency 2.3e9]]]
+    set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
+    lmap code {15 16} {
+        set text [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 2e-13 5e-14 $code stated 240 0]
+        regexp {cquad=(\S+)} $text -> capacitance
+        regexp -line {^\.param (b0=.*)$} $text -> bits
+        list $capacitance $bits
+    }
+} -result {{2.700000e-13 {b0={vdd} b1={vdd} b2={vdd} b3={vdd} b4=0}} {2.700000e-13 {b0=0 b1=0 b2=0 b3=0 b4={vdd}}}}
+
+test quadrature-include-4 {a Monte Carlo sample takes the sample step, a start the start step} -body {
+    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
+    set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
+    lmap mismatch {1 0} {
+        regexp {step=(\S+)} [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 0 1e-13 15 stated 240 $mismatch] -> step
+        set step
+    }
+} -result {1.2000e-11 8.0000e-12}
+
 test quadrature-misses-1 {a start in the other sequence and one that has not settled are misses} -body {
     set rows [list [dict create corner tt code 0 start stated sense 1 phase 90.0] \
         [dict create corner tt code 0 start reverse sense -1 phase -90.4] \
@@ -65,6 +85,8 @@ C_ip ip 0 {cquad} m=1
 C_in in 0 {cquad} m=1
 C_qp qp 0 {cquad} m=1
 C_qn qn 0 {cquad} m=1
+Xbank_q qp qn b0 b1 b2 b3 b4 vdd 0 bank
+Xvar_q qp qn vtune 0 varactor
 IkickQ qn qp sin(0 {kick} {fkick} 0 2e9 {kphase})
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)}
@@ -73,15 +95,15 @@ test quadrature-stepped-1 {I's bench capacitors take cdelta up and Q's down, oth
     set text [::margintune::quadrature::stepped_deck $bench_lines]
     list [regexp -all -line {^C_i[pn] i[pn] 0 \{cquad \+ cdelta\} m=1$} $text] [regexp -all -line {^C_q[pn] q[pn] 0 \{cquad - cdelta\} m=1$} $text] \
         [llength [split $text \n]]
-} -result {2 2 11}
+} -result {2 2 13}
 
 test quadrature-stepped-2 {a bench without all four bench capacitors fails} -body {
     failure {::margintune::quadrature::stepped_deck [regsub -line {^C_qn .*$} $bench_lines ""]}
 } -match glob -result "*holds 3 of the four bench capacitors"
 
-test quadrature-driven-1 {Q's tank and kick go, the drive and the common mode come} -body {
+test quadrature-driven-1 {Q's tank, bank, varactor and kick go, the drive and the common mode come} -body {
     set text [::margintune::quadrature::driven_deck $bench_lines]
-    list [regexp -line {^(XXLQ|C_qp|C_qn|IkickQ) } $text] [regexp -line {^XQ } $text] \
+    list [regexp -line {^(XXLQ|C_qp|C_qn|Xbank_q|Xvar_q|IkickQ) } $text] [regexp -line {^XQ } $text] \
         [regexp -line {^Vqp qp 0 sin\(\{vcm\} \{amp\} \{fdrive\} 0 0 0\)$} $text] \
         [regexp -line {^Vqn qn 0 sin\(\{vcm\} \{-amp\} \{fdrive\} 0 0 0\)$} $text] \
         [regexp -line {^meas tran common_mode avg common } $text]
@@ -89,7 +111,7 @@ test quadrature-driven-1 {Q's tank and kick go, the drive and the common mode co
 
 test quadrature-driven-2 {a bench without Q's kick fails} -body {
     failure {::margintune::quadrature::driven_deck [regsub -line {^IkickQ .*$} $bench_lines ""]}
-} -match glob -result "*lacks some of*found Vsupply, XXLQ, C_qp, C_qn, vq"
+} -match glob -result "*lacks some of*found Vsupply, XXLQ, C_qp, C_qn, Xbank_q, Xvar_q, vq"
 
 test quadrature-crossing-1 {the phase crossing 90 degrees between two drive frequencies, and its fall there} -body {
     lassign [::margintune::quadrature::crossing {{2.400e9 100.0} {2.402e9 94.0} {2.404e9 86.0} {2.406e9 70.0}} i_leads_q] frequency fall
