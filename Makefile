@@ -5,8 +5,11 @@ MARGINTUNE = $(TCLSH) bin/margintune
 
 .PHONY: all build views montecarlo test signoff clean
 
-# the main job: every step, then the committed views are refreshed from build/
+# the main job: every step, the Monte Carlo and the report again with it,
+# then the committed views are refreshed from build/
 all: build
+	$(MARGINTUNE) montecarlo --spec $(SPEC) --out $(OUT)
+	$(MARGINTUNE) report --spec $(SPEC) --out $(OUT)
 	$(TCLSH) tools/update_views.tcl $(OUT)
 
 build:
