@@ -94,11 +94,13 @@ proc ::margintune::quadrature::rppd {resistance} {
     return [list model rppd spiceprefix X w [::margintune::xschem::micron $width] l [::margintune::xschem::micron $length] b 0 m 1]
 }
 
-# Two cores, each with its spiral, bank and varactor cells, the coupling of
-# kit parts, the tails ideal. The bench capacitor on each output holds the
-# MIM fill and the wiring budget. The I core's coupling gates take Q+ and Q-,
-# the Q core's I- and I+.
-proc ::margintune::quadrature::bench {kit spiral predictions} {
+# Two cores with their spirals, the coupling of kit parts and ideal tails.
+# The starts and the predictor hold each tank's bank and varactor as an ideal
+# bench capacitor, since with the cells a start costs three times the CPU.
+# With cells, the Monte Carlo's bench has the bank and varactor cells, and its
+# bench capacitor holds only the MIM fill and the wiring budget. The I core's
+# coupling gates take Q+ and Q-, the Q core's I- and I+.
+proc ::margintune::quadrature::bench {kit spiral predictions {cells 0}} {
     set geometry [dict get $spiral geometry]
     set shape [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]]
     set coupling [mim $kit [::margintune::core::coupling_capacitor [dict get $predictions corner tt coupling_gate]]]
@@ -111,24 +113,13 @@ proc ::margintune::quadrature::bench {kit spiral predictions} {
         [dict create symbol isource name ItailQ props {value {{itail}}} pins {p vdd m tq}] \
         [dict create symbol spiral_inductor name XLI props $shape pins {P ip M in B 0}] \
         [dict create symbol spiral_inductor name XLQ props $shape pins {P qp M qn B 0}]]
+    set capacitance [expr {$cells ? "{cfixed}" : "{cquad}"}]
     foreach node {ip in qp qn} {
-        lappend instances [dict create symbol capa name C_$node props {value {{cquad}}} pins [list p $node m 0]]
+        lappend instances [dict create symbol capa name C_$node props [list value $capacitance] pins [list p $node m 0]]
     }
-
-    # banks and varactors, their bits and VTUNE from sources
-    foreach {side positive negative} {i ip in q qp qn} {
-        set pins [dict create OUTP $positive OUTN $negative VDD vdd VSS 0]
-        for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
-            dict set pins B$bit b$bit
-        }
-        lappend instances \
-            [dict create symbol bank name Xbank_$side pins $pins] \
-            [dict create symbol varactor name Xvar_$side pins [list OUTP $positive OUTN $negative VTUNE vtune VSS 0]]
+    if {$cells} {
+        lappend instances {*}[cells]
     }
-    for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
-        lappend instances [dict create symbol vsource name Vb$bit props [list value "{b$bit}"] pins [list p b$bit m 0]]
-    }
-    lappend instances [dict create symbol vsource name Vtune props {value {{vdd/2}}} pins {p vtune m 0}]
 
     # coupling capacitors and bias resistors
     foreach {gate drive} {gip qp gin qn gqp in gqn ip} {
@@ -163,7 +154,26 @@ wrdata quadrature.dat vi vq
 echo quadrature_done = 1
 .endc
 }
-    return [list tb_quadrature $instances [list control $control]]
+    return [list [expr {$cells ? "tb_quadrature_cells" : "tb_quadrature"}] $instances [list control $control]]
+}
+
+# each core's bank and varactor, their bits and VTUNE from sources
+proc ::margintune::quadrature::cells {} {
+    set instances {}
+    foreach {side positive negative} {i ip in q qp qn} {
+        set pins [dict create OUTP $positive OUTN $negative VDD vdd VSS 0]
+        for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
+            dict set pins B$bit b$bit
+        }
+        lappend instances \
+            [dict create symbol bank name Xbank_$side pins $pins] \
+            [dict create symbol varactor name Xvar_$side pins [list OUTP $positive OUTN $negative VTUNE vtune VSS 0]]
+    }
+    for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
+        lappend instances [dict create symbol vsource name Vb$bit props [list value "{b$bit}"] pins [list p b$bit m 0]]
+    }
+    lappend instances [dict create symbol vsource name Vtune props {value {{vdd/2}}} pins {p vtune m 0}]
+    return $instances
 }
 
 # the corner's models, with their mismatch sections for a Monte Carlo sample
@@ -189,7 +199,8 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [format ".nodeset v(cb)=%.4f" [::margintune::core::coupling_bias [dict get $corner vdd]]]
     lappend lines [format ".nodeset v(ip)=%.4f v(in)=%.4f v(qp)=%.4f v(qn)=%.4f v(ti)=%.4f v(tq)=%.4f" \
         {*}[lrepeat 4 [dict get $prediction vout]] {*}[lrepeat 2 [dict get $prediction vtail]]]
-    lappend lines [format ".param cquad=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
+    lappend lines [format ".param cquad=%.6e cfixed=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
+        [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim] $name] \
         [expr {[dict get $prediction mim] * $fill + $load}] $frequency [expr {$phase * $stated}]]
     set levels {}
     for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
@@ -203,8 +214,8 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     return "[join $lines \n]\n"
 }
 
-proc ::margintune::quadrature::deck {out {per_finger 0}} {
-    set path [file join $out views decks tb_quadrature.spice]
+proc ::margintune::quadrature::deck {out {per_finger 0} {cells 0}} {
+    set path [file join $out views decks [expr {$cells ? "tb_quadrature_cells" : "tb_quadrature"}].spice]
     if {![file readable $path]} {
         fail "quad: the bench $path is missing, run 'margintune views'"
     }
@@ -234,15 +245,15 @@ proc ::margintune::quadrature::stepped_deck {text} {
 }
 
 # The I core alone, its coupling gates driven by an ideal quadrature source
-# on Q's outputs at the amplitude amp and common mode vcm. Q's tank, bank,
-# varactor and kick go, and the Q core stays so that I's outputs keep the load of its coupling
+# on Q's outputs at the amplitude amp and common mode vcm. Q's tank and kick
+# go, and the Q core stays so that I's outputs keep the load of its coupling
 # gates. The run also prints I's common mode over its second half.
 proc ::margintune::quadrature::driven_deck {text} {
     set removed {}
     set lines {}
     foreach line [split $text \n] {
         set first [lindex [split [string trim $line] " "] 0]
-        if {$first in {XXLQ C_qp C_qn Xbank_q Xvar_q IkickQ}} {
+        if {$first in {XXLQ C_qp C_qn IkickQ}} {
             lappend removed $first
             continue
         }
@@ -256,8 +267,8 @@ proc ::margintune::quadrature::driven_deck {text} {
             lappend removed vq
         }
     }
-    if {[llength $removed] != 8} {
-        fail "quad: the bench lacks some of Vsupply, XXLQ, C_qp, C_qn, Xbank_q, Xvar_q, IkickQ and vq, found [join $removed {, }]"
+    if {[llength $removed] != 6} {
+        fail "quad: the bench lacks some of Vsupply, XXLQ, C_qp, C_qn, IkickQ and vq, found [join $removed {, }]"
     }
     return [join $lines \n]
 }
@@ -352,8 +363,8 @@ proc ::margintune::quadrature::sample_jobs {spec out} {
     variable sample_cycles
     lassign [inputs $out] predictions plan fill load
     set folder [file join $out montecarlo runs]
-    set schematic [deck $out]
-    set fingers [deck $out 1]
+    set schematic [deck $out 0 1]
+    set fingers [deck $out 1 1]
     set jobs {}
     set keys {}
     foreach name $locked {
@@ -635,6 +646,10 @@ proc ::margintune::quadrature::misses {starts} {
 proc ::margintune::quadrature::write_bench {spec out} {
     set spiral [::margintune::core::spiral_design $out]
     set predictions [::margintune::util::read_dict [file join $out size predictions.tcl] predictions]
-    lassign [bench [dict get $spec kit] $spiral $predictions] name instances code
-    return [::margintune::xschem::bench_deck $out $name $instances $code]
+    set decks {}
+    foreach cells {0 1} {
+        lassign [bench [dict get $spec kit] $spiral $predictions $cells] name instances code
+        lappend decks [::margintune::xschem::bench_deck $out $name $instances $code]
+    }
+    return $decks
 }

@@ -37,16 +37,22 @@ test quadrature-include-2 {a start kicks in the stated, the reverse or no sequen
     }
 } -result {-90.0 90.0 0.0}
 
-test quadrature-include-3 {the bench capacitor holds the fill at the MIM factor and the wiring, the bits follow the code} -body {
+test quadrature-include-3 {the ideal bench capacitor holds the whole tank, the cells' bench the fill at the MIM factor and the wiring, the bits follow the code} -body {
     set prediction [dict create current 1e-3 mim 1.1 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9] 16 [dict create frequency 2.3e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     lmap code {15 16} {
         set text [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 2e-13 5e-14 $code stated 240 0]
-        regexp {cquad=(\S+)} $text -> capacitance
+        regexp {cquad=(\S+) cfixed=(\S+)} $text -> whole fixed
         regexp -line {^\.param (b0=.*)$} $text -> bits
-        list $capacitance $bits
+        list $whole $fixed $bits
     }
-} -result {{2.700000e-13 {b0={vdd} b1={vdd} b2={vdd} b3={vdd} b4=0}} {2.700000e-13 {b0=0 b1=0 b2=0 b3=0 b4={vdd}}}}
+} -result {{9.058065e-13 2.700000e-13 {b0={vdd} b1={vdd} b2={vdd} b3={vdd} b4=0}} {9.341935e-13 2.700000e-13 {b0=0 b1=0 b2=0 b3=0 b4={vdd}}}}
+
+test quadrature-cells-1 {both cores get a bank and a varactor, the bits and VTUNE their sources} -body {
+    set instances [::margintune::quadrature::cells]
+    set names [lmap instance $instances {dict get $instance name}]
+    list $names [dict get [lindex $instances 0] pins OUTP] [dict get [lindex $instances 2] pins OUTN] [dict get [lindex $instances 2] pins B4]
+} -result {{Xbank_i Xvar_i Xbank_q Xvar_q Vb0 Vb1 Vb2 Vb3 Vb4 Vtune} ip qn b4}
 
 test quadrature-include-4 {a Monte Carlo sample takes the sample step, a start the start step} -body {
     set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
@@ -68,6 +74,10 @@ test quadrature-deck-1 {a missing bench names the views step} -body {
     failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing]}
 } -match glob -result "*tb_quadrature.spice is missing, run 'margintune views'"
 
+test quadrature-deck-2 {the Monte Carlo's bench with cells is a deck of its own} -body {
+    failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing] 1 1}
+} -match glob -result "*tb_quadrature_cells.spice is missing, run 'margintune views'"
+
 test quadrature-solver-1 {the solver check just inside and just past its limits} -body {
     set reference [dict create seed 1 phase 90.000 frequency 2.400e9]
     set sample [dict create seed 1 phase 90.009 frequency 2.4023e9]
@@ -85,8 +95,6 @@ C_ip ip 0 {cquad} m=1
 C_in in 0 {cquad} m=1
 C_qp qp 0 {cquad} m=1
 C_qn qn 0 {cquad} m=1
-Xbank_q qp qn b0 b1 b2 b3 b4 vdd 0 bank
-Xvar_q qp qn vtune 0 varactor
 IkickQ qn qp sin(0 {kick} {fkick} 0 2e9 {kphase})
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)}
@@ -95,15 +103,15 @@ test quadrature-stepped-1 {I's bench capacitors take cdelta up and Q's down, oth
     set text [::margintune::quadrature::stepped_deck $bench_lines]
     list [regexp -all -line {^C_i[pn] i[pn] 0 \{cquad \+ cdelta\} m=1$} $text] [regexp -all -line {^C_q[pn] q[pn] 0 \{cquad - cdelta\} m=1$} $text] \
         [llength [split $text \n]]
-} -result {2 2 13}
+} -result {2 2 11}
 
 test quadrature-stepped-2 {a bench without all four bench capacitors fails} -body {
     failure {::margintune::quadrature::stepped_deck [regsub -line {^C_qn .*$} $bench_lines ""]}
 } -match glob -result "*holds 3 of the four bench capacitors"
 
-test quadrature-driven-1 {Q's tank, bank, varactor and kick go, the drive and the common mode come} -body {
+test quadrature-driven-1 {Q's tank and kick go, the drive and the common mode come} -body {
     set text [::margintune::quadrature::driven_deck $bench_lines]
-    list [regexp -line {^(XXLQ|C_qp|C_qn|Xbank_q|Xvar_q|IkickQ) } $text] [regexp -line {^XQ } $text] \
+    list [regexp -line {^(XXLQ|C_qp|C_qn|IkickQ) } $text] [regexp -line {^XQ } $text] \
         [regexp -line {^Vqp qp 0 sin\(\{vcm\} \{amp\} \{fdrive\} 0 0 0\)$} $text] \
         [regexp -line {^Vqn qn 0 sin\(\{vcm\} \{-amp\} \{fdrive\} 0 0 0\)$} $text] \
         [regexp -line {^meas tran common_mode avg common } $text]
@@ -111,7 +119,7 @@ test quadrature-driven-1 {Q's tank, bank, varactor and kick go, the drive and th
 
 test quadrature-driven-2 {a bench without Q's kick fails} -body {
     failure {::margintune::quadrature::driven_deck [regsub -line {^IkickQ .*$} $bench_lines ""]}
-} -match glob -result "*lacks some of*found Vsupply, XXLQ, C_qp, C_qn, Xbank_q, Xvar_q, vq"
+} -match glob -result "*lacks some of*found Vsupply, XXLQ, C_qp, C_qn, vq"
 
 test quadrature-crossing-1 {the phase crossing 90 degrees between two drive frequencies, and its fall there} -body {
     lassign [::margintune::quadrature::crossing {{2.400e9 100.0} {2.402e9 94.0} {2.404e9 86.0} {2.406e9 70.0}} i_leads_q] frequency fall

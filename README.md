@@ -56,8 +56,8 @@ make test     # the tool's tests; the last line reads 'N passed, N failed'
 | views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor, the bank and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
 | tune | size, varactor, bank, spiral, views | `tune/` | the tank bench at every corner, one transient per code at VTUNE 0, VDD/2 and VDD, and the tune figures |
-| quad | size, spiral, views | `quad/` | two cores, each with the spiral model and the bank and varactor cells, and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each; the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
-| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with one instance per finger, and the same seeds at tt on one instance per device, in 12 ps steps; `run` leaves it out, `make` and `make montecarlo` run it |
+| quad | size, spiral, views | `quad/` | two cores with the spiral model, ideal bench capacitors for the bank and varactor and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each; the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
+| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with each core's bank and varactor cells, written with one instance per finger, and the same seeds at tt on one instance per device, in 12 ps steps; `run` leaves it out, `make` and `make montecarlo` run it |
 | report | size, varactor, spiral, check, tune, quad | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check`, `tune` and `quad` exit non-zero when a comparison, a tune figure, a start or a prediction misses and `tests/misses` does not list it.
