@@ -35,4 +35,9 @@ phase error has developed, since the I-to-Q phase relaxes with a time constant
 of tens of nanoseconds at the coupling ratio that the sizing sets. Each sample
 measures the phase in two successive windows and runs on, up to a fixed count
 of cycles, until the two agree within 0.1 degree. A sample that does not settle
-within the count fails.
+within the count fails. The rule can fire while a slower mode still moves the
+phase. The coupling gates' bias and the divider set it, its time constant is
+near 95 ns at ss_hot, and each sample's mismatch sets where it ends, so a start
+from the settled state of the bench without mismatch does not shorten it (the
+design review table, section Quadrature bench cost). The step therefore also
+reads the phase over the run's last window.

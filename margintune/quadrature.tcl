@@ -15,8 +15,9 @@ namespace eval ::margintune::quadrature {
     variable step 8e-12
 
     # The Monte Carlo's per-finger samples, with the bank and varactor cells,
-    # cost about twice as much as with ideal tank capacitors. At 12 ps the
-    # phase moved by at most 0.015 degree against 8 ps at tt and ss_hot.
+    # cost about twice as much as with ideal tank capacitors. On the bench
+    # with ideal tank capacitors, 12 ps moved the phase by at most 0.015
+    # degree against 8 ps at tt and ss_hot.
     variable sample_step 12e-12
 
     # run lengths in cycles of the predicted frequency
