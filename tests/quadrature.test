@@ -171,6 +171,18 @@ foreach row [dict get $starts rows] {
         list [dict exists $row phase] [expr {[dict exists $row sense] ? [dict get $row sense] : 0}]] -result {1 1}
 }
 
+test quadrature-benches-1 {the starts' bench holds ideal tank capacitors, the Monte Carlo's the bank and varactor cells} -body {
+    set plain [::margintune::quadrature::deck $out]
+    set cells [::margintune::quadrature::deck $out 0 1]
+    list [regexp -all -line {^Xbank_[iq] } $plain] [regexp -all -line {^Xbank_[iq] } $cells] [regexp -all -line {^Xvar_[iq] } $cells] \
+        [regexp -all -line {^C_[iq][pn] \S+ 0 \{cquad\}} $plain] [regexp -all -line {^C_[iq][pn] \S+ 0 \{cfixed\}} $cells]
+} -result {0 2 2 4 4}
+
+test quadrature-benches-2 {every Monte Carlo sample runs on the bench with the cells} -body {
+    lassign [::margintune::quadrature::sample_jobs $spec $out] jobs keys
+    list [llength $jobs] [llength [lsearch -all -regexp [lmap job $jobs {lindex $job 1}] {(?n)^Xbank_q qp qn }]]
+} -result {121 121}
+
 set prediction [::margintune::util::read_dict [file join $out quad prediction.tcl] prediction]
 
 foreach name $::margintune::quadrature::locked {
