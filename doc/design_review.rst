@@ -1193,6 +1193,98 @@ cutting the run, and the Monte Carlo stays out of ``run`` with its fresh
 start. A shorter time constant in the coupling bias would change the design
 and was not tried.
 
+Monte Carlo with the tank cells
+-------------------------------
+
+The Monte Carlo held each tank's bank and varactor as ideal bench capacitors,
+which draw no mismatch. Since the bank and varactor cells exist, the
+``montecarlo`` step runs on a bench of its own in which each core has its
+bank cell at code 15 and its varactor cell at VTUNE = VDD/2, and the bench
+capacitor on each output holds only the MIM fill and the wiring budget. The
+quad step's starts and predictor keep the ideal capacitors (cost below).
+
+The share of the bank's MIM units follows from the kit's mismatch section,
+which draws each cap_cmim's area capacitance with a sigma of 1 % over the
+square root of its area in square microns. A unit of 5.67 um square
+(32.1 um², about 49 fF) then has a sigma of 0.176 %, or 0.086 fF. At code 15,
+15 units are on at each output, 0.335 fF, and a core's frequency follows the
+mean of its two outputs, 0.237 fF. The two-core bench of the predictor with
+the cells moved a core by 0.0167 % of frequency per fF on both outputs, so
+each core moves by 0.0039 % and the two cores apart by 0.0056 % rms. With the
+sensitivities of 31 to 39 degrees per percent at tt, 44 to 50 at ss_hot and 23
+to 31 at ff_cold, the bank's MIM adds 0.17 to 0.22, 0.25 to 0.28 and 0.13 to
+0.17 degree rms. Added in quadrature to the ideal bench's rms of 0.62, 1.08
+and 0.39 degree, that gives about 0.65, 1.11 and 0.42. The varactor's and
+the switches' share was not estimated by hand.
+
+The ``montecarlo`` step of 5c7c712 on its own build, the same seeds as
+before (20261223 to 20261252), 12 ps steps, read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst phase error, degree
+     - rms, degree
+     - worst at the end of the run, degree
+     - largest move after the rule, degree
+     - worst amplitude error, dB
+     - latest settling, ns
+   * - tt
+     - 1.23
+     - 0.59
+     - 1.21
+     - 0.08
+     - 0.015
+     - 50
+   * - ss_hot
+     - 1.81
+     - 0.86
+     - 1.73
+     - 0.18
+     - 0.024
+     - 60
+   * - ff_cold
+     - 0.83
+     - 0.41
+     - 0.82
+     - 0.01
+     - 0.009
+     - 40
+   * - tt, one instance per device
+     - 7.97
+     - 3.96
+     - 7.64
+     - 0.35
+     - 0.092
+     - 40
+
+Every locked corner is under the 2.5 degree row, and the 1.5 degree stretch
+row is still missed at ss_hot. The worst sample at every corner is seed
+20261223. The rms at tt and ff_cold lies within 0.06 degree of the hand
+figure above. At ss_hot it is 0.86 against about 1.11, lower than with the
+ideal capacitors. The cells' loss lowers the tank's Q, and the sensitivity
+there fell from 59 to 44 to 50 degrees per percent, which outweighs the
+MIM's share. So the bank's MIM adds no more than the hand figure's few
+tenths of a degree. The first tt sample without KLU agreed within 2e-8
+degree. The step took 84 minutes of seven workers on six cores, 503 CPU
+minutes in all, while a CI run held the other two cores. The samples still
+carry no DAC mismatch.
+
+With the cells the starts at every corner and code settled in the stated
+sequence as before (a study build of 5c7c712, in which the quad step ran on
+the cells): 81 of 81, the latest after 239 cycles (fs, code 31, reverse), the
+largest move after the rule 0.65 degree (ss_hot, code 31, reverse). The
+predictor read offsets of +0.327, +0.238 and +0.418 % against +0.326, +0.262
+and +0.420 on two cores, and sensitivities of 39.2, 49.7 and 31.1 degrees per
+percent against 31.1, 44.4 and 22.6, at tt, ss_hot and ff_cold.
+
+That build's default build took 150 CPU minutes against 69 with the ideal
+capacitors, since a start costs three times as much (below), which would
+take the CI test stage past its hour. The starts and the predictor therefore
+stay on the ideal capacitors, whose values the size step takes from the same
+cells' bench figures.
+
 Quadrature predictions
 ----------------------
 
@@ -1446,3 +1538,19 @@ its cores; ``.ci/run`` ran under ``taskset -c 0,1``.
        each)
      - 93
      - four workers on four cores, a study build of the same code
+   * - ``.ci/run``, test stage (652 cases)
+     - 2875
+     - clean clone of e7bbe3e, empty HOME, 652 passed and 0 failed; the
+       ``montecarlo`` step ran on the other six cores; sign-off 14
+   * - one start on the bench with the cells against one with ideal tank
+       capacitors, tt, code 15, reverse, 400 cycles at 8 ps
+     - 56.8 against 19.1 (CPU)
+     - one core each, the other six running the ``montecarlo`` step
+   * - one Monte Carlo sample with the cells, tt, seed 20261223, 400 cycles
+       at 12 ps, one instance per finger against the core's extraction by
+       Magic (no resistance) in the same bench
+     - 343 against 333 (CPU)
+     - all eight cores busy, the build of 5c7c712
+   * - ``montecarlo`` step, 121 runs, with the cells
+     - 5030 (30170 CPU)
+     - seven workers on cores 2 to 7, the build of 5c7c712
