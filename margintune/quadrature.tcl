@@ -203,11 +203,7 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [format ".param cquad=%.6e cfixed=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
         [::margintune::core::bench_capacitance $plan $fill $load $code [dict get $prediction mim] $name] \
         [expr {[dict get $prediction mim] * $fill + $load}] $frequency [expr {$phase * $stated}]]
-    set levels {}
-    for {set bit 0} {$bit < $::margintune::tune::bits} {incr bit} {
-        lappend levels "b$bit=[expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
-    }
-    lappend lines ".param [join $levels]"
+    lappend lines [::margintune::tune::levels $code]
     lappend lines [format ".csparam stop=%.4e step=%.4e" [expr {$cycles / $frequency}] [expr {$mismatch ? $sample_step : $step}]]
     if {$klu} {
         lappend lines ".option klu"

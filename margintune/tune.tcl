@@ -137,7 +137,6 @@ proc ::margintune::tune::write_bench {spec out} {
 # the corner's models, the calibrated current, the fixed capacitance and the sources
 proc ::margintune::tune::include {spec out name prediction fixed code} {
     variable step
-    variable bits
     set corner [::margintune::spec::corner $spec $name]
     set stop [lindex [windows $spec] end 2]
     set lines [list "* tune include written by margintune tune" [::margintune::spec::libraries $corner]]
@@ -149,14 +148,20 @@ proc ::margintune::tune::include {spec out name prediction fixed code} {
     }
     lappend lines [format ".param vdd=%.4f itail=%.6e vcb=%.4f cfixed=%.6e fkick=%.6e" [dict get $corner vdd] \
         [dict get $prediction calibrated current] [::margintune::core::coupling_bias [dict get $corner vdd]] $fixed [dict get $spec centre_frequency]]
+    lappend lines [levels $code]
+    lappend lines [format ".csparam stop=%.6e step=%.4e" $stop $step]
+    lappend lines ".option klu"
+    return "[join $lines \n]\n"
+}
+
+# the bank's bit sources at a code, as a .param line
+proc ::margintune::tune::levels {code} {
+    variable bits
     set levels {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend levels "b$bit=[expr {($code >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines ".param [join $levels]"
-    lappend lines [format ".csparam stop=%.6e step=%.4e" $stop $step]
-    lappend lines ".option klu"
-    return "[join $lines \n]\n"
+    return ".param [join $levels]"
 }
 
 # the fixed capacitance on each output: the MIM fill at the corner's factor,
