@@ -406,6 +406,80 @@ The plan's review of its amendments after the core cell found five cases.
        netlist.
      - Not built yet: ``margintune:cell:spiral``.
 
+Review of the amendments after the tank and the coupling
+--------------------------------------------------------
+
+The plan's review of its amendments after the tank and the coupling found six
+cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - #
+     - finding and failing case
+     - sev
+     - fix
+     - test or run, and state
+   * - 16
+     - A DAC share of 0.7 degree rms beside the cores' 0.86 gives 1.11
+       degrees rms, and 30 samples then all pass 2.5 degrees with a
+       probability of 0.48.
+     - B
+     - The montecarlo step prints the probability that 30 samples pass from
+       each corner's rms. The DAC's share of at most 0.5 degree rms waits for
+       the DAC.
+     - ``tests/quadrature.test`` quadrature-pass-1 and 2; the montecarlo
+       step's table (Coupling bias study). DAC share: pending,
+       ``margintune:step:dac_sizing``.
+   * - 17
+     - A start accepted at 400 cycles runs 200 cycles in the sign-off, so one
+       that settles in 300 cycles passes the tool and fails quad_sense.
+     - B
+     - The quad step runs each start for 200 cycles and one window, and a
+       start that settles after 200 cycles is a miss unless listed. The
+       coupling bias now settles with a time constant near 11 ns.
+     - ``tests/quadrature.test`` quadrature-misses-2 (199 and 201 cycles)
+       and the per-start cases; ``margintune quad``.
+   * - 18
+     - The bench table needed 0.83 CPU s per ns against a measured 2.1 and
+       left out signoff's own runs.
+     - F
+     - Not built yet. The cost is to be measured on a stand-in deck.
+     - Pending: ``margintune:bench:quad`` and the CI budget.
+   * - 19
+     - The nine-corner test stage takes 2,058 to 2,875 s, and the Monte Carlo
+       in ``make`` about 94 minutes of two cores.
+     - F
+     - Not built yet. A CI build at the three locked corners and ``make``
+       without the Monte Carlo.
+     - CI stage times; pending with the CI budget.
+   * - 20
+     - The least span is 18.51 % at ff_cold, and about 72 fF more on each
+       output takes it to 18 %, while the bank alone has 1,547 fF of
+       extracted wiring.
+     - B
+     - Not met. Magic's extraction of the cells puts 205 fF (core), 135 fF
+       (bank), 12 fF (varactor) and 6 fF (spiral leads) on each output,
+       358 fF against the 170 fF budget. Counted, with the plan aiming 0.5 %
+       above the span row, the plan stops on the devices' share at ss_cold
+       (1132 against 1118 fF). The tank bench with the extracted core, bank
+       and varactor cells, on the sizes of the build of 27e4de8 at codes 0
+       and 31, reads a span of 8.0 % to 10.4 % at the nine corners, because
+       the bank's bottom plates and switch fingers couple (273 fF between the
+       MSB's two bottom plates) and raise its code 0 capacitance at tt from
+       215 fF to 922 fF on each output.
+     - Pending: ``margintune:cell:bank``. The bank's layout, or a bank sized
+       on its extraction, comes first.
+   * - 21
+     - The core's own -108 dBc/Hz and a tail term of -108 add to -104.99
+       dBc/Hz, and the bias and delay resistors were not counted.
+     - B
+     - The tail term is held at -112 dBc/Hz. The bias and delay resistors'
+       noise is the noise of the loss they add, about 0.5 dB by hand.
+     - Coupling bias study, Cost. The phase-noise bench is pending,
+       ``margintune:bench:pnoise``.
+
 Quadrature sequence study
 -------------------------
 

@@ -95,6 +95,7 @@ proc ::margintune::cli::step {name spec options} {
     }
     if {$name eq "quad"} {
         set unlisted [unlisted [dict merge [::margintune::quadrature::misses [dict get $result starts]] \
+            [::margintune::quadrature::decay_misses [dict get $result decays]] \
             [::margintune::quadrature::prediction_misses [dict get $result prediction]]]]
         if {[llength $unlisted]} {
             fail "quad: [llength $unlisted] starts or predictions miss and are not listed in tests/misses: [join $unlisted {; }]"

@@ -178,6 +178,51 @@ proc ::margintune::core::sizing_loop_gain {point rp} {
     return [expr {$gm / (1.0 / $rp + $gds)}]
 }
 
+# Differential parallel resistance that the other core's coupling gates put on
+# a tank: each output drives one gate through its MIM, and the gate node holds
+# the gate's capacitance, its bias divider's Thevenin resistance and the
+# delayed share behind its lag resistor.
+proc ::margintune::core::coupling_loss {point frequency {factor 1.0}} {
+    set w [::margintune::tank::omega $frequency]
+    set gate [dict get $point coupling_gate]
+    set mim [coupling_capacitor $gate]
+    set bias [expr {$factor * [::margintune::tank::budget coupling_resistor]}]
+
+    # gate node admittance
+    set real [expr {1.0 / $bias}]
+    set imaginary [expr {$w * $gate}]
+    set delayed [dict get $point delayed_gate]
+    if {$delayed > 0} {
+        set lag [::margintune::tank::budget delay_resistor]
+        set reactance [expr {1.0 / ($w * $delayed)}]
+        set magnitude [expr {$lag * $lag + $reactance * $reactance}]
+        set real [expr {$real + $lag / $magnitude}]
+        set imaginary [expr {$imaginary + $reactance / $magnitude}]
+    }
+
+    # through the MIM: Y = j w Cm Y_gate / (j w Cm + Y_gate)
+    set series [expr {$w * $mim}]
+    set numerator_real [expr {-$series * $imaginary}]
+    set numerator_imaginary [expr {$series * $real}]
+    set denominator_imaginary [expr {$series + $imaginary}]
+    set magnitude [expr {$real * $real + $denominator_imaginary * $denominator_imaginary}]
+    set conductance [expr {($numerator_real * $real + $numerator_imaginary * $denominator_imaginary) / $magnitude}]
+    if {$conductance <= 0} {
+        fail "the coupling network has no loss at [format %.4g $frequency] Hz"
+    }
+    return [expr {2.0 / $conductance}]
+}
+
+# The bias dividers' loss, their rppd at the corner's sheet resistance. The
+# sizing does not count it, nor the delayed share's loss through its lag
+# resistor: counted, either takes the devices over their share of the tank at
+# ss_cold (coupling bias study, Cost). The report states the loop gain with
+# each counted.
+proc ::margintune::core::bias_loss {spec corner point frequency} {
+    set factor [::margintune::tank::resistor_factor [dict get $spec kit] [dict get $corner res] rppd]
+    return [coupling_loss [dict replace $point delayed_gate 0] $frequency $factor]
+}
+
 # worst differential Rp of the tank over the two code ends, with the budget parts
 proc ::margintune::core::worst_rp {spiral plan corner} {
     set worst Inf

@@ -145,6 +145,18 @@ proc ::margintune::quad::read_waves {path} {
     return [list $times $in_phase $quadrature]
 }
 
+# The measurement of one window, or an empty result for a window in which the
+# oscillation has not grown yet.
+proc ::margintune::quad::window_measure {times in_phase quadrature from to sequence} {
+    if {[catch {measure $times $in_phase $quadrature $from $to $sequence} result]} {
+        if {![string match "*rising crossings*" $result]} {
+            return -code error -errorcode MARGINTUNE $result
+        }
+        return ""
+    }
+    return $result
+}
+
 # Phase in successive windows from the start of the run. The run has settled
 # at the end of the first window whose phase agrees with the window before
 # within the limit. Windows before the oscillation has grown are passed over.
@@ -154,10 +166,8 @@ proc ::margintune::quad::settle {times in_phase quadrature sequence {window 10e-
     set drift ""
     for {set from [lindex $times 0]} {$from + $window <= $end * (1.0 + 1e-9)} {set from [expr {$from + $window}]} {
         set to [expr {min($from + $window, $end)}]
-        if {[catch {measure $times $in_phase $quadrature $from $to $sequence} result]} {
-            if {![string match "*rising crossings*" $result]} {
-                return -code error -errorcode MARGINTUNE $result
-            }
+        set result [window_measure $times $in_phase $quadrature $from $to $sequence]
+        if {$result eq ""} {
             set previous ""
             continue
         }
@@ -176,6 +186,125 @@ proc ::margintune::quad::settle {times in_phase quadrature sequence {window 10e-
         fail "quadrature: no two successive windows of [format %.0f [expr {$window * 1e9}]] ns oscillate in [format %.0f [expr {$end * 1e9}]] ns"
     }
     fail [format "quadrature: the phase has not settled in %.0f ns, the last two windows differ by %.2f degrees" [expr {$end * 1e9}] $drift]
+}
+
+# {end phase} of every window from the first in which the oscillation has
+# grown, the phase unwrapped from window to window
+proc ::margintune::quad::phases {times in_phase quadrature sequence {window 10e-9}} {
+    set end [lindex $times end]
+    if {$end eq ""} {
+        fail "quadrature: the run holds no samples"
+    }
+    set series {}
+    for {set from [lindex $times 0]} {$from + $window <= $end * (1.0 + 1e-9)} {set from [expr {$from + $window}]} {
+        set to [expr {min($from + $window, $end)}]
+        set result [window_measure $times $in_phase $quadrature $from $to $sequence]
+        if {$result eq ""} {
+            set series {}
+            continue
+        }
+        set phase [dict get $result phase]
+        if {[llength $series]} {
+            set before [lindex $series end 1]
+            set phase [expr {$before + [wrap [expr {$phase - $before}]]}]
+        }
+        lappend series [list $to $phase]
+    }
+    return $series
+}
+
+# The slowest time constant of a settling series of {time value} pairs at
+# equal spacing. Once the faster decays have died, the differences between
+# successive values fall as the slowest one and keep one sign, so the
+# logarithm of their size is fitted by a straight line over the later half of
+# the run of one sign that ends the series, at least three differences.
+# Differences under the floor are numerical noise of a settled value and end
+# the series early.
+proc ::margintune::quad::decay {series {floor 1e-3}} {
+    set times {}
+    set values {}
+    foreach pair $series {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]] || ![string is double -strict [lindex $pair 1]]} {
+            fail "decay: '$pair' is not a pair of a time and a value"
+        }
+        lappend times [lindex $pair 0]
+        lappend values [lindex $pair 1]
+    }
+    if {[llength $values] < 4} {
+        fail "decay: [llength $values] points are too few to fit, at least four are needed"
+    }
+    set spacing [expr {[lindex $times 1] - [lindex $times 0]}]
+    if {$spacing <= 0} {
+        fail "decay: the times do not rise at [lindex $times 1]"
+    }
+    set differences {}
+    foreach first [lrange $values 0 end-1] second [lrange $values 1 end] time [lrange $times 1 end] previous [lrange $times 0 end-1] {
+        if {abs(($time - $previous) / $spacing - 1.0) > 1e-3} {
+            fail "decay: the points are not equally spaced at $time"
+        }
+        lappend differences [list [expr {($time + $previous) / 2.0}] [expr {$second - $first}]]
+    }
+
+    # the run of one sign that ends the series, above the floor
+    set last [llength $differences]
+    while {$last > 0 && abs([lindex $differences $last-1 1]) <= $floor} {
+        incr last -1
+    }
+    set first $last
+    if {$last > 0} {
+        set sign [expr {[lindex $differences $last-1 1] > 0}]
+        while {$first > 0 && abs([lindex $differences $first-1 1]) > $floor && ([lindex $differences $first-1 1] > 0) == $sign} {
+            incr first -1
+        }
+    }
+    set count [expr {$last - $first}]
+    set used [lrange $differences [expr {$first + min($count / 2, max(0, $count - 3))}] [expr {$last - 1}]]
+    if {[llength $used] < 3} {
+        fail "decay: $count differences of one sign above the floor of $floor end the series, too few to fit"
+    }
+
+    # least squares of ln|difference| against time
+    set n [llength $used]
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach pair $used {
+        lassign $pair x difference
+        set y [expr {log(abs($difference))}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    if {$slope >= 0} {
+        fail [format "decay: the differences do not fall over the fitted %d points" $n]
+    }
+    set residual 0.0
+    foreach pair $used {
+        lassign $pair x difference
+        set residual [expr {max($residual, abs(log(abs($difference)) - $intercept - $slope * $x))}]
+    }
+    return [dict create tau [expr {-1.0 / $slope}] points $n from [lindex $used 0 0] to [lindex $used end 0] residual $residual]
+}
+
+# the entry with the longest time constant
+proc ::margintune::quad::slowest {fits} {
+    if {![llength $fits]} {
+        fail "decay: no fitted time constants to pick the slowest from"
+    }
+    set found ""
+    foreach fit $fits {
+        if {![dict exists $fit tau] || ![string is double -strict [dict get $fit tau]]} {
+            fail "decay: an entry has no time constant"
+        }
+        if {$found eq "" || [dict get $fit tau] > [dict get $found tau]} {
+            set found $fit
+        }
+    }
+    return $found
 }
 
 # the I-to-Q phase in the run's last window, which shows how far the phase

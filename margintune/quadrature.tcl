@@ -20,13 +20,36 @@ namespace eval ::margintune::quadrature {
     # degree against 8 ps at tt and ss_hot.
     variable sample_step 12e-12
 
-    # run lengths in cycles of the predicted frequency
-    variable start_cycles 400
-    variable sample_cycles 400
+    # run lengths in cycles of the predicted frequency; a start runs for the
+    # settling count and one window more. A Monte Carlo sample is a fresh
+    # start of at most 60 ns read over its last 5 ns, and the first
+    # seeds at each locked corner run on to about 200 ns, where the reading
+    # must agree within the tolerance.
+    variable sample_cycles 140
+    variable read_window 5e-9
+    variable long_cycles 480
+    variable long_seeds 3
+    variable reading_tolerance 0.05
+    variable pass_limit 2.5
 
-    # the settling rule: two successive windows within the limit
+    # the settling rule: two successive windows within the limit, by the
+    # count of cycles that every start must meet
     variable window 10e-9
     variable limit 0.1
+    variable settle_cycles 200
+
+    # The slowest time constant of the phase must stay under the limit at the
+    # locked corners. It is fitted on runs of about 200 ns at code 15 from the
+    # stated and the reverse start, since a start of 200 cycles ends before
+    # its tail stands clear of the phase's numerical noise. That noise reaches
+    # 0.003 degree between 5 ns windows at ss_hot, and 10 ns windows with a
+    # floor of 0.001 degree keep it out.
+    variable fit_window 10e-9
+    variable fit_floor 1e-3
+    variable tau_limit 15e-9
+    variable decay_cycles 480
+    variable decay_code 15
+    variable decay_starts {stated reverse}
 
     # The predictor drives one core through the coupling network with an
     # ideal quadrature source at code 15, from the free-running frequency up
@@ -40,16 +63,14 @@ namespace eval ::margintune::quadrature {
     variable capacitance_step 2e-15
     variable agreement 2.0
 
-    # coupling network of kit parts: MIM per coupling gate, a bias resistor to
-    # the divider, and the divider from the supply with its decoupling MIM
+    # Coupling network of kit parts: a MIM per coupling gate and a divider of
+    # the supply for each gate, whose Thevenin resistance is the tank budget's
+    # coupling resistor. A divider shared by the four gates would put their
+    # common mode on one slow node. Each gate's bias is the ratio of its own
+    # pair, so the dividers are wide rppd, which the kit matches to 1.5 % on
+    # a square micron where rhigh has 5 %.
     variable network {
-        bias_resistor 20e3
-        divider_resistor 60e3
-        divider_mim 4e-12
-        resistor_width 0.5e-6
-        rhigh_sheet 1360
-        rhigh_head 1.6e-4
-        rhigh_narrowing 0.04e-6
+        divider_width 4e-6
         rppd_width 1e-6
         rppd_sheet 260
         rppd_head 70e-6
@@ -72,21 +93,12 @@ proc ::margintune::quadrature::mim {kit capacitance} {
     return [list w [::margintune::xschem::micron $side] l [::margintune::xschem::micron $side]]
 }
 
-# rhigh length for a resistance at the kit's typical sheet resistance
-proc ::margintune::quadrature::rhigh {resistance} {
-    set width [figure resistor_width]
-    set squares [expr {($resistance - [figure rhigh_head] / $width) / [figure rhigh_sheet]}]
-    set length [expr {round($squares * ($width - [figure rhigh_narrowing]) * 1e8) / 1e8}]
-    if {$length <= 0} {
-        fail "quadrature: no rhigh of width $width m gives $resistance ohm"
-    }
-    return [list model rhigh spiceprefix X w [::margintune::xschem::micron $width] l [::margintune::xschem::micron $length] b 0 m 1]
-}
-
 # rppd length for a resistance at the kit's typical sheet resistance, from
 # the value expression of the kit's symbol
-proc ::margintune::quadrature::rppd {resistance} {
-    set width [figure rppd_width]
+proc ::margintune::quadrature::rppd {resistance {width ""}} {
+    if {$width eq ""} {
+        set width [figure rppd_width]
+    }
     set length [expr {($resistance - [figure rppd_head] / $width) * ($width + [figure rppd_widening]) / [figure rppd_sheet]}]
     set length [expr {round($length * 1e8) / 1e8}]
     if {$length <= 0} {
@@ -105,7 +117,6 @@ proc ::margintune::quadrature::bench {kit spiral predictions {cells 0}} {
     set geometry [dict get $spiral geometry]
     set shape [list w [dict get $geometry w] s [dict get $geometry s] d [dict get $geometry d] nr_r [dict get $geometry nr_r]]
     set coupling [mim $kit [::margintune::core::coupling_capacitor [dict get $predictions corner tt coupling_gate]]]
-    set vdd_part [expr {1.0 - [::margintune::tank::budget coupling_bias]}]
     set instances [list \
         [dict create symbol vsource name Vsupply props {value {{vdd}}} pins {p vdd m 0}] \
         [dict create symbol core name XI pins {TAIL ti OUTP ip OUTN in CP gip CN gin DP dip DN din VSS 0}] \
@@ -122,11 +133,14 @@ proc ::margintune::quadrature::bench {kit spiral predictions {cells 0}} {
         lappend instances {*}[cells]
     }
 
-    # coupling capacitors and bias resistors
+    # coupling capacitors and each gate's divider
+    set thevenin [::margintune::tank::budget coupling_resistor]
+    set share [::margintune::tank::budget coupling_bias]
     foreach {gate drive} {gip qp gin qn gqp in gqn ip} {
         lappend instances \
             [dict create symbol sg13g2_pr/cap_cmim.sym name Cm_$gate props [concat {model cap_cmim spiceprefix X m 1} $coupling] pins [list c0 $drive c1 $gate]] \
-            [dict create symbol sg13g2_pr/rhigh.sym name Rb_$gate props [concat [rhigh [figure bias_resistor]] {body 0}] pins [list P $gate M cb]]
+            [dict create symbol sg13g2_pr/rppd.sym name Rt_$gate props [concat [rppd [expr {$thevenin / $share}] [figure divider_width]] {body 0}] pins [list P vdd M $gate]] \
+            [dict create symbol sg13g2_pr/rppd.sym name Rl_$gate props [concat [rppd [expr {$thevenin / (1.0 - $share)}] [figure divider_width]] {body 0}] pins [list P $gate M 0]]
     }
 
     # the delayed gates, each behind its lag resistor
@@ -134,12 +148,6 @@ proc ::margintune::quadrature::bench {kit spiral predictions {cells 0}} {
         lappend instances [dict create symbol sg13g2_pr/rppd.sym name Rd_$delayed props [concat [rppd [::margintune::tank::budget delay_resistor]] {body 0}] pins [list P $gate M $delayed]]
     }
 
-    # divider at the coupling bias, decoupled
-    set total [figure divider_resistor]
-    lappend instances \
-        [dict create symbol sg13g2_pr/rhigh.sym name Rd_top props [concat [rhigh [expr {$total * $vdd_part}]] {body 0}] pins {P vdd M cb}] \
-        [dict create symbol sg13g2_pr/rhigh.sym name Rd_bottom props [concat [rhigh [expr {$total * (1.0 - $vdd_part)}]] {body 0}] pins {P cb M 0}] \
-        [dict create symbol sg13g2_pr/cap_cmim.sym name Cd props [concat {model cap_cmim spiceprefix X m 1} [mim $kit [figure divider_mim]]] pins {c0 cb c1 0}]
     lappend instances \
         [dict create symbol isource name IkickI props {value {sin(0 {kick} {fkick} 0 2e9 0)}} pins {p in m ip}] \
         [dict create symbol isource name IkickQ props {value {sin(0 {kick} {fkick} 0 2e9 {kphase})}} pins {p qn m qp}]
@@ -148,9 +156,8 @@ proc ::margintune::quadrature::bench {kit spiral predictions {cells 0}} {
 tran $&step $&stop 0 $&step
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-let bias = v(cb)
-let coupling_bias = bias[length(bias) - 1]
-print coupling_bias
+let half = stop / 2
+meas tran coupling_bias avg v(gip) from=$&half to=$&stop
 wrdata quadrature.dat vi vq
 echo quadrature_done = 1
 .endc
@@ -195,9 +202,8 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines [::margintune::spiral::spice_parameter $corner]
     lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [dict get $prediction current]]
 
-    # a first guess for the divider, the outputs and the tails, where the
-    # operating point otherwise starts from a singular matrix at some corners
-    lappend lines [format ".nodeset v(cb)=%.4f" [::margintune::core::coupling_bias [dict get $corner vdd]]]
+    # a first guess for the outputs and the tails, where the operating point
+    # otherwise starts from a singular matrix at some corners
     lappend lines [format ".nodeset v(ip)=%.4f v(in)=%.4f v(qp)=%.4f v(qn)=%.4f v(ti)=%.4f v(tq)=%.4f" \
         {*}[lrepeat 4 [dict get $prediction vout]] {*}[lrepeat 2 [dict get $prediction vtail]]]
     lappend lines [format ".param cquad=%.6e cfixed=%.6e fkick=%.6e kphase=%.1f kick=1e-3" \
@@ -328,11 +334,21 @@ proc ::margintune::quadrature::inputs {out} {
     return [list $predictions [dict get $design plan] [dict get $predictions fill] [::margintune::tank::budget wiring]]
 }
 
+# cycles of a start: the settling count and one window
+proc ::margintune::quadrature::start_length {prediction code} {
+    variable settle_cycles
+    variable window
+    return [expr {$settle_cycles + $window * [dict get $prediction code $code frequency]}]
+}
+
 # every start at every corner and code
 proc ::margintune::quadrature::start_jobs {spec out} {
     variable codes
     variable starts
-    variable start_cycles
+    variable locked
+    variable decay_cycles
+    variable decay_code
+    variable decay_starts
     lassign [inputs $out] predictions plan fill load
     set folder [file join $out quad runs]
     set schematic [deck $out]
@@ -342,22 +358,33 @@ proc ::margintune::quadrature::start_jobs {spec out} {
         set prediction [dict get $predictions corner $name]
         foreach code $codes {
             foreach start $starts {
-                set include [include $spec $out $name $prediction $plan $fill $load $code $start $start_cycles 0]
+                set include [include $spec $out $name $prediction $plan $fill $load $code $start [start_length $prediction $code] 0]
                 lappend jobs [list [file join $folder $name.$code.$start] $schematic {quadrature_done coupling_bias} [dict create corner.inc $include]]
                 lappend keys [list start $name $code $start]
             }
         }
     }
+    foreach name $locked {
+        set prediction [dict get $predictions corner $name]
+        foreach start $decay_starts {
+            set include [include $spec $out $name $prediction $plan $fill $load $decay_code $start $decay_cycles 0]
+            lappend jobs [list [file join $folder $name.decay.$start] $schematic {quadrature_done coupling_bias} [dict create corner.inc $include]]
+            lappend keys [list decay $name $decay_code $start]
+        }
+    }
     return [list $jobs $keys]
 }
 
-# 30 samples at each locked corner on one instance per finger, and the same
-# seeds at the first on one instance per device, for comparison only
+# 30 samples at each locked corner on one instance per finger, the first
+# seeds again run long, and the same seeds at the first corner on one
+# instance per device, for comparison only
 proc ::margintune::quadrature::sample_jobs {spec out} {
     variable locked
     variable samples
     variable seed
     variable sample_cycles
+    variable long_cycles
+    variable long_seeds
     lassign [inputs $out] predictions plan fill load
     set folder [file join $out montecarlo runs]
     set schematic [deck $out 0 1]
@@ -373,6 +400,12 @@ proc ::margintune::quadrature::sample_jobs {spec out} {
             set sample_seed [expr {$seed + $index}]
             lappend jobs [list [file join $folder $name.sample$index] $fingers {quadrature_done} [dict create corner.inc $include] $sample_seed]
             lappend keys [list $name $index $sample_seed]
+        }
+        set include [include $spec $out $name [dict get $predictions corner $name] $plan $fill $load 15 stated $long_cycles 1 1]
+        for {set index 0} {$index < $long_seeds} {incr index} {
+            set sample_seed [expr {$seed + $index}]
+            lappend jobs [list [file join $folder $name.long$index] $fingers {quadrature_done} [dict create corner.inc $include] $sample_seed]
+            lappend keys [list "$name, long" $index $sample_seed]
         }
     }
     set name [lindex $locked 0]
@@ -391,12 +424,48 @@ proc ::margintune::quadrature::sample_jobs {spec out} {
 proc ::margintune::quadrature::measure {spec rundir} {
     variable window
     variable limit
+    variable fit_window
     lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
     set result [::margintune::quad::settle $times $in_phase $quadrature [dict get $spec sequence] $window $limit]
     set last [::margintune::quad::last $times $in_phase $quadrature [dict get $spec sequence] $window]
     dict set result final_phase [dict get $last phase]
     dict set result final_error [dict get $last phase_error]
     dict set result late_move [expr {abs([::margintune::quad::wrap [expr {[dict get $last phase] - [dict get $result phase]}]])}]
+    return $result
+}
+
+# a decay run's slowest time constant, or why none could be fitted
+proc ::margintune::quadrature::decay_measure {spec rundir} {
+    variable fit_window
+    variable fit_floor
+    lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
+    set series [::margintune::quad::phases $times $in_phase $quadrature [dict get $spec sequence] $fit_window]
+    if {[catch {::margintune::quad::decay $series $fit_floor} fit]} {
+        return [dict create tau "" reason [regsub {^margintune: } $fit ""]]
+    }
+    return $fit
+}
+
+# The slowest fitted time constant of the decay runs at each corner. A corner
+# where no run could be fitted has no figure and a reason.
+proc ::margintune::quadrature::slowest {decays} {
+    set fits [dict create]
+    foreach row $decays {
+        dict set fits [dict get $row corner] {}
+    }
+    foreach row $decays {
+        if {[dict exists $row tau] && [dict get $row tau] ne ""} {
+            dict lappend fits [dict get $row corner] $row
+        }
+    }
+    set result [dict create]
+    dict for {name list} $fits {
+        if {[llength $list]} {
+            dict set result $name [::margintune::quad::slowest $list]
+        } else {
+            dict set result $name [dict create tau "" reason "no decay run at $name could be fitted"]
+        }
+    }
     return $result
 }
 
@@ -407,10 +476,15 @@ proc ::margintune::quadrature::run {spec out} {
     file delete -force [file join $out quad runs]
     set results [::margintune::ngspice::run_pool $jobs]
     set starts {}
+    set decays {}
     foreach key $keys job $jobs result $results {
         set rundir [lindex $job 0]
-        lassign $key - name code start
+        lassign $key kind name code start
         set row [dict create corner $name code $code start $start coupling_bias [dict get $result coupling_bias]]
+        if {$kind eq "decay"} {
+            lappend decays [dict merge $row [decay_measure $spec $rundir]]
+            continue
+        }
         if {[catch {measure $spec $rundir} measured]} {
             dict set row settled 0
             dict set row reason $measured
@@ -422,12 +496,13 @@ proc ::margintune::quadrature::run {spec out} {
     }
     set prediction [predict $spec $out]
     set folder [file join $out quad]
-    ::margintune::util::write_file [file join $folder starts.tcl] "# generated by margintune quad\n[list rows $starts]\n"
+    ::margintune::util::write_file [file join $folder starts.tcl] "# generated by margintune quad\n[list rows $starts decays $decays]\n"
     ::margintune::util::write_file [file join $folder prediction.tcl] "# generated by margintune quad\n$prediction\n"
-    ::margintune::util::write_file [file join $folder quadrature.md] "[start_table $starts]\n[prediction_table $prediction]"
+    ::margintune::util::write_file [file join $folder quadrature.md] "[start_table $starts]\n[slowest_table $starts $decays]\n[prediction_table $prediction]"
     puts [start_table $starts]
+    puts [slowest_table $starts $decays]
     puts [prediction_table $prediction]
-    return [dict create starts $starts prediction $prediction]
+    return [dict create starts $starts decays $decays prediction $prediction]
 }
 
 # The quadrature frequency offset and the phase-error sensitivity at each
@@ -442,7 +517,7 @@ proc ::margintune::quadrature::predict {spec out} {
     variable drive_steps
     variable drive_step
     variable predict_cycles
-    variable start_cycles
+    variable predict_code
     variable capacitance_step
     lassign [inputs $out] predictions plan fill load
     set schematic [deck $out]
@@ -464,7 +539,7 @@ proc ::margintune::quadrature::predict {spec out} {
                 [predict_include $spec $out $name $prediction $plan $fill $load $predict_cycles [dict create cdelta $delta amp 0 vcm $vout fdrive 1e9]]]]
             lappend keys [list $name alone$sign]
             lappend jobs [list [file join $folder $name.two$sign] $stepped {quadrature_done} [dict create corner.inc \
-                [predict_include $spec $out $name $prediction $plan $fill $load $start_cycles [dict create cdelta $delta]]]]
+                [predict_include $spec $out $name $prediction $plan $fill $load [start_length $prediction $predict_code] [dict create cdelta $delta]]]]
             lappend keys [list $name two$sign]
         }
     }
@@ -566,44 +641,105 @@ proc ::margintune::quadrature::solver_check {sample reference} {
     return [dict create phase $phase frequency $frequency]
 }
 
-# Every sample must settle; one that does not fails the step.
+# A sample's phase, amplitudes and errors over its last reading window.
+proc ::margintune::quadrature::sample_measure {spec rundir} {
+    variable read_window
+    lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
+    set result [::margintune::quad::last $times $in_phase $quadrature [dict get $spec sequence] $read_window]
+    dict set result length [lindex $times end]
+    return $result
+}
+
+# A sample's reading at the end of its run against the same seed run long.
+proc ::margintune::quadrature::reading_check {sample long} {
+    variable reading_tolerance
+    set moved [expr {abs([::margintune::quad::wrap [expr {[dict get $long phase] - [dict get $sample phase]}]])}]
+    if {$moved > $reading_tolerance} {
+        fail [format "montecarlo: seed %s reads %.3f degrees at %.0f ns and %.3f at %.0f ns, %.3f apart, over %.2f" \
+            [dict get $sample seed] [dict get $sample phase] [expr {[dict get $sample length] * 1e9}] \
+            [dict get $long phase] [expr {[dict get $long length] * 1e9}] $moved $reading_tolerance]
+    }
+    return $moved
+}
+
+# The probability that every one of a count of samples stays under the limit
+# when the phase error is normal about 90 degrees with the given rms.
+proc ::margintune::quadrature::pass_probability {rms limit count} {
+    if {![string is double -strict $rms] || $rms <= 0} {
+        fail "montecarlo: no pass probability for an rms of '$rms'"
+    }
+    set inside [erf_of [expr {$limit / ($rms * sqrt(2.0))}]]
+    return [expr {pow($inside, $count)}]
+}
+
+proc ::margintune::quadrature::erf_of {x} {
+    set sign [expr {$x < 0 ? -1.0 : 1.0}]
+    set x [expr {abs($x)}]
+
+    # Abramowitz and Stegun 7.1.26, within 1.5e-7
+    set t [expr {1.0 / (1.0 + 0.3275911 * $x)}]
+    set poly [expr {$t * (0.254829592 + $t * (-0.284496736 + $t * (1.421413741 + $t * (-1.453152027 + $t * 1.061405429))))}]
+    return [expr {$sign * (1.0 - $poly * exp(-$x * $x))}]
+}
+
+# Every sample must read; one that does not fails the step.
 proc ::margintune::quadrature::montecarlo {spec out} {
+    variable locked
+    variable samples
+    variable pass_limit
     lassign [sample_jobs $spec $out] jobs keys
     file delete -force [file join $out montecarlo runs]
+    set started [clock seconds]
     set results [::margintune::ngspice::run_pool $jobs]
-    set samples [dict create]
+    set elapsed [expr {[clock seconds] - $started}]
+    set sampled [dict create]
     foreach key $keys job $jobs {
         lassign $key name index sample_seed
         set rundir [lindex $job 0]
-        if {[catch {measure $spec $rundir} measured]} {
+        if {[catch {sample_measure $spec $rundir} measured]} {
             fail "montecarlo: sample $index at $name (seed $sample_seed, $rundir): $measured"
         }
-        dict lappend samples $name [dict merge [dict create seed $sample_seed] $measured]
+        dict lappend sampled $name [dict merge [dict create seed $sample_seed] $measured]
     }
-    set reference [dict get $samples "[lindex $::margintune::quadrature::locked 0], default solver"]
-    dict unset samples "[lindex $::margintune::quadrature::locked 0], default solver"
-    set solver [solver_check [lindex [dict get $samples [lindex $::margintune::quadrature::locked 0]] 0] [lindex $reference 0]]
+    set first [lindex $locked 0]
+    set reference [dict get $sampled "$first, default solver"]
+    dict unset sampled "$first, default solver"
+    set solver [solver_check [lindex [dict get $sampled $first] 0] [lindex $reference 0]]
+    set readings [dict create]
+    foreach name $locked {
+        set moved {}
+        foreach long [dict get $sampled "$name, long"] sample [dict get $sampled $name] {
+            if {$long eq ""} {
+                break
+            }
+            lappend moved [reading_check $sample $long]
+        }
+        dict set readings $name [tcl::mathfunc::max {*}$moved]
+        dict unset sampled "$name, long"
+    }
     set summary [dict create]
-    dict for {name list} $samples {
+    dict for {name list} $sampled {
+        set rms [::margintune::quad::rms $list phase_error]
         dict set summary $name [dict create \
             samples [llength $list] \
             phase_worst [dict get [::margintune::quad::worst $list phase_error] phase_error] \
-            phase_rms [::margintune::quad::rms $list phase_error] \
+            phase_rms $rms \
+            pass_probability [pass_probability $rms $pass_limit $samples] \
             amplitude_worst [dict get [::margintune::quad::worst $list amplitude_error] amplitude_error] \
             amplitude_rms [::margintune::quad::rms $list amplitude_error] \
-            settled_worst [dict get [::margintune::quad::worst $list settled] settled] \
-            final_worst [dict get [::margintune::quad::worst $list final_error] final_error] \
-            late_worst [dict get [::margintune::quad::worst $list late_move] late_move]]
+            length [dict get [lindex $list 0] length]]
     }
     set folder [file join $out montecarlo]
-    ::margintune::util::write_file [file join $folder montecarlo.tcl] "# generated by margintune montecarlo\n[list samples $samples summary $summary solver $solver]\n"
-    ::margintune::util::write_file [file join $folder montecarlo.md] [sample_table $summary]
-    puts [sample_table $summary]
-    return [dict create samples $samples summary $summary]
+    set record [list samples $sampled summary $summary solver $solver readings $readings elapsed $elapsed workers [::margintune::util::cores]]
+    ::margintune::util::write_file [file join $folder montecarlo.tcl] "# generated by margintune montecarlo\n$record\n"
+    ::margintune::util::write_file [file join $folder montecarlo.md] [sample_table $summary $readings]
+    puts [sample_table $summary $readings]
+    return [dict create samples $sampled summary $summary]
 }
 
 proc ::margintune::quadrature::start_table {rows} {
-    set text "| corner | code | start | sense | I-to-Q phase/deg | settled/ns | cycles | amplitude error/dB | frequency/GHz | stated sequence |\n|---|---|---|---|---|---|---|---|---|---|\n"
+    variable settle_cycles
+    set text "| corner | code | start | sense | I-to-Q phase/deg | settled/ns | cycles | amplitude error/dB | frequency/GHz | stated sequence in time |\n|---|---|---|---|---|---|---|---|---|---|\n"
     foreach row $rows {
         if {![dict exists $row phase]} {
             append text [format "| %s | %s | %s | | | not settled | | | | no |\n" [dict get $row corner] [dict get $row code] [dict get $row start]]
@@ -611,30 +747,89 @@ proc ::margintune::quadrature::start_table {rows} {
         }
         dict with row {}
         append text [format "| %s | %s | %s | %+d | %.2f | %.0f | %d | %.3f | %.4f | %s |\n" $corner $code $start $sense $phase \
-            [expr {$settled * 1e9}] $cycles $amplitude_error [expr {$frequency * 1e-9}] [expr {$sense == 1 ? "yes" : "no"}]]
+            [expr {$settled * 1e9}] $cycles $amplitude_error [expr {$frequency * 1e-9}] [expr {$sense == 1 && $cycles <= $settle_cycles ? "yes" : "no"}]]
     }
     return $text
 }
 
-proc ::margintune::quadrature::sample_table {summary} {
-    set text "| corner | samples | worst phase error/deg | rms/deg | worst amplitude error/dB | rms/dB | latest settling/ns | worst phase error at the end/deg | largest move after settling/deg |\n|---|---|---|---|---|---|---|---|---|\n"
+proc ::margintune::quadrature::slowest_table {starts decays} {
+    set latest [dict create]
+    foreach row $starts {
+        set name [dict get $row corner]
+        if {![dict exists $latest $name]} {
+            dict set latest $name 0
+        }
+        if {![dict exists $row cycles]} {
+            dict set latest $name "not settled"
+        } elseif {[string is integer [dict get $latest $name]] && [dict get $row cycles] > [dict get $latest $name]} {
+            dict set latest $name [dict get $row cycles]
+        }
+    }
+    set slowest [slowest $decays]
+    set text "| corner | latest settling of a start/cycles | slowest time constant/ns | from the start |\n|---|---|---|---|\n"
+    dict for {name cycles} $latest {
+        set fitted ""
+        set start ""
+        if {[dict exists $slowest $name]} {
+            set entry [dict get $slowest $name]
+            set fitted [expr {[dict get $entry tau] eq "" ? "none" : [format %.1f [expr {[dict get $entry tau] * 1e9}]]}]
+            set start [expr {[dict exists $entry start] ? [dict get $entry start] : ""}]
+        }
+        append text "| $name | $cycles | $fitted | $start |\n"
+    }
+    return $text
+}
+
+proc ::margintune::quadrature::sample_table {summary readings} {
+    set text "| corner | samples | run/ns | worst phase error/deg | rms/deg | all pass 2.5 deg | worst amplitude error/dB | rms/dB | largest move to the long run/deg |\n|---|---|---|---|---|---|---|---|---|\n"
     dict for {name figures} $summary {
         dict with figures {}
-        append text [format "| %s | %d | %.2f | %.2f | %.3f | %.3f | %.0f | %.2f | %.2f |\n" $name $samples $phase_worst $phase_rms \
-            $amplitude_worst $amplitude_rms [expr {$settled_worst * 1e9}] $final_worst $late_worst]
+        set moved [expr {[dict exists $readings $name] ? [format %.3f [dict get $readings $name]] : ""}]
+        append text [format "| %s | %d | %.0f | %.2f | %.2f | %.3f | %.3f | %.3f | %s |\n" $name $samples [expr {$length * 1e9}] $phase_worst $phase_rms \
+            $pass_probability $amplitude_worst $amplitude_rms $moved]
     }
     return $text
 }
 
-# the starts that do not settle in the stated sequence, under the tests' names
+# The starts that do not settle in the stated sequence within the count of
+# cycles, under the tests' names.
 proc ::margintune::quadrature::misses {starts} {
+    variable settle_cycles
     set found [dict create]
     foreach row $starts {
         set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
         if {![dict exists $row phase]} {
             dict lappend found $name [regsub {^margintune: quadrature: } [dict get $row reason] ""]
-        } elseif {[dict get $row sense] != 1} {
+            continue
+        }
+        if {[dict get $row sense] != 1} {
             dict lappend found $name [format "sense %+d at %.1f degrees" [dict get $row sense] [dict get $row phase]]
+        }
+        if {[dict get $row cycles] > $settle_cycles} {
+            dict lappend found $name [format "settled after %d cycles, over %d" [dict get $row cycles] $settle_cycles]
+        }
+    }
+    return $found
+}
+
+# The locked corners whose slowest time constant is over the limit or could
+# not be fitted, under the tests' names.
+proc ::margintune::quadrature::decay_misses {decays} {
+    variable locked
+    variable tau_limit
+    set found [dict create]
+    set slowest [slowest $decays]
+    foreach name $locked {
+        if {![dict exists $slowest $name]} {
+            dict lappend found quadrature-tau-$name "no decay run at $name"
+            continue
+        }
+        set entry [dict get $slowest $name]
+        if {[dict get $entry tau] eq ""} {
+            dict lappend found quadrature-tau-$name [dict get $entry reason]
+        } elseif {[dict get $entry tau] > $tau_limit} {
+            dict lappend found quadrature-tau-$name [format "slowest time constant %.1f ns at code %s, %s start, over %.0f ns" \
+                [expr {[dict get $entry tau] * 1e9}] [dict get $entry code] [dict get $entry start] [expr {$tau_limit * 1e9}]]
         }
     }
     return $found

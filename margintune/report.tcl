@@ -117,7 +117,7 @@ proc ::margintune::report::write {spec out} {
     set measured [::margintune::util::read_dict [file join $out check measured.tcl] measured]
     set spiral_result [::margintune::spiral::load $out]
     set starts [::margintune::util::read_dict [file join $out quad starts.tcl] starts]
-    set quadrature [dict create starts [dict get $starts rows] \
+    set quadrature [dict create starts [dict get $starts rows] decays [dict get $starts decays] \
         prediction [::margintune::util::read_dict [file join $out quad prediction.tcl] "quadrature prediction"] \
         montecarlo_missing [::margintune::steps::stale $spec $out montecarlo]]
     if {[dict get $quadrature montecarlo_missing] eq ""} {
@@ -252,7 +252,7 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
 
     # coupling and quadrature
     append text "## Coupling and quadrature\n\n"
-    append text [format "The coupling gates are driven from the other core through MIM capacitors of %s times their gate capacitance and biased at %.2f times the supply through %s resistors. Each coupling device is %.1f um by %.2f um, %.2f times the nMOS switch's width, and loads the other core's outputs with %.0f fF through its MIM at tt. The ratio rule gm_n/gds_c of at most 0.3 sets the least width, and the width is at least %.1f times the switch's, for the coupling that holds two cores in quadrature. doc/design_review.rst gives the runs behind both choices.\n\n" \
+    append text [format "The coupling gates are driven from the other core through MIM capacitors of %s times their gate capacitance and biased at %.2f times the supply, each by a divider of its own whose Thevenin resistance is %s. Each coupling device is %.1f um by %.2f um, %.2f times the nMOS switch's width, and loads the other core's outputs with %.0f fF through its MIM at tt. The ratio rule gm_n/gds_c of at most 0.3 sets the least width, and the width is at least %.1f times the switch's, for the coupling that holds two cores in quadrature. doc/design_review.rst gives the runs behind both choices.\n\n" \
         [::margintune::tank::budget coupling_ratio] [::margintune::tank::budget coupling_bias] [si [::margintune::tank::budget coupling_resistor] ohm] \
         [expr {[dict get $sizes coupling w] * 1e6}] [expr {[dict get $sizes coupling l] * 1e6}] \
         [expr {[dict get $sizes coupling w] / [dict get $sizes nmos w]}] [expr {[dict get $fixed coupling_gate] * 1e15}] [::margintune::tank::budget coupling_width]]
@@ -297,6 +297,21 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
     append text [format "The bench's Rp is %.1f to %.1f times the sizing's. At the bench's Rp the sizing form reads %.0f %% to %.0f %% of the benches' form, because it counts the pairs' output conductance into Rp. The prediction in the benches' form reads within %.1f %% of ngspice, so the device figures hold, and the gap between the sizing's loop gain and the benches' is the tank's Rp and the form of the loop gain.\n\n" \
         [tcl::mathfunc::min {*}$ratios] [tcl::mathfunc::max {*}$ratios] [tcl::mathfunc::min {*}$forms] [tcl::mathfunc::max {*}$forms] [tcl::mathfunc::max {*}$errors]]
 
+    # the coupling network's loss
+    append text "The sizing leaves the coupling network's loss out of the tank's Rp. Each output drives one coupling gate of the other core through its MIM, and the gate node holds the bias divider's Thevenin resistance at the corner's rppd sheet and the delayed share behind its lag resistor. The table gives the sizing's loop gain at the slow points at the design current and with each of them counted, at 2.45 GHz (coupling bias study, Cost).\n\n"
+    set rows {}
+    dict for {name point} [dict get $design points] {
+        set corner [::margintune::spec::corner $spec $name]
+        set rp [dict get $point rp]
+        set bias [::margintune::core::bias_loss $spec $corner $point 2.45e9]
+        set factor [::margintune::tank::resistor_factor [dict get $spec kit] [dict get $corner res] rppd]
+        set both [::margintune::core::coupling_loss $point 2.45e9 $factor]
+        lappend rows [list $name [format %.0f $rp] [format %.2f [dict get $point loop_gain]] [format %.0f $bias] \
+            [format %.2f [::margintune::core::sizing_loop_gain $point [::margintune::tank::parallel $rp $bias]]] [format %.0f $both] \
+            [format %.2f [::margintune::core::sizing_loop_gain $point [::margintune::tank::parallel $rp $both]]]]
+    }
+    append text [table {corner "sizing Rp/ohm" "loop gain" "bias loss/ohm" "loop gain with it" "bias and delay loss/ohm" "loop gain with both"} $rows] \n
+
     # not built yet
     append text "## Not built yet\n\n"
     append text "The project's pending list names every part, bench and step that is not built yet. Items under qvco are sign-off items that fail while they are open, and items under margintune are parts of the specification that the tool does not cover yet.\n\n"
@@ -310,8 +325,9 @@ proc ::margintune::report::body {spec design predictions invariants measured spi
 }
 
 proc ::margintune::report::quadrature_text {spec quadrature} {
-    set text "Two cores with ideal tail sources, the spiral model and ideal bench capacitors for the bank, varactor, fill and wiring, coupled through the network of kit parts (cap_cmim coupling capacitors, rhigh bias resistors and divider), start from decaying current kicks in the stated sequence, in the reverse one and in phase (neutral) at every corner of the list and at codes [join $::margintune::quadrature::codes {, }]. Each runs $::margintune::quadrature::start_cycles cycles of the predicted frequency. The phase is the fundamental's by a DFT over the whole periods of successive [format %.0f [expr {$::margintune::quadrature::window * 1e9}]] ns windows, and a run has settled at the end of the first window whose phase agrees with the window before within $::margintune::quadrature::limit degree. A start settles in the stated sequence when it has settled with a sense of +1.\n\n"
+    set text "Two cores with ideal tail sources, the spiral model and ideal bench capacitors for the bank, varactor, fill and wiring, coupled through the network of kit parts (cap_cmim coupling capacitors, an rppd divider for each coupling gate, rppd delay resistors), start from decaying current kicks in the stated sequence, in the reverse one and in phase (neutral) at every corner of the list and at codes [join $::margintune::quadrature::codes {, }]. Each runs $::margintune::quadrature::settle_cycles cycles of the predicted frequency and one window more. The phase is the fundamental's by a DFT over the whole periods of successive [format %.0f [expr {$::margintune::quadrature::window * 1e9}]] ns windows, and a run has settled at the end of the first window whose phase agrees with the window before within $::margintune::quadrature::limit degree. A start settles in the stated sequence when it has settled with a sense of +1 within $::margintune::quadrature::settle_cycles cycles. At tt, ss_hot and ff_cold the stated and the reverse start at code $::margintune::quadrature::decay_code also run for $::margintune::quadrature::decay_cycles cycles, and the slowest decay of the phase is fitted to its differences over successive [format %.0f [expr {$::margintune::quadrature::fit_window * 1e9}]] ns windows where they keep one sign above [format %g $::margintune::quadrature::fit_floor] degree at the end of the run. It must stay under [format %.0f [expr {$::margintune::quadrature::tau_limit * 1e9}]] ns.\n\n"
     append text [::margintune::quadrature::start_table [dict get $quadrature starts]] \n
+    append text [::margintune::quadrature::slowest_table [dict get $quadrature starts] [dict get $quadrature decays]] \n
     append text "Every start runs in 8 ps steps with the default solver.\n\n"
     append text "The quadrature frequency offset and the phase-error sensitivity are predicted at code $::margintune::quadrature::predict_code from the I core alone, its coupling gates driven through the network by an ideal quadrature source at the core's own amplitude and common mode, swept from its free-running frequency up in steps of [format %.1f [expr {$::margintune::quadrature::drive_step * 100}]] %. The offset is where the I-to-Q phase crosses the stated sequence's, the sensitivity half the phase's fall per percent of drive frequency there. Two cores with their bench capacitors [format %.0f [expr {$::margintune::quadrature::capacitance_step * 1e15}]] fF apart either way check both, and each must agree within a factor of $::margintune::quadrature::agreement. The sensitivity is the move of the I-to-Q phase per percent of the cores' own frequency difference, I's minus Q's.\n\n"
     append text [::margintune::quadrature::prediction_table [dict get $quadrature prediction]] \n
@@ -319,12 +335,13 @@ proc ::margintune::report::quadrature_text {spec quadrature} {
         append text "The Monte Carlo is a step of its own, which 'margintune run' leaves out because its cost does not fit the CI budget yet. It has not run on this build: [dict get $quadrature montecarlo_missing].\n\n"
         return $text
     }
+    append text "The Monte Carlo runs $::margintune::quadrature::samples samples at each of [join $::margintune::quadrature::locked {, }] with the kit's mismatch sections, code 15 and fixed seeds, on the two-core bench written with one instance per finger, each core with its bank and varactor cells at VTUNE = VDD/2 and a bench capacitor for the MIM fill and the wiring. The kit draws mismatch once per instance and Magic extracts one device per finger, so this is the form that the sign-off simulates. The mismatch covers the cores, the coupling network and the bank's and varactor's devices and MIM units, not the tail DAC, which is not built yet. Each sample is a fresh stated start of $::margintune::quadrature::sample_cycles cycles, read over its last [format %.0f [expr {$::margintune::quadrature::read_window * 1e9}]] ns. The first $::margintune::quadrature::long_seeds seeds at each locked corner run again for $::margintune::quadrature::long_cycles cycles, and their readings must agree within $::margintune::quadrature::reading_tolerance degree. The pass probability is that of $::margintune::quadrature::samples samples all under $::margintune::quadrature::pass_limit degrees when the phase error is normal with the rms found. The last row takes the same seeds on the schematic with one multi-finger instance per device, which carries the whole length error of each device in one draw and so overstates the phase error.\n\n"
     set summary [dict get $quadrature montecarlo summary]
-    append text "The Monte Carlo runs $::margintune::quadrature::samples samples at each of [join $::margintune::quadrature::locked {, }] with the kit's mismatch sections, code 15, a stated start of $::margintune::quadrature::sample_cycles cycles and fixed seeds, on the two-core bench written with one instance per finger, each core with its bank and varactor cells at VTUNE = VDD/2 and a bench capacitor for the MIM fill and the wiring. The kit draws mismatch once per instance and Magic extracts one device per finger, so this is the form that the sign-off simulates. The mismatch covers the cores, the coupling network and the bank's and varactor's devices and MIM units, not the tail DAC, which is not built yet. The last row takes the same seeds on the schematic with one multi-finger instance per device, which carries the whole length error of each device in one draw and so overstates the phase error. Every sample must settle. The worst phase error is read where the settling rule fires. The phase at the end of the run is read over its last window, and the last column gives the largest move between the two.\n\n"
-    append text [::margintune::quadrature::sample_table $summary] \n
+    append text [::margintune::quadrature::sample_table $summary [dict get $quadrature montecarlo readings]] \n
     set solver [dict get $quadrature montecarlo solver]
-    append text [format "The samples run in [format %.0f [expr {$::margintune::quadrature::sample_step * 1e12}]] ps steps with KLU. The first sample at %s run again with the default solver differs by %.4f degree and %.4f %% of frequency.\n\n" \
-        [lindex $::margintune::quadrature::locked 0] [dict get $solver phase] [expr {100 * [dict get $solver frequency]}]]
+    append text [format "The samples run in [format %.0f [expr {$::margintune::quadrature::sample_step * 1e12}]] ps steps with KLU. The first sample at %s run again with the default solver differs by %.4f degree and %.4f %% of frequency. The step took %d s of wall time on %d workers.\n\n" \
+        [lindex $::margintune::quadrature::locked 0] [dict get $solver phase] [expr {100 * [dict get $solver frequency]}] \
+        [dict get $quadrature montecarlo elapsed] [dict get $quadrature montecarlo workers]]
     return $text
 }
 

@@ -4,6 +4,10 @@ namespace eval ::margintune::tank {
 
     # The bank and varactor are not built yet, so their capacitance and loss
     # are the budget figures below, taken from the plan's tank and tuning budget.
+    # The coupling resistor is the Thevenin resistance of each coupling gate's
+    # divider. With the coupling MIM and the gate it sets the slowest mode of
+    # the quadrature phase, near 11 ns at ss_hot (review table, Coupling
+    # bias study).
     # The wiring figure is what signoff's extraction of the core layout found on
     # each output (168 fF with dummies), rounded up.
     variable budget {
@@ -21,7 +25,7 @@ namespace eval ::margintune::tank {
         spiral_q          10
         coupling_bias     0.58
         coupling_ratio    5
-        coupling_resistor 20e3
+        coupling_resistor 2200
         coupling_width    2.5
         delayed_share     0.23
         delay_resistor    2000
@@ -133,37 +137,56 @@ proc ::margintune::tank::mim_factor {kit corner} {
     return [mim_parameter $kit $corner cap_cpara]
 }
 
-# MIM capacitance per area at a cap corner, in F/um2
-proc ::margintune::tank::mim_density {kit corner} {
-    return [mim_parameter $kit $corner cap_carea]
+# a kit resistor's sheet resistance at a res corner over its typical one
+proc ::margintune::tank::resistor_factor {kit corner model} {
+    set path [file join $kit libs.tech ngspice models cornerRES.lib]
+    set sheets [corner_library $path res "resistor corners"]
+    foreach section [list typ $corner] {
+        if {![dict exists $sheets $section rsh_$model]} {
+            fail "the kit's resistor corners $path have no rsh_$model in res_$section"
+        }
+    }
+    return [expr {double([dict get $sheets $corner rsh_$model]) / [dict get $sheets typ rsh_$model]}]
 }
 
-proc ::margintune::tank::mim_parameter {kit corner name} {
-    variable mim_factors
-    set path [file join $kit libs.tech ngspice models cornerCAP.lib]
-    if {![info exists mim_factors($path)]} {
+# The .param values of each '.lib PREFIX_SECTION' of a kit's corner file, as
+# section, name and value, read once.
+proc ::margintune::tank::corner_library {path prefix label} {
+    variable corner_libraries
+    if {![info exists corner_libraries($path)]} {
         if {![file readable $path]} {
-            fail "the kit's MIM corners $path cannot be read"
+            fail "the kit's $label $path cannot be read"
         }
         set section ""
         set found [dict create]
         foreach line [split [::margintune::util::read_file $path] \n] {
-            if {[regexp -nocase {^\s*\.lib\s+cap_(\w+)\s*$} $line -> section]} {
+            if {[regexp -nocase "^\\s*\\.lib\\s+${prefix}_(\\w+)\\s*\$" $line -> section]} {
                 continue
             }
-            if {$section ne "" && [regexp -nocase {^\s*\.param\s+(cap_\w+)\s*=\s*([0-9.eE+*-]+)\s*$} $line -> key value]} {
+            if {$section ne "" && [regexp -nocase {^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+*-]+)\s*$} $line -> key value]} {
                 dict set found $section $key $value
             }
             if {[regexp -nocase {^\s*\.endl} $line]} {
                 set section ""
             }
         }
-        set mim_factors($path) $found
+        set corner_libraries($path) $found
     }
-    if {![dict exists $mim_factors($path) $corner $name]} {
+    return $corner_libraries($path)
+}
+
+# MIM capacitance per area at a cap corner, in F/um2
+proc ::margintune::tank::mim_density {kit corner} {
+    return [mim_parameter $kit $corner cap_carea]
+}
+
+proc ::margintune::tank::mim_parameter {kit corner name} {
+    set path [file join $kit libs.tech ngspice models cornerCAP.lib]
+    set parameters [corner_library $path cap "MIM corners"]
+    if {![dict exists $parameters $corner $name]} {
         fail "the kit's MIM corners $path give no $name for cap_$corner"
     }
-    set value [dict get $mim_factors($path) $corner $name]
+    set value [dict get $parameters $corner $name]
     if {![regexp {^[0-9.eE+-]+(\*[0-9.eE+-]+)?$} $value] || [catch {expr $value} number]} {
         fail "the kit's MIM corners $path give $name = '$value' for cap_$corner"
     }

@@ -25,6 +25,20 @@ proc synthetic {args} {
     return $design
 }
 
+test core-coupling-loss-1 {the bias divider alone loads a tank with 2 R ((Cm + Cg) / Cm)^2, a hand figure} -body {
+    set point [dict create coupling_gate 0.7e-12 delayed_gate 0]
+    set ratio [::margintune::tank::budget coupling_ratio]
+    set hand [expr {2.0 * [::margintune::tank::budget coupling_resistor] * (($ratio + 1.0) / $ratio) ** 2}]
+    near [::margintune::core::coupling_loss $point 2.45e9] $hand 0.01
+} -result 1
+
+test core-coupling-loss-2 {the delayed share behind its lag resistor adds loss, more the larger its gate} -body {
+    set alone [::margintune::core::coupling_loss [dict create coupling_gate 0.7e-12 delayed_gate 0] 2.45e9]
+    set small [::margintune::core::coupling_loss [dict create coupling_gate 0.7e-12 delayed_gate 0.05e-12] 2.45e9]
+    set large [::margintune::core::coupling_loss [dict create coupling_gate 0.7e-12 delayed_gate 0.15e-12] 2.45e9]
+    expr {$large < $small && $small < $alone}
+} -result 1
+
 test core-budgets-1 {a design inside every budget has no problem} -body {
     ::margintune::core::budgets [synthetic]
 } -result {}

@@ -159,4 +159,86 @@ test quad-per-finger-2 {a multiplied instance or one without a width fails} -bod
         [failure {::margintune::quad::per_finger "XM1 a b c d sg13_lv_nmos l=1u ng=2"}]
 } -match glob -result {*has m=2* *no width*}
 
+# equally spaced {time value} pairs of a sum of decays about 90 degrees
+proc decays {taus amplitudes {count 20} {spacing 5e-9}} {
+    set series {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$index * $spacing}]
+        set value 90.0
+        foreach tau $taus amplitude $amplitudes {
+            set value [expr {$value + $amplitude * exp(-$time / $tau)}]
+        }
+        lappend series [list $time $value]
+    }
+    return $series
+}
+
+test quad-decay-1 {decays just under and just past 15 ns read as such} -body {
+    list [format %.2f [expr {[dict get [::margintune::quad::decay [decays 14.8e-9 5]] tau] * 1e9}]] \
+        [format %.2f [expr {[dict get [::margintune::quad::decay [decays 15.2e-9 5]] tau] * 1e9}]]
+} -result {14.80 15.20}
+
+test quad-decay-2 {of two decays the slower is fitted, whichever is larger at the start} -body {
+    list [format %.1f [expr {[dict get [::margintune::quad::decay [decays {3e-9 40e-9} {10 1}]] tau] * 1e9}]] \
+        [format %.1f [expr {[dict get [::margintune::quad::decay [decays {40e-9 3e-9} {1 10}]] tau] * 1e9}]]
+} -result {40.0 40.0}
+
+test quad-decay-3 {a fast decay that overshoots into a slow one of the other sign fits the slow one} -body {
+    format %.1f [expr {[dict get [::margintune::quad::decay [decays {4e-9 60e-9} {-10 0.5} 40]] tau] * 1e9}]
+} -result 60.0
+
+test quad-decay-4 {a series too short, one settled under the floor, a garbled and an uneven one fail} -body {
+    list [failure {::margintune::quad::decay [decays 15e-9 5 3]}] \
+        [failure {::margintune::quad::decay [decays 2e-9 1e-3]}] \
+        [failure {::margintune::quad::decay {{0 90} {5e-9 x} {10e-9 91} {15e-9 92}}}] \
+        [failure {::margintune::quad::decay {{0 90} {5e-9 91} {12e-9 91.5} {15e-9 91.7}}}]
+} -match glob -result {{*too few to fit*} {*too few to fit*} {*not a pair of a time and a value*} {*not equally spaced*}}
+
+test quad-decay-5 {a series that grows has no decay} -body {
+    failure {::margintune::quad::decay [decays -15e-9 1]}
+} -match glob -result {*do not fall*}
+
+test quad-slowest-1 {the slowest of two time constants in both orders} -body {
+    set fast [dict create tau 8e-9 start stated]
+    set slow [dict create tau 16e-9 start reverse]
+    list [dict get [::margintune::quad::slowest [list $fast $slow]] start] [dict get [::margintune::quad::slowest [list $slow $fast]] start]
+} -result {reverse reverse}
+
+test quad-slowest-2 {no entries, or one without a time constant, fails} -body {
+    list [failure {::margintune::quad::slowest {}}] [failure {::margintune::quad::slowest [list [dict create tau 1e-9] [dict create start x]]}]
+} -match glob -result {*no fitted time constants* *has no time constant*}
+
+test quad-phases-1 {the window phases of a stepped run, unwrapped across 180 degrees} -body {
+    lmap pair [::margintune::quad::phases {*}[stepped {170 179 -178 -175}] i_leads_q] {format %.0f [lindex $pair 1]}
+} -result {170 179 182 185}
+
+test quad-decay-rc-1 {the fit of a plain RC's settling reads R times C, 10 kohm on 1 pF} -body {
+    set deck {plain RC settling
+R1 in out 10k
+C1 out 0 1p
+V1 in 0 pulse(0 1 0 1p 1p 1 2)
+.control
+tran 0.1n 100n 0 0.1n
+wrdata rc.dat v(out)
+echo rc_done = 1
+.endc
+.end
+}
+    set rundir [file join $::test_build quad rc]
+    ::margintune::ngspice::run $rundir $deck {rc_done}
+    set times {}
+    set values {}
+    foreach row [::margintune::ngspice::read_wrdata [file join $rundir rc.dat]] {
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
+    }
+    set series {}
+    for {set index 0} {$index < 50} {incr index} {
+        set time [expr {$index * 2e-9}]
+        lappend series [list $time [::margintune::quad::sample $times $values $time]]
+    }
+    set tau [dict get [::margintune::quad::decay $series 1e-6] tau]
+    list [llength $series] [near $tau 10e-9 0.03]
+} -result {50 1}
+
 cleanupTests

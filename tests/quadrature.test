@@ -9,17 +9,17 @@ test quadrature-mim-1 {a coupling MIM is square at the kit's area capacitance} -
     list $size(w) [expr {$size(w) eq $size(l)}] [::margintune::tank::mim_density $kit typ] [::margintune::tank::mim_density $kit wcs]
 } -result {44.72u 1 1.5e-15 1.65e-15}
 
-test quadrature-rhigh-1 {a bias resistor's length follows the kit's rhigh value expression} -body {
-    array set size [::margintune::quadrature::rhigh 20e3]
+test quadrature-rppd-1 {a divider resistor's length follows the kit's rppd value expression} -body {
+    array set size [::margintune::quadrature::rppd 5000 4e-6]
     set width [::margintune::util::si $size(w)]
     set length [::margintune::util::si $size(l)]
-    set value [expr {1.6e-4 / $width + 1360.0 * $length / ($width - 0.04e-6)}]
-    list $size(model) [expr {abs($value - 20e3) < 20.0}]
-} -result {rhigh 1}
+    set value [expr {70e-6 / $width + 260.0 * $length / ($width + 6e-9)}]
+    list $size(model) $size(w) [expr {abs($value - 5000) < 5.0}]
+} -result {rppd 4u 1}
 
-test quadrature-rhigh-2 {a resistance under the contact heads fails} -body {
-    failure {::margintune::quadrature::rhigh 100}
-} -match glob -result "*no rhigh of width*"
+test quadrature-rppd-2 {a resistance under the contact heads fails} -body {
+    failure {::margintune::quadrature::rppd 10 4e-6}
+} -match glob -result "*no rppd of width*"
 
 test quadrature-include-1 {a Monte Carlo include takes the mismatch sections of every library} -body {
     set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
@@ -64,11 +64,46 @@ test quadrature-include-4 {a Monte Carlo sample takes the sample step, a start t
 } -result {1.2000e-11 8.0000e-12}
 
 test quadrature-misses-1 {a start in the other sequence and one that has not settled are misses} -body {
-    set rows [list [dict create corner tt code 0 start stated sense 1 phase 90.0] \
-        [dict create corner tt code 0 start reverse sense -1 phase -90.4] \
+    set rows [list [dict create corner tt code 0 start stated sense 1 phase 90.0 cycles 150 tau 9e-9] \
+        [dict create corner tt code 0 start reverse sense -1 phase -90.4 cycles 150 tau 9e-9] \
         [dict create corner tt code 0 start neutral settled 0 sense 0 reason "has not settled in 115 ns"]]
     ::margintune::quadrature::misses $rows
 } -result {quadrature-tt-0-reverse {{sense -1 at -90.4 degrees}} quadrature-tt-0-neutral {{has not settled in 115 ns}}}
+
+test quadrature-misses-2 {a start settled after 199 cycles meets the count, one after 201 does not} -body {
+    set rows [list [dict create corner tt code 0 start stated sense 1 phase 90.0 cycles 199 tau 9e-9] \
+        [dict create corner tt code 31 start reverse sense 1 phase 90.1 cycles 201 tau 9e-9]]
+    ::margintune::quadrature::misses $rows
+} -result {quadrature-tt-31-reverse {{settled after 201 cycles, over 200}}}
+
+test quadrature-misses-3 {the slowest time constant of a locked corner over 15 ns is a miss, in both orders} -body {
+    set fast [dict create corner ss_hot code 15 start stated tau 14.9e-9]
+    set slow [dict create corner ss_hot code 15 start reverse tau 15.1e-9]
+    set others [list [dict create corner tt code 15 start stated tau 9e-9] [dict create corner ff_cold code 15 start stated tau 5e-9]]
+    list [::margintune::quadrature::decay_misses [concat $others [list $fast $slow]]] [::margintune::quadrature::decay_misses [concat $others [list $slow $fast]]] \
+        [::margintune::quadrature::decay_misses [concat $others [list $fast]]]
+} -result {{quadrature-tau-ss_hot {{slowest time constant 15.1 ns at code 15, reverse start, over 15 ns}}} {quadrature-tau-ss_hot {{slowest time constant 15.1 ns at code 15, reverse start, over 15 ns}}} {}}
+
+test quadrature-misses-4 {a locked corner whose runs cannot be fitted, or that has no run, is a miss} -body {
+    set unfitted [dict create corner ff_cold code 15 start stated tau "" reason "too few to fit"]
+    set fitted [dict create corner tt code 15 start stated tau 9e-9]
+    ::margintune::quadrature::decay_misses [list $unfitted $fitted]
+} -result {quadrature-tau-ss_hot {{no decay run at ss_hot}} quadrature-tau-ff_cold {{no decay run at ff_cold could be fitted}}}
+
+test quadrature-reading-1 {a sample's reading 0.049 degree from its long run agrees, 0.051 does not} -body {
+    set sample [dict create seed 7 phase 90.300 length 58e-9]
+    list [format %.3f [::margintune::quadrature::reading_check $sample [dict create phase 90.349 length 200e-9]]] \
+        [failure {::margintune::quadrature::reading_check $sample [dict create phase 90.351 length 200e-9]}]
+} -match glob -result {0.049 {*seed 7 reads 90.300 degrees at 58 ns and 90.351 at 200 ns, 0.051 apart, over 0.05}}
+
+test quadrature-pass-1 {30 samples pass 2.5 degrees at an rms of 0.80 with 95 %, at 1.11 with 48 %} -body {
+    list [format %.3f [::margintune::quadrature::pass_probability 0.80 2.5 30]] [format %.3f [::margintune::quadrature::pass_probability 1.11 2.5 30]] \
+        [format %.4f [::margintune::quadrature::erf_of 1.0]] [format %.4f [::margintune::quadrature::erf_of -0.5]]
+} -result {0.948 0.478 0.8427 -0.5205}
+
+test quadrature-pass-2 {a missing or zero rms has no pass probability} -body {
+    list [failure {::margintune::quadrature::pass_probability "" 2.5 30}] [failure {::margintune::quadrature::pass_probability 0 2.5 30}]
+} -match glob -result {{*no pass probability*} {*no pass probability*}}
 
 test quadrature-deck-1 {a missing bench names the views step} -body {
     failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing]}
@@ -167,9 +202,33 @@ test quadrature-count-1 {every start at every corner and code} -body {
 
 foreach row [dict get $starts rows] {
     set name quadrature-[dict get $row corner]-[dict get $row code]-[dict get $row start]
-    test $name "two cores at [dict get $row corner], code [dict get $row code], [dict get $row start] start, settle in the stated sequence" -body [list \
-        list [dict exists $row phase] [expr {[dict exists $row sense] ? [dict get $row sense] : 0}]] -result {1 1}
+    test $name "two cores at [dict get $row corner], code [dict get $row code], [dict get $row start] start, settle in the stated sequence within $::margintune::quadrature::settle_cycles cycles" -body [list \
+        list [dict exists $row phase] [expr {[dict exists $row sense] ? [dict get $row sense] : 0}] \
+            [expr {[dict exists $row cycles] && [dict get $row cycles] <= $::margintune::quadrature::settle_cycles}]] -result {1 1 1}
 }
+
+set slowest [::margintune::quadrature::slowest [dict get $starts decays]]
+foreach name $::margintune::quadrature::locked {
+    test quadrature-tau-$name "the slowest time constant of the phase at $name stays under [format %.0f [expr {$::margintune::quadrature::tau_limit * 1e9}]] ns" -body [list \
+        expr {[dict get $slowest $name tau] ne "" && [dict get $slowest $name tau] <= $::margintune::quadrature::tau_limit}] -result 1
+}
+
+test quadrature-network-1 {each coupling gate has a divider of its own at the coupling bias with the budget's Thevenin resistance} -body {
+    set text [::margintune::quadrature::deck $out]
+    set found {}
+    foreach gate {gip gin gqp gqn} {
+        regexp -line "^XRt_$gate vdd $gate 0 rppd w=(\\S+) l=(\\S+)" $text -> top_w top_l
+        regexp -line "^XRl_$gate $gate 0 0 rppd w=(\\S+) l=(\\S+)" $text -> low_w low_l
+        set values {}
+        foreach {w l} [list $top_w $top_l $low_w $low_l] {
+            set w [::margintune::util::si $w]
+            lappend values [expr {70e-6 / $w + 260.0 * [::margintune::util::si $l] / ($w + 6e-9)}]
+        }
+        lassign $values top low
+        lappend found [near [expr {$top * $low / ($top + $low)}] [::margintune::tank::budget coupling_resistor] 0.02] [near [expr {$low / ($top + $low)}] 0.58 0.01]
+    }
+    list $found [regexp {\ycb\y} $text]
+} -result {{1 1 1 1 1 1 1 1} 0}
 
 test quadrature-benches-1 {the starts' bench holds ideal tank capacitors, the Monte Carlo's the bank and varactor cells} -body {
     set plain [::margintune::quadrature::deck $out]
@@ -181,7 +240,7 @@ test quadrature-benches-1 {the starts' bench holds ideal tank capacitors, the Mo
 test quadrature-benches-2 {every Monte Carlo sample runs on the bench with the cells} -body {
     lassign [::margintune::quadrature::sample_jobs $spec $out] jobs keys
     list [llength $jobs] [llength [lsearch -all -regexp [lmap job $jobs {lindex $job 1}] {(?n)^Xbank_q qp qn }]]
-} -result {121 121}
+} -result {130 130}
 
 set prediction [::margintune::util::read_dict [file join $out quad prediction.tcl] prediction]
 

@@ -62,4 +62,14 @@ test tank-budget-1 {an unknown budget figure fails} -body {
     failure {::margintune::tank::budget bank_qq}
 } -match glob -result "*no tank budget figure 'bank_qq'*"
 
+test tank-resistor-1 {rppd's sheet at the worst and best res corners against typical, read from the kit} -body {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    list [format %.3f [::margintune::tank::resistor_factor $kit wcs rppd]] [format %.3f [::margintune::tank::resistor_factor $kit bcs rppd]]
+} -result {1.100 0.900}
+
+test tank-resistor-2 {a kit without the corner file, or a resistor it does not name, fails} -body {
+    list [failure {::margintune::tank::resistor_factor [file join $::test_build nokit] wcs rppd}] \
+        [failure {::margintune::tank::resistor_factor [file join $::env(PDK_ROOT) ihp-sg13g2] wcs rnone}]
+} -match glob -result {{*cornerRES.lib cannot be read} {*no rsh_rnone in res_typ}}
+
 cleanupTests

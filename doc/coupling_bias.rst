@@ -1,0 +1,175 @@
+Coupling bias study
+===================
+
+Design
+------
+
+Each core's coupling gates CP and CN are driven from the other core's outputs
+through a MIM capacitor of five times their gate capacitance and biased at
+0.58 of the supply. Each of the four gates has a divider of its own, two
+rppd resistors 4 um wide from VDD and to VSS, whose Thevenin resistance is
+the tank budget's coupling resistor of 2.2 kohm. No node is shared between
+the gates, so every bias mode is one gate's resistance on its MIM and gate
+capacitance, about 2.2 kohm on 4.7 pF.
+
+The earlier network biased the four gates through 20 kohm each from one node
+of a 60 kohm divider decoupled by 4 pF. Its slowest mode was the gates' own,
+20 kohm on the same 4.7 pF, near 90 ns, and every Monte Carlo sample had to
+run about 200 ns before its phase read within 0.05 degree of its end value.
+
+Measurement
+-----------
+
+The quadrature phase is read by a DFT over whole periods in successive
+windows. Once the faster modes have died, the differences between successive
+windows fall as the slowest mode and keep one sign. The time constant is the
+least-squares slope of the logarithm of those differences over the later half
+of the run of one sign that ends the series. Differences under a floor are
+numerical noise of a settled phase and end the series early. On a plain RC of
+10 kohm and 1 pF the fit reads 10.0 ns (``tests/quad.test``,
+quad-decay-rc-1).
+
+The study below used 5 ns windows and a floor of 0.001 degree. The noise
+between 5 ns windows reaches 0.003 degree at ss_hot, so the quad step fits
+10 ns windows with the same floor, on runs of 480 cycles at code 15 from the
+stated and the reverse start at tt, ss_hot and ff_cold. On the study's runs
+the step's fit reads 88 to 92 ns for the earlier network at tt and ss_hot.
+
+Attempts
+--------
+
+Runs of 200 ns on the quad step's bench (two cores, spiral model, ideal tank
+capacitors at code 15, ideal tails) of the build of 27e4de8, stated and
+reverse starts, 8 ps steps. The time constant is the slower of the two starts.
+Swing is the differential amplitude of the I core, frequency that of the
+stated start. The dividers were rhigh, 0.5 um wide in the rows of 5, 3.5 and
+2.5 kohm and 1 um wide in the last. The divider built is rppd (Matching).
+
+.. list-table::
+   :header-rows: 1
+
+   * - network
+     - tt time constant/ns
+     - ss_hot time constant/ns
+     - ff_cold time constant/ns
+     - tt swing/V
+     - tt frequency/GHz
+     - divider current/mA
+   * - one divider, 20 kohm to each gate
+     - 89.1
+     - 92.6
+     - 3.5
+     - 0.905
+     - 2.3986
+     - 0.02
+   * - a divider per gate, 5 kohm
+     - 22.1
+     - 25.6
+     - 3.4
+     - 0.895
+     - 2.4012
+     - 0.23
+   * - a divider per gate, 3.5 kohm
+     - 16.3
+     - 17.3
+     - 4.0
+     - 0.890
+     - 2.4027
+     - 0.33
+   * - a divider per gate, 2.5 kohm
+     - 12.3
+     - 13.1
+     - 5.6
+     - 0.883
+     - 2.4048
+     - 0.47
+   * - a divider per gate, 2.2 kohm
+     - 11.1
+     - 11.0
+     - 5.4
+     - 0.879
+     - 2.4062
+     - 0.53
+
+The time constant follows the resistance at about 4.5 pF to 5.2 pF at tt and
+ss_hot, the coupling MIM and gate capacitance. At ff_cold the bias mode
+barely moves the phase and the fit finds the coupling's own settling. A first
+run with the dividers' ratio inverted biased the gates at 0.42 of the supply
+and locked at 71 to 75 degrees at ss_hot, as the earlier study of a low
+coupling bias found.
+
+Matching
+--------
+
+Each gate's bias is now the ratio of its own divider, where the shared node
+gave all four gates one bias through resistors that carry no current. The
+kit gives rhigh a sheet mismatch of 5 % and rppd 1.5 % on a square micron.
+Three Monte Carlo samples with the bank and varactor cells and dividers of
+rhigh 1 um wide read 91.90, 89.23 and 88.68 degrees at tt and 94.31, 89.27
+and 87.71 degrees at ss_hot at 60 ns (seeds 20261223 to 20261225), against a
+worst of 1.81 degrees in 30 samples of the shared divider at ss_hot. The
+dividers are therefore rppd, 4 um wide and 60 um to 80 um long, about 300
+square microns each, which puts the ratio's sigma near 0.1 %, a gate bias
+sigma near 0.4 mV. The same samples read within 0.07 degree of their value at
+200 ns.
+
+Cost
+----
+
+Each output drives one gate through its MIM, and the gate node holds the
+divider's Thevenin resistance R. For R well above the gate node's reactance
+the tank sees a differential parallel resistance of 2 R ((Cm + Cg) / Cm)^2,
+6.3 kohm at 2.2 kohm, against a tank Rp near 350 ohm at ss_hot, a Q loss of
+about 5.5 %. The delayed share behind its 2 kohm lag resistor loads the same
+node and brings the two to about 3.1 kohm, 11 % of Q.
+
+The sizing holds the devices to half of the tank capacitance at the top code,
+and on the default specification they sit within about 1 % of that share at
+ss_cold. Counting the bias loss in the loop-gain closure raises the current,
+and with it the devices' capacitance, past the share. Each attempt below ran
+the plan or size step of the default specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - step
+     - devices at ss_cold/fF
+     - share/fF
+   * - 2.2 kohm, MIM five times the gate, loss counted in plan and size
+     - plan
+     - 1154
+     - 1152
+   * - 2.5 kohm, the same
+     - plan
+     - 1150
+     - 1149
+   * - 2.8 kohm, MIM four times the gate
+     - plan
+     - 1140
+     - 1146
+   * - the same with the cells' wiring counted
+     - plan
+     - 1167
+     - 1122
+   * - 2.2 kohm, loss counted in the size step alone
+     - size
+     - 1173
+     - 1149
+
+The sizing therefore leaves the coupling network's loss out, as it did
+before, and the report states the sizing's loop gain at the slow points with
+the bias loss and with both losses counted. The benches hold the network and
+judge the loop gain. The item stays open in the pending list.
+
+The swing at tt falls by 0.25 dB at the same current and the frequency rises
+by 0.3 %. The dividers draw 0.53 mA from the supply at 1.2 V, outside the
+core-current row, which counts the tails.
+
+The resistors' thermal noise enters the tank as the noise of the loss they
+add, so the phase noise rises by about 10 log10(1 + Rp / R_loss), 0.5 dB for
+both networks together at ss_hot by hand. The bias's own low-frequency noise
+moves the coupling strength. At 6.0 nV/rtHz on a gate and a quadrature offset
+of about 23 MHz per volt of common gate bias, it gives about 0.14 Hz/rtHz of
+frequency noise, near -140 dBc/Hz at 1 MHz by hand, and the four dividers are
+uncorrelated.

@@ -4,7 +4,7 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and biased from a divider of the supply. The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm, so that the quadrature phase settles with a time constant near 11 ns (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
@@ -56,8 +56,8 @@ The Monte Carlo alone took 503 CPU minutes in the run that the design review tab
 | views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor, the bank and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
 | tune | size, varactor, bank, spiral, views | `tune/` | the tank bench at every corner, one transient per code at VTUNE 0, VDD/2 and VDD, and the tune figures |
-| quad | size, spiral, views | `quad/` | two cores with the spiral model, ideal bench capacitors for the bank and varactor and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, 400 cycles each; the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
-| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with each core's bank and varactor cells, written with one instance per finger, and the same seeds at tt on one instance per device, in 12 ps steps; `run` leaves it out, `make` and `make montecarlo` run it |
+| quad | size, spiral, views | `quad/` | two cores with the spiral model, ideal bench capacitors for the bank and varactor and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, each 200 cycles and one 10 ns window, with the cycles each start takes to settle (at most 200, or a listed miss), and at tt, ss_hot and ff_cold the stated and reverse starts at code 15 run for 480 cycles for the slowest time constant of the phase (at most 15 ns); the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
+| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with each core's bank and varactor cells, written with one instance per finger, each a fresh start of 140 cycles read over its last 5 ns, the first three seeds at each corner run again to 480 cycles and required to read within 0.05 degree, and the same seeds at tt on one instance per device, in 12 ps steps, with the worst, the rms and the probability that 30 samples pass 2.5 degrees; `run` leaves it out, `make` and `make montecarlo` run it |
 | report | size, varactor, spiral, check, tune, quad | `report/` | the sizing report |
 
 Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check`, `tune` and `quad` exit non-zero when a comparison, a tune figure, a start or a prediction misses and `tests/misses` does not list it.
