@@ -98,6 +98,36 @@ run with the dividers' ratio inverted biased the gates at 0.42 of the supply
 and locked at 71 to 75 degrees at ss_hot, as the earlier study of a low
 coupling bias found.
 
+Starts and time constants
+-------------------------
+
+The quad step of the build of d72eb9a, with the rppd dividers, reads the
+slowest time constant of the phase from its 480-cycle runs at code 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slowest time constant/ns
+     - from the start
+   * - tt
+     - 10.3
+     - reverse
+   * - ss_hot
+     - 13.4
+     - stated
+   * - ff_cold
+     - 6.1
+     - reverse
+
+Of its 81 starts of 200 cycles and one window, 69 settle in the stated
+sequence within 200 cycles. The other twelve are reverse starts, which settle
+after 203 to 224 cycles or still move by 0.11 to 0.43 degree between the last
+two windows. With the earlier network, runs of 400 cycles settled every
+reverse start within 239 cycles. The reversal itself takes most of that time,
+and the delayed share of the coupling sets it, so the bias does not shorten
+it. The twelve are listed misses.
+
 Matching
 --------
 

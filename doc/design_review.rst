@@ -438,9 +438,13 @@ cases.
      - B
      - The quad step runs each start for 200 cycles and one window, and a
        start that settles after 200 cycles is a miss unless listed. The
-       coupling bias now settles with a time constant near 11 ns.
-     - ``tests/quadrature.test`` quadrature-misses-2 (199 and 201 cycles)
-       and the per-start cases; ``margintune quad``.
+       coupling bias now settles with a time constant of 10.3, 13.4 and
+       6.1 ns at tt, ss_hot and ff_cold. Twelve reverse starts still take
+       more than 200 cycles, the reversal that the delayed share sets.
+     - ``tests/quadrature.test`` quadrature-misses-2 (199 and 201 cycles),
+       quadrature-misses-3 and 4 and the per-start cases; ``margintune
+       quad``. The twelve starts are listed misses, pending
+       ``margintune:quadrature:settling``.
    * - 18
      - The bench table needed 0.83 CPU s per ns against a measured 2.1 and
        left out signoff's own runs.

@@ -424,7 +424,6 @@ proc ::margintune::quadrature::sample_jobs {spec out} {
 proc ::margintune::quadrature::measure {spec rundir} {
     variable window
     variable limit
-    variable fit_window
     lassign [::margintune::quad::read_waves [file join $rundir quadrature.dat]] times in_phase quadrature
     set result [::margintune::quad::settle $times $in_phase $quadrature [dict get $spec sequence] $window $limit]
     set last [::margintune::quad::last $times $in_phase $quadrature [dict get $spec sequence] $window]

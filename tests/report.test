@@ -107,13 +107,13 @@ test report-units-2 {the build's invariants table is in mA and GHz} -body {
         [regexp {\n\| tt \| 15 \| loop gain \| - \| \d+\.\d{3} \|} $text]
 } -result {1 1 1}
 
-test report-quadrature-1 {the quadrature verdicts and their count follow the settling and sense rule} -body {
+test report-quadrature-1 {the quadrature verdicts and their count follow the settling, sense and cycle-count rule} -body {
     set text [report_text]
     set rows [dict get [::margintune::util::read_dict [file join $::built quad starts.tcl] starts] rows]
     set expected 0
     set verdicts {}
     foreach row $rows {
-        set stated [expr {[dict exists $row phase] && [dict get $row sense] == 1}]
+        set stated [expr {[dict exists $row phase] && [dict get $row sense] == 1 && [dict get $row cycles] <= $::margintune::quadrature::settle_cycles}]
         incr expected [expr {!$stated}]
         lappend verdicts [expr {[lindex [report_row $text [dict get $row corner] [dict get $row code] [dict get $row start]] end] eq ($stated ? "yes" : "no")}]
     }

@@ -196,9 +196,9 @@ test steps-misses-1 {misses take the tests' names; a listed one passes and anoth
     set invariants [dict create invariants [list \
         [dict create corner tt code 0 figure loop_gain predicted 2.0 measured 3.0 pass 0] \
         [dict create corner tt code - figure core_current predicted 1e-3 measured 1e-3 pass 1]]]
-    set starts [list [dict create corner ss_hot code 15 start reverse sense -1 phase -90.2] \
+    set starts [list [dict create corner ss_hot code 15 start reverse sense -1 phase -90.2 cycles 150] \
         [dict create corner tt code 15 start stated settled 0 sense 0 reason "has not settled"] \
-        [dict create corner tt code 0 start neutral sense 1 phase 90.1]]
+        [dict create corner tt code 0 start neutral sense 1 phase 90.1 cycles 150]]
     set misses [dict merge [::margintune::core::misses $invariants] [::margintune::quadrature::misses $starts]]
     list [dict keys $misses] [llength [::margintune::cli::unlisted $misses [dict create quadrature-ss_hot-15-reverse listed]]]
 } -result {{invariant-loop-gain-tt quadrature-ss_hot-15-reverse quadrature-tt-15-stated} 2}
