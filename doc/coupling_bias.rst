@@ -143,6 +143,54 @@ square microns each, which puts the ratio's sigma near 0.1 %, a gate bias
 sigma near 0.4 mV. The same samples read within 0.07 degree of their value at
 200 ns.
 
+Monte Carlo
+-----------
+
+The montecarlo step of the build of d72eb9a ran 30 samples at each locked
+corner on the two-core bench with the bank and varactor cells, one instance
+per finger, code 15, seeds 20261223 to 20261252, 12 ps steps. Each sample is
+a fresh stated start of 140 cycles, about 58 ns, read over its last 5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst/deg
+     - rms/deg
+     - 30 samples all under 2.5 deg
+     - largest move to 480 cycles/deg
+   * - tt
+     - 1.44
+     - 0.64
+     - 0.997
+     - 0.005
+   * - ss_hot
+     - 1.71
+     - 0.80
+     - 0.950
+     - 0.023
+   * - ff_cold
+     - 1.13
+     - 0.48
+     - 1.000
+     - 0.002
+   * - tt, one instance per device
+     - 8.45
+     - 4.16
+     - 0.000
+     -
+
+The first three seeds at each corner ran again to 480 cycles, about 200 ns,
+and read within 0.023 degree of the 140-cycle value, inside the 0.05 degree
+rule. The shared divider's samples of 400 cycles had read 1.23, 1.81 and
+0.83 degrees worst and 0.59, 0.86 and 0.41 rms. The rms rose by 0.05 to 0.07
+degree at tt and ff_cold and fell by 0.06 at ss_hot. The dividers add their
+ratio mismatch and the reading moved from the settling rule to the run's end,
+and no run separated the two. The ss_hot rms of 0.80 degree sits on the plan's bound for a 95 %
+pass, with no DAC share yet. The step's 130 runs took 4,039 s of wall time
+and 23,500 CPU s on six workers on cores 2 to 7, while ``.ci/run`` ran on
+cores 0 and 1. A 140-cycle sample took about 200 s of one core.
+
 Cost
 ----
 

@@ -1632,3 +1632,17 @@ its cores; ``.ci/run`` ran under ``taskset -c 0,1``.
    * - ``montecarlo`` step, 121 runs, with the cells
      - 5030 (30170 CPU)
      - seven workers on cores 2 to 7, the build of 5c7c712
+   * - ``margintune run`` of the default specification, every step but the
+       Monte Carlo, with the quad step's 200-cycle starts and decay runs
+     - 1035 (6000 CPU)
+     - eight workers on eight cores, the build of d72eb9a
+   * - ``montecarlo`` step, 130 runs with the cells, 140-cycle samples and
+       nine 480-cycle runs
+     - 4039 (23500 CPU)
+     - six workers on cores 2 to 7 while ``.ci/run`` ran on cores 0 and 1,
+       the build of d72eb9a
+   * - ``.ci/run`` of a clean clone of d72eb9a, to the end of the test stage
+       (the default build and 665 cases, two of which failed and were mended
+       in ff33585)
+     - about 4230
+     - cores 0 and 1, while the ``montecarlo`` step ran on the other six

@@ -43,7 +43,7 @@ make          # every step and the Monte Carlo on specs/qvco_2g45.yaml into buil
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-The Monte Carlo alone took 503 CPU minutes in the run that the design review table gives under Measurements, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+The Monte Carlo alone took 392 CPU minutes in the run that the coupling bias study gives under Monte Carlo, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
