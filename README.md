@@ -76,7 +76,7 @@ The check step runs the bank alone at every corner on its schematic netlist: the
 
 ## Core sizing with the built tank
 
-The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The bank cell's extracted wiring (about 1547 fF over all its nets) is not counted yet, the outputs' part of it included.
+The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 % (design review table, finding 20, and `signoff/pending`).
 
 The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The pairs' capacitance over the full swing exceeds their small-signal capacitance at the bias point, by 60 fF to 200 fF on each output at code 0 on the default specification, which lowers code 0 more than code 31 and so narrows the span. The plan and size steps therefore run one core on an ideal tank (the spiral's inductance and Cout, the bench capacitance and the tank's loss as one resistor) at each corner's calibrated current at codes 0 and 31, read the oscillation's frequency between its 40th and 120th rising crossings, and take the difference from the small-signal tank as capacitance added on each output, linear in the code between the two. They close again on it until no figure moves by more than 3 fF, within four passes. The predictions then hold both the small-signal tank frequency at the design current, which the core's AC bench reads, and the oscillation's frequency at the calibrated current, which the tank bench reads and which the band and span targets take.
 
