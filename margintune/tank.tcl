@@ -6,8 +6,8 @@ namespace eval ::margintune::tank {
     # are the budget figures below, taken from the plan's tank and tuning budget.
     # The coupling resistor is the Thevenin resistance of each coupling gate's
     # divider. With the coupling MIM and the gate it sets the slowest mode of
-    # the quadrature phase, near 11 ns at ss_hot (review table, Coupling
-    # bias study).
+    # the quadrature phase, 13.4 ns at ss_hot in the quad step (coupling bias
+    # study).
     # The wiring figure is what signoff's extraction of the core layout found on
     # each output (168 fF with dummies), rounded up.
     variable budget {

@@ -4,7 +4,7 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm, so that the quadrature phase settles with a time constant near 11 ns (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm, so that the quadrature phase settles with a time constant of at most 13.4 ns at tt, ss_hot and ff_cold (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
