@@ -101,32 +101,39 @@ coupling bias found.
 Starts and time constants
 -------------------------
 
-The quad step of the build of d72eb9a, with the rppd dividers, reads the
-slowest time constant of the phase from its 480-cycle runs at code 15.
+The quad step of the build of this commit, with the rppd dividers, reads the
+slowest time constant of the phase from its 480-cycle runs at bank code 15,
+with each core's tail at the corner's calibrated current. The time constant
+rises as the tail current falls, because the coupling weakens with it.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - tail current per core/mA
      - slowest time constant/ns
      - from the start
    * - tt
-     - 10.3
-     - reverse
+     - 1.065
+     - 12.5
+     - stated
    * - ss_hot
-     - 13.4
+     - 1.355
+     - 13.9
      - stated
    * - ff_cold
-     - 6.1
+     - 0.968
+     - 6.9
      - reverse
 
-Of its 81 starts of 200 cycles and one window, 69 settle in the stated
-sequence within 200 cycles. The other twelve are reverse starts, which settle
-after 203 to 224 cycles or still move by 0.11 to 0.43 degree between the last
-two windows. With the earlier network, runs of 400 cycles settled every
-reverse start within 239 cycles. The reversal itself takes most of that time,
-and the delayed share of the coupling sets it, so the bias does not shorten
-it. The twelve are listed misses.
+Of its 81 starts of 200 cycles and one window, 62 settle in the stated
+sequence within 200 cycles. The other nineteen, eighteen reverse starts and
+the neutral start at ss_cold, code 0, settle after 208 to 220 cycles or still
+move by 0.11 to 18.27 degrees between the last two windows. The largest
+moves are reverse starts at code 31 still turning over at the run's end. The
+reversal itself takes most of that time, and the delayed share of the
+coupling sets it, so the bias does not shorten it. The nineteen are listed
+misses.
 
 Matching
 --------
@@ -146,50 +153,53 @@ sigma near 0.4 mV. The same samples read within 0.07 degree of their value at
 Monte Carlo
 -----------
 
-The montecarlo step of the build of d72eb9a ran 30 samples at each locked
+The montecarlo step of the build of this commit ran 30 samples at each locked
 corner on the two-core bench with the bank and varactor cells, one instance
-per finger, code 15, seeds 20261223 to 20261252, 12 ps steps. Each sample is
-a fresh stated start of 140 cycles, about 58 ns, read over its last 5 ns.
+per finger, bank code 15, ideal tails at each corner's calibrated current,
+seeds 20261223 to 20261252, 12 ps steps. Each sample is a fresh stated start
+of 140 cycles, about 58 ns, read over its last 5 ns. The bench capacitor on
+each output holds the MIM fill and the wiring budget, 170 fF with no fill on
+the default specification. The coupling load on the outputs comes from the
+bench's own MIMs and the other core's gates.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - DAC code
+     - tail current per core/mA
      - worst/deg
      - rms/deg
      - 30 samples all under 2.5 deg
-     - largest move to 480 cycles/deg
    * - tt
-     - 1.44
-     - 0.64
-     - 0.997
-     - 0.005
+     - 11
+     - 1.065
+     - 2.75
+     - 0.97
+     - 0.741
    * - ss_hot
-     - 1.71
-     - 0.80
-     - 0.950
-     - 0.023
+     - 14
+     - 1.355
+     - 2.11
+     - 0.75
+     - 0.976
    * - ff_cold
-     - 1.13
-     - 0.48
-     - 1.000
-     - 0.002
-   * - tt, one instance per device
-     - 8.45
-     - 4.16
-     - 0.000
-     -
+     - 10
+     - 0.968
+     - 2.83
+     - 1.01
+     - 0.676
 
-The first three seeds at each corner ran again to 480 cycles, about 200 ns,
-and read within 0.023 degree of the 140-cycle value, inside the 0.05 degree
-rule. The shared divider's samples of 400 cycles had read 1.23, 1.81 and
-0.83 degrees worst and 0.59, 0.86 and 0.41 rms. The rms rose by 0.05 to 0.07
-degree at tt and ff_cold and fell by 0.06 at ss_hot. The dividers add their
-ratio mismatch and the reading moved from the settling rule to the run's end,
-and no run separated the two. The ss_hot rms of 0.80 degree sits on the plan's bound for a 95 %
-pass, with no DAC share yet. The step's 130 runs took 4,039 s of wall time
-and 23,500 CPU s on six workers on cores 2 to 7, while ``.ci/run`` ran on
-cores 0 and 1. A 140-cycle sample took about 200 s of one core.
+The phase-error row is met at ss_hot and missed at tt and ff_cold, in one
+sample each (seed 20261223). The first three seeds at each corner ran again to
+480 cycles and read within 0.038 degree of their 140-cycle values. The phase
+error falls as the tail current rises, since the coupling strengthens with
+it. A calibration floor above 0.9 mA takes the devices past their share of
+the tank capacitance at ss_cold in the plan or the size step, because the
+larger swing at ff_cold narrows the least span and the plan widens the bank.
+There is no DAC mismatch in the samples. The step's 130 runs took 62 minutes
+of wall time and 256 CPU minutes on five workers, beside other work on the
+same eight cores.
 
 Cost
 ----

@@ -438,12 +438,13 @@ cases.
      - B
      - The quad step runs each start for 200 cycles and one window, and a
        start that settles after 200 cycles is a miss unless listed. The
-       coupling bias now settles with a time constant of 10.3, 13.4 and
-       6.1 ns at tt, ss_hot and ff_cold. Twelve reverse starts still take
-       more than 200 cycles, the reversal that the delayed share sets.
+       coupling bias now settles with a time constant of 12.5, 13.9 and
+       6.9 ns at tt, ss_hot and ff_cold at their calibrated currents.
+       Nineteen starts still take more than 200 cycles, most of them the
+       reversal that the delayed share sets.
      - ``tests/quadrature.test`` quadrature-misses-2 (199 and 201 cycles),
        quadrature-misses-3 and 4 and the per-start cases; ``margintune
-       quad``. The twelve starts are listed misses, pending
+       quad``. The nineteen starts are listed misses, pending
        ``margintune:quadrature:settling``.
    * - 18
      - The bench table needed 0.83 CPU s per ns against a measured 2.1 and
@@ -483,6 +484,14 @@ cases.
        noise is the noise of the loss they add, about 0.5 dB by hand.
      - Coupling bias study, Cost. The phase-noise bench is pending,
        ``margintune:bench:pnoise``.
+   * - 22
+     - The Monte Carlo ran at 1.23 mA, and at ff_cold's calibrated 0.774 mA
+       the phase error reached 3.82 degrees.
+     - B
+     - Calibration floor of 0.9 mA, the most the sizing holds. tt and
+       ff_cold still miss in one sample.
+     - ``margintune montecarlo``; pending
+       ``margintune:quadrature:mismatch``.
 
 Quadrature sequence study
 -------------------------

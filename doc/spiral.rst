@@ -33,40 +33,40 @@ top code at the top of the coarse range, held within the plan's 3 nH to 4 nH,
 until the two agree within 2 %. A geometry whose innermost flat side cannot
 hold a crossing with a via block on each side is not tried. The spiral step
 then states that geometry's model at every corner and writes its SPICE form,
-``spiral.spice``, whose defaults are the same geometry. ``make`` on the
-default specification tried 170 geometries in the last search and chose this
-one.
+``spiral.spice``, whose defaults are the same geometry. The build of
+48b4f00 on the default specification tried 179 geometries in its last search
+and chose this one.
 
 ==========  ==========
 parameter   value
 ==========  ==========
-w           15.50 um
+w           20.50 um
 s           2.00 um
-d           124.14 um
-nr_r        4
-outer       260.14 um
+d           168.66 um
+nr_r        3
+outer       299.66 um
 ==========  ==========
 
 Results
 -------
 
-The spiral step of the same run printed the figures below at 2.45 GHz.
+The spiral step of the same build gave the figures below at 2.45 GHz.
 ``Rp`` is the differential parallel resistance and ``Cout`` the capacitance
 that the spiral adds to each output.
 
 =========  =========  ========  =====  ========  =========
 corner     L (nH)     Rs (ohm)  Q      Rp (ohm)  Cout (fF)
 =========  =========  ========  =====  ========  =========
-tt         3.909      2.425     20.2   1239      40.3
-ss_hot     3.909      3.280     15.6   960       40.3
-ff_cold    3.909      1.648     27.5   1686      40.3
+tt         3.000      1.647     22.7   1066      48.0
+ss_hot     3.000      2.235     17.5   825       48.0
+ff_cold    3.000      1.112     30.9   1453      48.0
 =========  =========  ========  =====  ========  =========
 
 The current-sheet, modified Wheeler and Greenhouse inductances of this
-geometry are 3.909 nH, 3.852 nH and 3.654 nH, 7.0 % apart. The pi-model
-elements are Cs of 9.34 fF, and at each end Cox of 112.1 fF, Csub of 21.5 fF
-and Rsub of 2447 ohm. Of the 2.425 ohm of Rs at tt, the via blocks give
-0.108 ohm.
+geometry are 3.000 nH, 2.990 nH and 2.806 nH, 6.9 % apart. The pi-model
+elements are Cs of 10.90 fF, and at each end Cox of 135.6 fF, Csub of 26.0 fF
+and Rsub of 2023 ohm. Of the 1.647 ohm of Rs at tt, the via blocks give
+0.053 ohm.
 
 These Q figures are far above the plan's budget of 10. The model leaves out
 current crowding between turns, which grows with track width, so the figures
@@ -116,8 +116,9 @@ substrate resistivity    50 ohm cm                 RSBLK target
 
 Two figures are not in the kit. The relative permittivity of silicon is the
 public value 11.9. The depth of the substrate current is an assumption of
-100 um. In a separate run of the model, halving it gave an Rp of 1135 ohm and
-a Cout of 58.6 fF at tt, and doubling it gave 1302 ohm and 28.4 fF.
+100 um. In a separate run of the model on the geometry above, halving it gave
+an Rp of 998 ohm and a Cout of 69.7 fF at tt, and doubling it gave 1146 ohm
+and 35.1 fF.
 
 Formulas
 --------
@@ -342,7 +343,7 @@ The clearance holds TopMetal2 spacing (TM2.b, 2.0 um) and TopMetal1 spacing
 (TM1.b, 1.64 um). ``check`` fails on a width outside 2 um to 30 um, a spacing
 under 2 um, a size off the 10 nm grid, a turn count that is not whole, and an
 inner flat too short for a crossing with a via block on each side. The drawn
-cell has 490 TopVia2.
+cell of the build of 48b4f00 has 500 TopVia2.
 
 Read-back
 ~~~~~~~~~
@@ -364,9 +365,9 @@ it with the plan. It stops with a message on any of these.
   has no exit below TopMetal1.
 - The port labels or the kit's pins and texts are missing.
 
-The last build read back w 15.50 um, s 2.00 um, d 124.14 um, 4 turns, 490
-TopVia2, l_x 34.248 um and leads of 24.0 um, against 34.240 um of l_x in the
-model.
+The build of 48b4f00 read back w 20.50 um, s 2.00 um, d 168.66 um, 3 turns,
+500 TopVia2, l_x 43.388 um and leads of 24.0 um, against 43.382 um of l_x in
+the model.
 
 Extracted netlist
 ~~~~~~~~~~~~~~~~~
@@ -381,8 +382,8 @@ xschem pairs a schematic with the symbol of its own name.
 
 The sign-off runs the kit's DRC deck and the kit's LVS deck on the cell, and
 takes this netlist in place of Magic's for parasitics, as the ``extracted``
-key of its entry in ``signoff/qvco.toml`` names it. Magic finds 212.7 fF, all
-of which the netlist holds. The model's substrate branch counts the same
+key of its entry in ``signoff/qvco.toml`` names it. In the build of 48b4f00 Magic
+finds 257.8 fF, all of which the netlist holds. The model's substrate branch counts the same
 oxide capacitance again, so a bench on this netlist sees it twice.
 
 Verification

@@ -75,7 +75,7 @@ proc ::margintune::cli::step {name spec options} {
         }
         tune   { set result [::margintune::tune::run $spec $out] }
         quad   { set result [::margintune::quadrature::run $spec $out] }
-        montecarlo { ::margintune::quadrature::montecarlo $spec $out }
+        montecarlo { set result [::margintune::quadrature::montecarlo $spec $out] }
         report { ::margintune::report::write $spec $out }
     }
     ::margintune::steps::record $spec $out $name
@@ -99,6 +99,12 @@ proc ::margintune::cli::step {name spec options} {
             [::margintune::quadrature::prediction_misses [dict get $result prediction]]]]
         if {[llength $unlisted]} {
             fail "quad: [llength $unlisted] starts or predictions miss and are not listed in tests/misses: [join $unlisted {; }]"
+        }
+    }
+    if {$name eq "montecarlo"} {
+        set unlisted [unlisted [::margintune::quadrature::sample_misses [dict get $result summary]]]
+        if {[llength $unlisted]} {
+            fail "montecarlo: [llength $unlisted] corners miss the phase error and are not listed in tests/misses: [join $unlisted {; }]"
         }
     }
 }

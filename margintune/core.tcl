@@ -943,14 +943,11 @@ proc ::margintune::core::budget_tank {spec design} {
 }
 
 # The tail current that the calibration's DAC search would choose at a
-# corner: the lowest DAC code whose loop gain, in the sizing form, reaches the
-# target with its margin at bank codes 0 and 31 with the built tank. The DAC's
-# step is the current budget of one core over its 31 codes. The search runs
-# down from the code of the design current. Far below it the coupling
-# device's drain voltage falls under the tables' first point; the search then
-# stops at the lowest code the tables cover and marks the result bounded. A
-# corner where no code reaches the target keeps code 31, marked, and the
-# targets name the current budget.
+# corner: the lowest DAC code, from the code of the quadrature current up,
+# whose loop gain, in the sizing form, reaches the target with its margin at
+# bank codes 0 and 31 with the built tank. The DAC's step is the current
+# budget of one core over its 31 codes. A corner where no code reaches the
+# target keeps code 31, marked, and the targets name the current budget.
 proc ::margintune::core::calibrated_current {spec out design tank name} {
     set corner [::margintune::spec::corner $spec $name]
     set step [expr {[dict get $spec core_current_max] / 2.0 / 31.0}]
@@ -959,36 +956,33 @@ proc ::margintune::core::calibrated_current {spec out design tank name} {
         dict set ends $code [dict get $tank bank $name $code]
     }
     set partial [dict create bank [dict create $name $ends] varactor [dict create $name [dict get $tank varactor $name]]]
-    set found ""
-    set bounded 0
     set gain 0.0
-    set start [expr {min(31, max(1, int(ceil([dict get $design current] / $step - 1e-9))))}]
-    for {set code $start} {$code >= 1} {incr code -1} {
+    for {set code [floor_code $spec]} {$code <= 31} {incr code} {
         set current [expr {$code * $step}]
+
+        # a small current budget can put a code under the tables' first point
         if {[catch {operate [dict get $design sizes] [tables $out $corner] $current [dict get $corner vdd]} point options]} {
             if {![string match "*below the table*" $point] && ![string match "*outside the table*" $point]} {
                 return -options $options $point
             }
-            set bounded 1
-            break
+            continue
         }
         set gain [lindex [lindex [code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
-        if {$gain < [dict get $design target]} {
-            break
+        if {$gain >= [dict get $design target]} {
+            return [dict create code $code current $current loop_gain $gain reached 1]
         }
-        set found [dict create code $code current $current loop_gain $gain bounded 0 reached 1]
     }
-    if {$found eq ""} {
-        for {set code [expr {$start + 1}]} {$code <= 31} {incr code} {
-            set current [expr {$code * $step}]
-            set point [operate [dict get $design sizes] [tables $out $corner] $current [dict get $corner vdd]]
-            set gain [lindex [lindex [code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
-            if {$gain >= [dict get $design target]} {
-                return [dict create code $code current $current loop_gain $gain bounded 0 reached 1]
-            }
-        }
-        return [dict create code 31 current [expr {31 * $step}] loop_gain $gain bounded 0 reached 0]
+    return [dict create code 31 current [expr {31 * $step}] loop_gain $gain reached 0]
+}
+
+# the DAC code of the quadrature current, rounded up
+proc ::margintune::core::floor_code {spec {current ""}} {
+    if {$current eq ""} {
+        set current [::margintune::tank::budget quadrature_current]
     }
-    dict set found bounded $bounded
-    return $found
+    if {![string is double -strict $current] || $current <= 0} {
+        fail "no DAC code for a current of '$current'"
+    }
+    set step [expr {[dict get $spec core_current_max] / 2.0 / 31.0}]
+    return [expr {min(31, max(1, int(ceil($current / $step - 1e-9))))}]
 }

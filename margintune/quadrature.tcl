@@ -184,6 +184,15 @@ proc ::margintune::quadrature::cells {} {
     return $instances
 }
 
+# Each core's tail runs at the corner's calibrated current, the current the
+# design runs at there.
+proc ::margintune::quadrature::tail_current {prediction name} {
+    if {![dict exists $prediction calibrated current]} {
+        fail "quad: the size step's predictions have no calibrated current at $name"
+    }
+    return [dict get $prediction calibrated current]
+}
+
 # the corner's models, with their mismatch sections for a Monte Carlo sample
 proc ::margintune::quadrature::include {spec out name prediction plan fill load code start cycles mismatch {klu 0}} {
     variable step
@@ -200,7 +209,7 @@ proc ::margintune::quadrature::include {spec out name prediction plan fill load 
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".include [file join $out spiral models spiral.spice]"
     lappend lines [::margintune::spiral::spice_parameter $corner]
-    lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [dict get $prediction current]]
+    lappend lines [format ".param vdd=%.4f itail=%.6e" [dict get $corner vdd] [tail_current $prediction $name]]
 
     # a first guess for the outputs and the tails, where the operating point
     # otherwise starts from a singular matrix at some corners
@@ -716,10 +725,14 @@ proc ::margintune::quadrature::montecarlo {spec out} {
         dict set readings $name [tcl::mathfunc::max {*}$moved]
         dict unset sampled "$name, long"
     }
+    set predictions [lindex [inputs $out] 0]
     set summary [dict create]
     dict for {name list} $sampled {
         set rms [::margintune::quad::rms $list phase_error]
+        set calibrated [dict get $predictions corner [lindex [split $name ,] 0] calibrated]
         dict set summary $name [dict create \
+            code [dict get $calibrated code] \
+            current [dict get $calibrated current] \
             samples [llength $list] \
             phase_worst [dict get [::margintune::quad::worst $list phase_error] phase_error] \
             phase_rms $rms \
@@ -734,6 +747,27 @@ proc ::margintune::quadrature::montecarlo {spec out} {
     ::margintune::util::write_file [file join $folder montecarlo.md] [sample_table $summary $readings]
     puts [sample_table $summary $readings]
     return [dict create samples $sampled summary $summary]
+}
+
+# The locked corners whose worst sample is over the specification's phase
+# error, under the tests' names. A corner with no samples is a miss too.
+proc ::margintune::quadrature::sample_misses {summary} {
+    variable locked
+    variable pass_limit
+    set found [dict create]
+    foreach name $locked {
+        if {![dict exists $summary $name phase_worst]} {
+            dict lappend found montecarlo-$name "no samples at $name"
+            continue
+        }
+        set figures [dict get $summary $name]
+        if {[dict get $figures phase_worst] > $pass_limit} {
+            dict lappend found montecarlo-$name [format "worst of %d samples %.2f degrees at DAC code %d (%.3f mA per core), rms %.2f, over %.1f" \
+                [dict get $figures samples] [dict get $figures phase_worst] [dict get $figures code] \
+                [expr {[dict get $figures current] * 1e3}] [dict get $figures phase_rms] $pass_limit]
+        }
+    }
+    return $found
 }
 
 proc ::margintune::quadrature::start_table {rows} {
@@ -780,11 +814,11 @@ proc ::margintune::quadrature::slowest_table {starts decays} {
 }
 
 proc ::margintune::quadrature::sample_table {summary readings} {
-    set text "| corner | samples | run/ns | worst phase error/deg | rms/deg | all pass 2.5 deg | worst amplitude error/dB | rms/dB | largest move to the long run/deg |\n|---|---|---|---|---|---|---|---|---|\n"
+    set text "| corner | DAC code | tail current/mA | samples | run/ns | worst phase error/deg | rms/deg | all pass 2.5 deg | worst amplitude error/dB | rms/dB | largest move to the long run/deg |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     dict for {name figures} $summary {
         dict with figures {}
         set moved [expr {[dict exists $readings $name] ? [format %.3f [dict get $readings $name]] : ""}]
-        append text [format "| %s | %d | %.0f | %.2f | %.2f | %.3f | %.3f | %.3f | %s |\n" $name $samples [expr {$length * 1e9}] $phase_worst $phase_rms \
+        append text [format "| %s | %d | %.3f | %d | %.0f | %.2f | %.2f | %.3f | %.3f | %.3f | %s |\n" $name $code [expr {$current * 1e3}] $samples [expr {$length * 1e9}] $phase_worst $phase_rms \
             $pass_probability $amplitude_worst $amplitude_rms $moved]
     }
     return $text

@@ -6,10 +6,15 @@ namespace eval ::margintune::tank {
     # are the budget figures below, taken from the plan's tank and tuning budget.
     # The coupling resistor is the Thevenin resistance of each coupling gate's
     # divider. With the coupling MIM and the gate it sets the slowest mode of
-    # the quadrature phase, 13.4 ns at ss_hot in the quad step (coupling bias
+    # the quadrature phase, 13.9 ns at ss_hot in the quad step (coupling bias
     # study).
     # The wiring figure is what signoff's extraction of the core layout found on
     # each output (168 fF with dummies), rounded up.
+    # The quadrature current is the least tail current of one core that the
+    # calibration may choose. The coupling weakens as the current falls, and
+    # at 0.774 mA, the current the loop gain alone set at ff_cold, the Monte
+    # Carlo's phase error missed the specification's row there. 1 mA and more
+    # take the devices past their share at ss_cold in the plan or size step.
     variable budget {
         bank_q            30
         bank_off_fraction 0.18
@@ -29,6 +34,7 @@ namespace eval ::margintune::tank {
         coupling_width    2.5
         delayed_share     0.23
         delay_resistor    2000
+        quadrature_current 0.9e-3
         inductance_min    3e-9
         inductance_max    4e-9
     }

@@ -21,15 +21,15 @@ test quadrature-rppd-2 {a resistance under the contact heads fails} -body {
     failure {::margintune::quadrature::rppd 10 4e-6}
 } -match glob -result "*no rppd of width*"
 
-test quadrature-include-1 {a Monte Carlo include takes the mismatch sections of every library} -body {
-    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
+test quadrature-include-1 {a Monte Carlo include takes the mismatch sections of every library and the calibrated tail current} -body {
+    set prediction [dict create current 1e-3 calibrated [dict create code 10 current 0.968e-3] mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     set text [::margintune::quadrature::include $spec /nowhere ss_hot $prediction $plan 0 1e-13 15 reverse 240 1]
-    list [regexp -all -line {^\.lib \S+ \S+_mismatch$} $text] [regexp {kphase=90\.0} $text] [regexp {stop=1\.0000e-07} $text]
-} -result {3 1 1}
+    list [regexp -all -line {^\.lib \S+ \S+_mismatch$} $text] [regexp {kphase=90\.0} $text] [regexp {stop=1\.0000e-07} $text] [regexp {itail=9\.680000e-04} $text]
+} -result {3 1 1 1}
 
 test quadrature-include-2 {a start kicks in the stated, the reverse or no sequence} -body {
-    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
+    set prediction [dict create current 1e-3 calibrated [dict create code 10 current 0.968e-3] mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     lmap start {stated reverse neutral} {
         regexp {kphase=(\S+)} [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 0 1e-13 15 $start 240 0] -> phase
@@ -38,7 +38,7 @@ test quadrature-include-2 {a start kicks in the stated, the reverse or no sequen
 } -result {-90.0 90.0 0.0}
 
 test quadrature-include-3 {the ideal bench capacitor holds the whole tank, the cells' bench the fill at the MIM factor and the wiring, the bits follow the code} -body {
-    set prediction [dict create current 1e-3 mim 1.1 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9] 16 [dict create frequency 2.3e9]]]
+    set prediction [dict create current 1e-3 calibrated [dict create code 10 current 0.968e-3] mim 1.1 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9] 16 [dict create frequency 2.3e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     lmap code {15 16} {
         set text [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 2e-13 5e-14 $code stated 240 0]
@@ -55,7 +55,7 @@ test quadrature-cells-1 {both cores get a bank and a varactor, the bits and VTUN
 } -result {{Xbank_i Xvar_i Xbank_q Xvar_q Vb0 Vb1 Vb2 Vb3 Vb4 Vtune} ip qn b4}
 
 test quadrature-include-4 {a Monte Carlo sample takes the sample step, a start the start step} -body {
-    set prediction [dict create current 1e-3 mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
+    set prediction [dict create current 1e-3 calibrated [dict create code 10 current 0.968e-3] mim 1.0 vout 0.42 vtail 0.87 code [dict create 15 [dict create frequency 2.4e9]]]
     set plan [dict create bank_off 1e-13 bank_on 8e-13 varactor 1e-13]
     lmap mismatch {1 0} {
         regexp {step=(\S+)} [::margintune::quadrature::include $spec /nowhere tt $prediction $plan 0 1e-13 15 stated 240 $mismatch] -> step
@@ -104,6 +104,18 @@ test quadrature-pass-1 {30 samples pass 2.5 degrees at an rms of 0.80 with 95 %,
 test quadrature-pass-2 {a missing or zero rms has no pass probability} -body {
     list [failure {::margintune::quadrature::pass_probability "" 2.5 30}] [failure {::margintune::quadrature::pass_probability 0 2.5 30}]
 } -match glob -result {{*no pass probability*} {*no pass probability*}}
+
+test quadrature-montecarlo-1 {a worst sample of 2.51 degrees misses, 2.50 passes, and a locked corner with no samples misses} -body {
+    set figures [dict create samples 30 phase_worst 2.50 phase_rms 0.9 code 13 current 1.258e-3]
+    set summary [dict create tt $figures ss_hot [dict replace $figures phase_worst 2.51]]
+    ::margintune::quadrature::sample_misses $summary
+} -result {montecarlo-ss_hot {{worst of 30 samples 2.51 degrees at DAC code 13 (1.258 mA per core), rms 0.90, over 2.5}} montecarlo-ff_cold {{no samples at ff_cold}}}
+
+test quadrature-montecarlo-2 {the bench's tails take the corner's calibrated current, not the design current, and a prediction without one fails} -body {
+    set prediction [dict create current 1.23e-3 calibrated [dict create code 8 current 0.774e-3]]
+    list [::margintune::quadrature::tail_current $prediction ff_cold] \
+        [failure {::margintune::quadrature::tail_current [dict create current 1.23e-3] ff_cold}]
+} -match glob -result {0.774e-3 {*no calibrated current at ff_cold}}
 
 test quadrature-deck-1 {a missing bench names the views step} -body {
     failure {::margintune::quadrature::deck [file join $::test_build quadrature_nothing]}

@@ -50,7 +50,8 @@ test swing-deck-1 {the deck holds the core with its sizes, the ideal tank and th
 
 # The default build's sizing: swing figures at every corner from the last
 # pass, which moved by no more than the settling figure, and the calibrated
-# current at every corner the lowest DAC code that reaches the loop-gain target.
+# current at every corner the lowest DAC code from the quadrature current up
+# that reaches the loop-gain target.
 set out [fixture]
 set design [::margintune::util::read_dict [file join $out size design.tcl] design]
 set tank [dict get $design plan tank]
@@ -81,7 +82,7 @@ test swing-size-1 {the size step's swing figures cover every corner and settled}
 } -result {{} 1}
 
 foreach name [dict get $spec corners] {
-    test swing-calibrated-$name "the calibrated code at $name reaches the target and the code under it does not" -body {
+    test swing-calibrated-$name "the calibrated code at $name reaches the target, and is the quadrature current's code or the code under it does not" -body {
         set entry [dict get $design calibrated $name]
         set step [expr {[dict get $spec core_current_max] / 62.0}]
         set corner [::margintune::spec::corner $spec $name]
@@ -95,7 +96,9 @@ foreach name [dict get $spec corners] {
             set point [::margintune::core::operate [dict get $design sizes] [::margintune::core::tables $out $corner] [expr {$code * $step}] [dict get $corner vdd]]
             lappend gains [lindex [lindex [::margintune::core::code_gains $spec $design $partial $name $point [dict get $design fixed]] 0] 1]
         }
-        list [expr {[lindex $gains 0] >= [dict get $design target]}] [expr {[lindex $gains 1] < [dict get $design target]}] \
+        set floor [::margintune::core::floor_code $spec]
+        list [expr {[lindex $gains 0] >= [dict get $design target]}] \
+            [expr {[dict get $entry code] == $floor || [lindex $gains 1] < [dict get $design target]}] \
             [expr {abs([dict get $entry current] - [dict get $entry code] * $step) < 1e-12}]
     } -result {1 1 1}
 }
@@ -105,13 +108,26 @@ test swing-calibrated-high {a target that no DAC code reaches keeps code 31, mar
     list [dict get $entry code] [dict get $entry reached]
 } -result {31 0}
 
-test swing-calibrated-low {a target that every code reaches takes the lowest code the tables cover} -body {
+test swing-calibrated-low {a target that every code reaches takes the quadrature current's code, not a lower one} -body {
     set entry [::margintune::core::calibrated_current $spec $out [dict replace $design target 0.1] $tank tt]
-    expr {[dict get $entry code] == 1 || [dict get $entry bounded] == 1}
-} -result 1
+    set step [expr {[dict get $spec core_current_max] / 62.0}]
+    set floor [::margintune::tank::budget quadrature_current]
+    list [dict get $entry code] [expr {[dict get $entry current] >= $floor}] [expr {([dict get $entry code] - 1) * $step < $floor}]
+} -result {10 1 1}
 
-test swing-calibrated-bounded {the default build's calibrated codes lie above the tables' lowest point} -body {
-    lmap name [dict get $spec corners] {dict get $design calibrated $name bounded}
-} -result {0 0 0 0 0 0 0 0 0}
+test swing-calibrated-floor {the default build runs no corner under the quadrature current} -body {
+    lmap name [dict get $spec corners] {expr {[dict get $design calibrated $name current] >= [::margintune::tank::budget quadrature_current]}}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test swing-floor-code {a current rounds up to a DAC code, an exact step stays, and the code keeps within 1 and 31} -body {
+    set step [expr {6e-3 / 62.0}]
+    list [::margintune::core::floor_code $spec [expr {10.3 * $step}]] [::margintune::core::floor_code $spec [expr {12.0 * $step}]] \
+        [::margintune::core::floor_code $spec 1e-6] [::margintune::core::floor_code $spec 1.0] [::margintune::core::floor_code $spec]
+} -result {11 12 1 31 10}
+
+test swing-floor-garbled {a missing, garbled or negative current has no DAC code} -body {
+    list [failure {::margintune::core::floor_code $spec abc}] [failure {::margintune::core::floor_code $spec -1e-3}] \
+        [failure {::margintune::core::floor_code [dict create] 1e-3}]
+} -match glob -result {{*no DAC code for a current of 'abc'} {*no DAC code for a current of '-1e-3'} *core_current_max*}
 
 cleanupTests

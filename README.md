@@ -4,13 +4,13 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm, so that the quadrature phase settles with a time constant of at most 13.4 ns at tt, ss_hot and ff_cold (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm. At bank code 15 and each locked corner's calibrated tail current (below) the quadrature phase settles with a time constant of at most 13.9 ns at tt, ss_hot and ff_cold. The time constant rises as the tail current falls, since the coupling weakens with it (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
 | TAIL | pMOS common source, fed by the tail DAC; the pMOS n-well is tied here |
 | OUTP, OUTN | tank nodes |
-| CP, CN | coupling gates, driven by the other core |
+| CP, CN | coupling gates, driven through the coupling MIMs by the other core: I's CP and CN by Q's OUTP and OUTN, Q's CP and CN by I's OUTN and OUTP. Q's CP and CN wired from I's OUTP and OUTN instead give Q leading I, the opposite of the stated sequence |
 | DP, DN | gates of the delayed share of the coupling, fed from CP and CN through 2 kohm resistors in the coupling network |
 | VSS | ground and substrate |
 
@@ -43,7 +43,7 @@ make          # every step and the Monte Carlo on specs/qvco_2g45.yaml into buil
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-The Monte Carlo alone took 392 CPU minutes in the run that the coupling bias study gives under Monte Carlo, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+The Monte Carlo alone took 256 CPU minutes in the run that the coupling bias study gives under Monte Carlo, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
@@ -56,11 +56,11 @@ The Monte Carlo alone took 392 CPU minutes in the run that the coupling bias stu
 | views | size, varactor, bank, spiral | `views/` | xschem symbols, schematics and benches, netlists and decks, the Magic scripts and the GDS of the core, the varactor, the bank and the spiral, the spiral's read-back and its extracted netlist |
 | check | size, varactor, bank, spiral, views | `check/` | the core, varactor and bank benches at every corner and the predicted figures against ngspice |
 | tune | size, varactor, bank, spiral, views | `tune/` | the tank bench at every corner, one transient per code at VTUNE 0, VDD/2 and VDD, and the tune figures |
-| quad | size, spiral, views | `quad/` | two cores with the spiral model, ideal bench capacitors for the bank and varactor and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, each 200 cycles and one 10 ns window, with the cycles each start takes to settle (at most 200, or a listed miss), and at tt, ss_hot and ff_cold the stated and reverse starts at code 15 run for 480 cycles for the slowest time constant of the phase (at most 15 ns); the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
-| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with each core's bank and varactor cells, written with one instance per finger, each a fresh start of 140 cycles read over its last 5 ns, the first three seeds at each corner run again to 480 cycles and required to read within 0.05 degree, and the same seeds at tt on one instance per device, in 12 ps steps, with the worst, the rms and the probability that 30 samples pass 2.5 degrees; `run` leaves it out, `make` and `make montecarlo` run it |
+| quad | size, spiral, views | `quad/` | two cores with the spiral model, ideal bench capacitors for the bank and varactor, ideal tails at each corner's calibrated current and the coupling network of kit parts: stated, reverse and neutral starts at every corner and codes 0, 15 and 31, each 200 cycles and one 10 ns window, with the cycles each start takes to settle (at most 200, or a listed miss), and at tt, ss_hot and ff_cold the stated and reverse starts at code 15 run for 480 cycles for the slowest time constant of the phase (at most 15 ns); the quadrature frequency offset and phase-error sensitivity at tt, ss_hot and ff_cold, predicted from one core driven by an ideal quadrature source and checked against two cores with their capacitors 2 fF apart |
+| montecarlo | size, spiral, views | `montecarlo/` | 30 samples at tt, ss_hot and ff_cold on the two-core bench with each core's bank and varactor cells and ideal tails at the corner's calibrated current, written with one instance per finger, each a fresh start of 140 cycles read over its last 5 ns, the first three seeds at each corner run again to 480 cycles and required to read within 0.05 degree, and the same seeds at tt on one instance per device, in 12 ps steps, with the worst, the rms and the probability that 30 samples pass 2.5 degrees, and a locked corner whose worst sample is over 2.5 degrees fails the step unless `tests/misses` lists it; `run` leaves it out, `make` and `make montecarlo` run it |
 | report | size, varactor, spiral, check, tune, quad | `report/` | the sizing report |
 
-Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check`, `tune` and `quad` exit non-zero when a comparison, a tune figure, a start or a prediction misses and `tests/misses` does not list it.
+Each step records in `stamp.tcl` the specification and the results it was built from. A step stops, naming the step to run, when a result it reads is missing, unfinished, made from another specification or older than the results it rests on. Before it writes, a step removes its own stamp and every later result that rests on it, and it writes each file under a temporary name and renames it. One command at a time may work in an out folder: the `lock` file names the process that holds it, and a second command stops at once. `check`, `tune`, `quad` and `montecarlo` exit non-zero when a comparison, a tune figure, a start, a prediction or a locked corner's phase error misses and `tests/misses` does not list it.
 
 The bank and the varactor are sized from the plan's core, and the core is sized again from their figures. The loop is closed by order: `plan` fixes the inductance, the spiral and the span the bank must cover, `bank` is sized on it and `varactor` on the bank's largest step, and `size` keeps the plan's spiral and pair densities and sets the current and the fill for the built tank. If the span, band or current then cannot close, `size` stops naming the figure.
 
@@ -76,9 +76,17 @@ The check step runs the bank alone at every corner on its schematic netlist: the
 
 ## Core sizing with the built tank
 
-The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 % (design review table, finding 20, and `signoff/pending`).
+The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 %. With the extracted cells the tank also misses the band's top at every corner, and the analog ranges of adjacent codes do not overlap (design review table, finding 20, and `signoff/pending`).
 
-The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The pairs' capacitance over the full swing exceeds their small-signal capacitance at the bias point, by 60 fF to 200 fF on each output at code 0 on the default specification, which lowers code 0 more than code 31 and so narrows the span. The plan and size steps therefore run one core on an ideal tank (the spiral's inductance and Cout, the bench capacitance and the tank's loss as one resistor) at each corner's calibrated current at codes 0 and 31, read the oscillation's frequency between its 40th and 120th rising crossings, and take the difference from the small-signal tank as capacitance added on each output, linear in the code between the two. They close again on it until no figure moves by more than 3 fF, within four passes. The predictions then hold both the small-signal tank frequency at the design current, which the core's AC bench reads, and the oscillation's frequency at the calibrated current, which the tank bench reads and which the band and span targets take.
+The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, at or above the quadrature current of 0.9 mA per core (code 10), whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The sizing form takes the spiral at the budget Q of 10, not the model's own Q of 17 to 31, with which the loop gain reaches the target at lower codes. The coupling weakens as the current falls, and at the codes that the loop gain alone sets the Monte Carlo's phase error misses the specification's row at ff_cold. 0.9 mA is the highest floor with which the size step still holds the devices to their share of the tank capacitance at ss_cold. The size step of the build of this commit puts the locked corners at the codes below, where the montecarlo step read the phase errors given. The phase-error row of 2.5 degrees is met at ss_hot and missed at tt and ff_cold, where it stays open in `signoff/pending`.
+
+| corner | DAC code | tail current per core/mA | worst of 30 samples/deg | rms/deg |
+|---|---|---|---|---|
+| tt | 11 | 1.065 | 2.75 | 0.97 |
+| ss_hot | 14 | 1.355 | 2.11 | 0.75 |
+| ff_cold | 10 | 0.968 | 2.83 | 1.01 |
+
+The pairs' capacitance over the full swing exceeds their small-signal capacitance at the bias point, by 95 fF to 232 fF on each output at code 0 on the default specification, which lowers code 0 more than code 31 and so narrows the span. The plan and size steps therefore run one core on an ideal tank (the spiral's inductance and Cout, the bench capacitance and the tank's loss as one resistor) at each corner's calibrated current at codes 0 and 31, read the oscillation's frequency between its 40th and 120th rising crossings, and take the difference from the small-signal tank as capacitance added on each output, linear in the code between the two. They close again on it until no figure moves by more than 3 fF, within four passes. The predictions then hold both the small-signal tank frequency at the design current, which the core's AC bench reads, and the oscillation's frequency at the calibrated current, which the tank bench reads and which the band and span targets take.
 
 ## Tank bench
 
