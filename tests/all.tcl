@@ -133,8 +133,13 @@ foreach file $files {
     puts "$name: $pass passed, [expr {$fail - $listed}] failed, $listed listed misses"
 }
 
-# a listed miss that passes or is no longer a test is stale
+# A listed miss that passes or is no longer a test is stale. The montecarlo
+# step judges the montecarlo- names on its own run, which make does and the
+# tests do not, so they are left to that step.
 dict for {test reason} $misses {
+    if {[string match montecarlo-* $test]} {
+        continue
+    }
     set seen 0
     foreach file $files {
         if {[regexp -line "^==== [list $test] FAILED\$" $output($file)]} {
