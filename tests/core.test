@@ -282,7 +282,7 @@ test core-size-current {the current budget stops the plan past the design's curr
     set tiny [sized_variant current_tiny "core_current_max: 6m" "core_current_max: 0.1m"]
     list [failure {::margintune::core::plan $past $out}] [string is double [dict get [::margintune::core::plan $inside $out] current]] \
         [failure {::margintune::core::plan $tiny $out}]
-} -match glob -result {{*plan: the specification cannot be met: *core_current_past.yaml line 4: key 'core_current_max': *} 1 {*line 4: key 'core_current_max': * over 0.100 mA*}}
+} -match glob -result {{*plan: the specification cannot be met: *core_current_past.yaml line 4: key 'core_current_max': no DAC code up to * mA reaches the loop-gain target at ss_hot*} 1 {*line 4: key 'core_current_max': * over 0.100 mA*}}
 
 test core-size-band {the band's upper edge stops the plan just past the least code-0 frequency and not just inside} -body {
     set spec [prepared]
