@@ -6,7 +6,7 @@ Design
 
 Each core's coupling gates CP and CN are driven from the other core's outputs
 through a MIM capacitor of five times their gate capacitance and biased at
-0.58 of the supply. Each of the four gates has a divider of its own, two
+0.52 of the supply. Each of the four gates has a divider of its own, two
 rppd resistors 4 um wide from VDD and to VSS, whose Thevenin resistance is
 the tank budget's coupling resistor of 2.2 kohm. No node is shared between
 the gates, so every bias mode is one gate's resistance on its MIM and gate
@@ -98,13 +98,57 @@ run with the dividers' ratio inverted biased the gates at 0.42 of the supply
 and locked at 71 to 75 degrees at ss_hot, as the earlier study of a low
 coupling bias found.
 
+Bias
+----
+
+The gate bias sets how much of each cycle the coupling device conducts. A
+lower bias shortens that part, so the other core's phase sets more of the
+current and the coupling strengthens at the same tail current. Seed
+20261223, the worst sample at tt and ff_cold in the montecarlo step at a
+bias of 0.58 of the supply, ran again on that step's decks of the build of
+552ddef with only the divider lengths changed, at a Thevenin resistance of
+2.2 kohm throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias/supply
+     - tt phase error/deg
+     - ss_hot phase error/deg
+     - ff_cold phase error/deg
+   * - 0.48
+     - 2.40
+     - 2.63
+     - 1.85
+   * - 0.50
+     - 2.31
+     - not run
+     - 1.92
+   * - 0.52
+     - 2.31
+     - 2.22
+     - 2.09
+   * - 0.55
+     - 2.45
+     - 2.11
+     - 2.39
+   * - 0.58
+     - 2.75
+     - 2.11
+     - 2.83
+
+Seed 20261246, the next worst at tt and ff_cold and of the other sign, reads
+1.46 and 1.33 degrees at 0.52 against 1.66 and 1.72 at 0.58. At ss_hot,
+where the slow threshold and the lower supply leave the gate the least
+overdrive, the error grows again below 0.52. The bias is 0.52 of the supply.
+
 Starts and time constants
 -------------------------
 
-The quad step of the build of this commit, with the rppd dividers, reads the
-slowest time constant of the phase from its 480-cycle runs at bank code 15,
-with each core's tail at the corner's calibrated current. The time constant
-rises as the tail current falls, because the coupling weakens with it.
+The quad step of the build of this commit, with the rppd dividers at 0.52 of
+the supply, reads the slowest time constant of the phase from its 480-cycle
+runs at bank code 15, with each core's tail at the corner's calibrated
+current.
 
 .. list-table::
    :header-rows: 1
@@ -115,25 +159,26 @@ rises as the tail current falls, because the coupling weakens with it.
      - from the start
    * - tt
      - 1.065
-     - 12.5
+     - 10.8
      - stated
    * - ss_hot
      - 1.355
-     - 13.9
+     - 10.9
      - stated
    * - ff_cold
      - 0.968
-     - 6.9
+     - 9.1
      - reverse
 
-Of its 81 starts of 200 cycles and one window, 62 settle in the stated
-sequence within 200 cycles. The other nineteen, eighteen reverse starts and
-the neutral start at ss_cold, code 0, settle after 208 to 220 cycles or still
-move by 0.11 to 18.27 degrees between the last two windows. The largest
-moves are reverse starts at code 31 still turning over at the run's end. The
-reversal itself takes most of that time, and the delayed share of the
-coupling sets it, so the bias does not shorten it. The nineteen are listed
-misses.
+Of its 81 starts of 200 cycles and one window, 60 settle in the stated
+sequence within 200 cycles. The other 21 settle after 206 to 221 cycles or
+still move by 0.12 to 4.99 degrees between the last two windows. They are
+twelve reverse starts, seven neutral starts and the stated starts at ss_cold,
+codes 0 and 15. Run again to 600 cycles on the same decks, all 21 settle in
+the stated sequence, the last after 332 cycles at ss_cold, code 0, where the
+lower bias leaves the coupling weakest. Elsewhere most of them are reverse
+starts, whose reversal the delayed share of the coupling sets. The 21 are
+listed misses.
 
 Matching
 --------
@@ -174,32 +219,30 @@ bench's own MIMs and the other core's gates.
    * - tt
      - 11
      - 1.065
-     - 2.75
-     - 0.97
-     - 0.741
+     - 1.79
+     - 0.77
+     - 0.964
    * - ss_hot
      - 14
      - 1.355
-     - 2.11
-     - 0.75
-     - 0.976
+     - 1.69
+     - 0.74
+     - 0.979
    * - ff_cold
      - 10
      - 0.968
-     - 2.83
-     - 1.01
-     - 0.676
+     - 1.65
+     - 0.68
+     - 0.992
 
-The phase-error row is met at ss_hot and missed at tt and ff_cold, in one
-sample each (seed 20261223). The first three seeds at each corner ran again to
-480 cycles and read within 0.038 degree of their 140-cycle values. The phase
-error falls as the tail current rises, since the coupling strengthens with
-it. A calibration floor above 0.9 mA takes the devices past their share of
-the tank capacitance at ss_cold in the plan or the size step, because the
-larger swing at ff_cold narrows the least span and the plan widens the bank.
-There is no DAC mismatch in the samples. The step's 130 runs took 62 minutes
-of wall time and 256 CPU minutes on five workers, beside other work on the
-same eight cores.
+The phase-error row is met at all three corners. The first three seeds at
+each corner ran again to 480 cycles and read within 0.024 degree of their
+140-cycle values. The core's pMOS pair has 48 fingers on these sizes, so the
+kit draws each seed's mismatch over a different list of instances than at a
+bias of 0.58, and the samples do not compare seed by seed with the Bias
+section's. There is no DAC mismatch in the samples. The step's 130 runs took
+39 minutes of wall time and 267 CPU minutes on eight workers, beside other
+work on the same eight cores.
 
 Cost
 ----
@@ -251,7 +294,7 @@ the bias loss and with both losses counted. The benches hold the network and
 judge the loop gain. The item stays open in the pending list.
 
 The swing at tt falls by 0.25 dB at the same current and the frequency rises
-by 0.3 %. The dividers draw 0.53 mA from the supply at 1.2 V, outside the
+by 0.3 %. The dividers draw 0.54 mA from the supply at 1.2 V, outside the
 core-current row, which counts the tails.
 
 The resistors' thermal noise enters the tank as the noise of the loss they

@@ -438,13 +438,13 @@ cases.
      - B
      - The quad step runs each start for 200 cycles and one window, and a
        start that settles after 200 cycles is a miss unless listed. The
-       coupling bias now settles with a time constant of 12.5, 13.9 and
-       6.9 ns at tt, ss_hot and ff_cold at their calibrated currents.
-       Nineteen starts still take more than 200 cycles, most of them the
-       reversal that the delayed share sets.
+       coupling bias settles with a time constant under 11 ns at tt, ss_hot
+       and ff_cold at their calibrated currents. 21 starts still take more
+       than 200 cycles, most of them the reversal that the delayed share
+       sets (coupling bias study, Starts and time constants).
      - ``tests/quadrature.test`` quadrature-misses-2 (199 and 201 cycles),
        quadrature-misses-3 and 4 and the per-start cases; ``margintune
-       quad``. The nineteen starts are listed misses, pending
+       quad``. The 21 starts are listed misses, pending
        ``margintune:quadrature:settling``.
    * - 18
      - The bench table needed 0.83 CPU s per ns against a measured 2.1 and
@@ -488,9 +488,9 @@ cases.
      - The Monte Carlo ran at 1.23 mA, and at ff_cold's calibrated 0.774 mA
        the phase error reached 3.82 degrees.
      - B
-     - Calibration floor of 0.9 mA, the most the sizing holds. tt and
-       ff_cold still miss in one sample.
-     - ``margintune montecarlo``; pending
+     - Calibration floor of 0.9 mA and coupling gates at 0.52 of the supply.
+       Worst of 30 samples 1.65 to 1.79 degrees.
+     - ``margintune montecarlo``; DAC share pending,
        ``margintune:quadrature:mismatch``.
 
 Quadrature sequence study

@@ -106,6 +106,10 @@ proc ::margintune::cli::step {name spec options} {
         if {[llength $unlisted]} {
             fail "montecarlo: [llength $unlisted] corners miss the phase error and are not listed in tests/misses: [join $unlisted {; }]"
         }
+        set stale [stale [::margintune::quadrature::sample_misses [dict get $result summary]] montecarlo-]
+        if {[llength $stale]} {
+            fail "montecarlo: [llength $stale] corners listed in tests/misses no longer miss the phase error: [join $stale {, }]"
+        }
     }
 }
 
@@ -117,6 +121,20 @@ proc ::margintune::cli::unlisted {misses {listed ""}} {
     dict for {name details} $misses {
         if {![dict exists $listed $name]} {
             lappend found "$name ([join $details {, }])"
+        }
+    }
+    return $found
+}
+
+# listed misses under a step's prefix that the step's run no longer finds
+proc ::margintune::cli::stale {misses prefix {listed ""}} {
+    if {$listed eq ""} {
+        set listed [::margintune::util::listed [file join $::margintune::root tests misses]]
+    }
+    set found {}
+    foreach name [dict keys $listed] {
+        if {[string match $prefix* $name] && ![dict exists $misses $name]} {
+            lappend found $name
         }
     }
     return $found

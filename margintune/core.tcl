@@ -137,6 +137,9 @@ proc ::margintune::core::operate {sizes tables current vdd} {
 # The coupling gates are AC-coupled to the other core through MIM capacitors
 # and biased from a divider of the supply, because the outputs' common mode
 # near 0.5 V leaves the coupling too weak to hold the cores in quadrature.
+# Below 0.58 of the supply the coupling device conducts over less of each
+# cycle, which strengthens the coupling at tt and ff_cold. Near 0.48 the phase
+# error at ss_hot grows again (coupling bias study, Bias).
 proc ::margintune::core::coupling_bias {vdd} {
     return [expr {[::margintune::tank::budget coupling_bias] * $vdd}]
 }

@@ -6,8 +6,7 @@ namespace eval ::margintune::tank {
     # are the budget figures below, taken from the plan's tank and tuning budget.
     # The coupling resistor is the Thevenin resistance of each coupling gate's
     # divider. With the coupling MIM and the gate it sets the slowest mode of
-    # the quadrature phase, 13.9 ns at ss_hot in the quad step (coupling bias
-    # study).
+    # the quadrature phase (coupling bias study).
     # The wiring figure is what signoff's extraction of the core layout found on
     # each output (168 fF with dummies), rounded up.
     # The quadrature current is the least tail current of one core that the
@@ -28,7 +27,7 @@ namespace eval ::margintune::tank {
         dac_triode        0.05
         headroom_margin   0.01
         spiral_q          10
-        coupling_bias     0.58
+        coupling_bias     0.52
         coupling_ratio    5
         coupling_resistor 2200
         coupling_width    2.5

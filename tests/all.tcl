@@ -134,8 +134,8 @@ foreach file $files {
 }
 
 # A listed miss that passes or is no longer a test is stale. The montecarlo
-# step judges the montecarlo- names on its own run, which make does and the
-# tests do not, so they are left to that step.
+# step judges the montecarlo- names on its own run, unlisted and stale alike,
+# which make does and the tests do not, so they are left to that step.
 dict for {test reason} $misses {
     if {[string match montecarlo-* $test]} {
         continue

@@ -237,7 +237,7 @@ test quadrature-network-1 {each coupling gate has a divider of its own at the co
             lappend values [expr {70e-6 / $w + 260.0 * [::margintune::util::si $l] / ($w + 6e-9)}]
         }
         lassign $values top low
-        lappend found [near [expr {$top * $low / ($top + $low)}] [::margintune::tank::budget coupling_resistor] 0.02] [near [expr {$low / ($top + $low)}] 0.58 0.01]
+        lappend found [near [expr {$top * $low / ($top + $low)}] [::margintune::tank::budget coupling_resistor] 0.02] [near [expr {$low / ($top + $low)}] 0.52 0.01]
     }
     list $found [regexp {\ycb\y} $text]
 } -result {{1 1 1 1 1 1 1 1} 0}

@@ -203,6 +203,18 @@ test steps-misses-1 {misses take the tests' names; a listed one passes and anoth
     list [dict keys $misses] [llength [::margintune::cli::unlisted $misses [dict create quadrature-ss_hot-15-reverse listed]]]
 } -result {{invariant-loop-gain-tt quadrature-ss_hot-15-reverse quadrature-tt-15-stated} 2}
 
+test steps-stale-1 {a listed montecarlo corner that no longer misses is stale, in either order of the list} -body {
+    set summary [dict create \
+        tt [dict create samples 30 phase_worst 2.51 phase_rms 0.9 code 11 current 1.065e-3] \
+        ss_hot [dict create samples 30 phase_worst 2.49 phase_rms 0.8 code 14 current 1.355e-3] \
+        ff_cold [dict create samples 30 phase_worst 1.2 phase_rms 0.5 code 10 current 0.968e-3]]
+    set misses [::margintune::quadrature::sample_misses $summary]
+    list [dict keys $misses] \
+        [::margintune::cli::stale $misses montecarlo- [dict create montecarlo-tt a montecarlo-ff_cold b quadrature-tt-15-reverse c]] \
+        [::margintune::cli::stale $misses montecarlo- [dict create quadrature-tt-15-reverse c montecarlo-ss_hot d montecarlo-tt a]] \
+        [::margintune::cli::stale $misses montecarlo- [dict create quadrature-tt-15-reverse c]]
+} -result {montecarlo-tt montecarlo-ff_cold montecarlo-ss_hot {}}
+
 test steps-listed-1 {a garbled or missing list of misses fails} -body {
     set path [::margintune::util::write_file [file join $base misses] "# comment\nonly-a-name\n"]
     list [failure {::margintune::util::listed $path}] [failure {::margintune::util::listed [file join $base absent]}]

@@ -4,7 +4,7 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased by a divider of the supply of its own, with a Thevenin resistance of 2.2 kohm. At bank code 15 and each locked corner's calibrated tail current (below) the quadrature phase settles with a time constant of at most 13.9 ns at tt, ss_hot and ff_cold. The time constant rises as the tail current falls, since the coupling weakens with it (`doc/coupling_bias.rst`). The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased at 0.52 of the supply by a divider of its own, with a Thevenin resistance of 2.2 kohm. At bank code 15 and each locked corner's calibrated tail current (below) the quadrature phase settles with a time constant of at most 10.9 ns at tt, ss_hot and ff_cold. The time constant rises as the tail current falls, since the coupling weakens with it (coupling bias study). The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
@@ -14,7 +14,7 @@ The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cr
 | DP, DN | gates of the delayed share of the coupling, fed from CP and CN through 2 kohm resistors in the coupling network |
 | VSS | ground and substrate |
 
-The cell holds both pairs, the two coupling devices, the delayed share of the coupling beside them and the MOS tail capacitor. The delay of that share selects the stated I-to-Q sequence from every start. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as `doc/spiral.rst` describes. The tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
+The cell holds both pairs, the two coupling devices, the delayed share of the coupling beside them and the MOS tail capacitor. The delay of that share selects the stated I-to-Q sequence from every start. Its sizes, the specification's targets and corners, the tank budget, every predicted figure beside its ngspice value and the list of what is not built yet are in `build/qvco/report/report.md` after `make`. The spiral cell is drawn as the kit's inductor2 and signed off on its own, as the spiral inductor model document describes. The tail DAC and the whole QVCO are not built yet, and `signoff/pending` lists them.
 
 The second cell is the bank, a differential 5-bit binary-weighted switched MIM capacitor bank, one for each core.
 
@@ -43,7 +43,7 @@ make          # every step and the Monte Carlo on specs/qvco_2g45.yaml into buil
 make test     # the tool's tests; the last line reads 'N passed, N failed'
 ```
 
-The Monte Carlo alone took 256 CPU minutes in the run that the coupling bias study gives under Monte Carlo, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
+The Monte Carlo alone took 267 CPU minutes in the run that the coupling bias study gives under Monte Carlo, so `make` runs for some hours on two cores. `make build` runs every step but the Monte Carlo without touching the committed views. `bin/margintune STEP --spec FILE --out DIR` runs one step: `gmid`, `plan`, `bank`, `varactor`, `size`, `spiral`, `views`, `check`, `tune`, `quad`, `report` or `montecarlo`, or `run` for all of them but `montecarlo` in that order. With `--reduced` the gmid step sweeps only the two shortest lengths, four drain and two body voltages in 20 mV gate steps, which the tests use to size quickly. The steps `pelgrom`, `calibrate` and `pnoise` are not written yet and stop with a message. `MARGINTUNE_WORKERS` sets the number of parallel ngspice runs, which is otherwise the machine's core count.
 
 | step | reads | writes | what it does |
 |---|---|---|---|
@@ -78,13 +78,13 @@ The check step runs the bank alone at every corner on its schematic netlist: the
 
 The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 %. With the extracted cells the tank also misses the band's top at every corner, and the analog ranges of adjacent codes do not overlap (design review table, finding 20, and `signoff/pending`).
 
-The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, at or above the quadrature current of 0.9 mA per core (code 10), whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The sizing form takes the spiral at the budget Q of 10, not the model's own Q of 17 to 31, with which the loop gain reaches the target at lower codes. The coupling weakens as the current falls, and at the codes that the loop gain alone sets the Monte Carlo's phase error misses the specification's row at ff_cold. 0.9 mA is the highest floor with which the size step still holds the devices to their share of the tank capacitance at ss_cold. The size step of the build of this commit puts the locked corners at the codes below, where the montecarlo step read the phase errors given. The phase-error row of 2.5 degrees is met at ss_hot and missed at tt and ff_cold, where it stays open in `signoff/pending`.
+The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, at or above the quadrature current of 0.9 mA per core (code 10), whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The sizing form takes the spiral at the budget Q of 10, not the model's own Q of 17 to 31, with which the loop gain reaches the target at lower codes. The coupling weakens as the current falls, and at the codes that the loop gain alone sets the Monte Carlo's phase error misses the specification's row at ff_cold. 0.9 mA is the highest floor with which the size step still holds the devices to their share of the tank capacitance at ss_cold. The size step of the build of this commit puts the locked corners at the codes below, where the montecarlo step read the phase errors given. The phase-error row of 2.5 degrees is met at each locked corner at these codes. The tails are ideal in the samples, so the DAC's mismatch is still to be added, and the row stays open in `signoff/pending` for it.
 
 | corner | DAC code | tail current per core/mA | worst of 30 samples/deg | rms/deg |
 |---|---|---|---|---|
-| tt | 11 | 1.065 | 2.75 | 0.97 |
-| ss_hot | 14 | 1.355 | 2.11 | 0.75 |
-| ff_cold | 10 | 0.968 | 2.83 | 1.01 |
+| tt | 11 | 1.065 | 1.79 | 0.77 |
+| ss_hot | 14 | 1.355 | 1.69 | 0.74 |
+| ff_cold | 10 | 0.968 | 1.65 | 0.68 |
 
 The pairs' capacitance over the full swing exceeds their small-signal capacitance at the bias point, by 95 fF to 232 fF on each output at code 0 on the default specification, which lowers code 0 more than code 31 and so narrows the span. The plan and size steps therefore run one core on an ideal tank (the spiral's inductance and Cout, the bench capacitance and the tank's loss as one resistor) at each corner's calibrated current at codes 0 and 31, read the oscillation's frequency between its 40th and 120th rising crossings, and take the difference from the small-signal tank as capacitance added on each output, linear in the code between the two. They close again on it until no figure moves by more than 3 fF, within four passes. The predictions then hold both the small-signal tank frequency at the design current, which the core's AC bench reads, and the oscillation's frequency at the calibrated current, which the tank bench reads and which the band and span targets take.
 
