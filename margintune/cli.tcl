@@ -102,11 +102,12 @@ proc ::margintune::cli::step {name spec options} {
         }
     }
     if {$name eq "montecarlo"} {
-        set unlisted [unlisted [::margintune::quadrature::sample_misses [dict get $result summary]]]
+        set misses [::margintune::quadrature::sample_misses [dict get $result summary]]
+        set unlisted [unlisted $misses]
         if {[llength $unlisted]} {
             fail "montecarlo: [llength $unlisted] corners miss the phase error and are not listed in tests/misses: [join $unlisted {; }]"
         }
-        set stale [stale [::margintune::quadrature::sample_misses [dict get $result summary]] montecarlo-]
+        set stale [stale $misses montecarlo-]
         if {[llength $stale]} {
             fail "montecarlo: [llength $stale] corners listed in tests/misses no longer miss the phase error: [join $stale {, }]"
         }

@@ -4,7 +4,7 @@ margintune sizes a cascade-coupled LC quadrature VCO for 2.45 GHz on IHP SG13G2 
 
 ## Design
 
-The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased at 0.52 of the supply by a divider of its own, with a Thevenin resistance of 2.2 kohm. At bank code 15 and each locked corner's calibrated tail current (below) the quadrature phase settles with a time constant of at most 10.9 ns at tt, ss_hot and ff_cold. The time constant rises as the tail current falls, since the coupling weakens with it (coupling bias study). The first cell built is the core cell, one core's active part.
+The block holds two identical LC cores, I and Q, each with a pMOS and an nMOS cross-coupled pair across its tank and an nMOS coupling device under each nMOS switch. The coupling gates are driven from the other core through MIM capacitors and each biased at 0.52 of the supply by a divider of its own, with a Thevenin resistance of 2.2 kohm. At bank code 15 and each locked corner's calibrated tail current (below) the quadrature phase settles with a time constant of at most 10.9 ns at tt, ss_hot and ff_cold. The coupling bias study gives each corner's figure. The first cell built is the core cell, one core's active part.
 
 | port | function |
 |---|---|
