@@ -76,7 +76,7 @@ The check step runs the bank alone at every corner on its schematic netlist: the
 
 ## Core sizing with the built tank
 
-The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 %. With the extracted cells the tank also misses the band's top at every corner, and the analog ranges of adjacent codes do not overlap (design review table, finding 20, and `signoff/pending`).
+The size step takes the bank step's capacitance and Q of each output at every code and corner, and the varactor's capacitance at VTUNE = VDD/2 in the largest-swing transient with the Q of the kit's RF mode. At the slow corners, ss_hot and ss_cold, it sets the current so that the loop gain meets the target at every one of the 32 codes, each at its own frequency. The fill is the MIM capacitance that puts code 0 at the plan's top frequency at tt with the built bank and varactor. The cells' extracted wiring is not counted yet. Magic's extraction puts 358 fF on each output against the 170 fF wiring budget, and the extracted bank's bottom plates couple so strongly that its code 0 capacitance at tt rises from 215 fF to 922 fF, which takes the tank's span to 8 % to 10 %. With the extracted cells the tank tunes below the band at every corner. No code reaches 2.40 GHz, and the analog ranges of adjacent codes do not overlap (design review table, finding 20, and `signoff/pending`).
 
 The tail DAC sets the current in use, so each corner is also taken at its calibrated current: the lowest DAC code, in steps of one core's 3 mA budget over 31 codes, at or above the quadrature current of 0.9 mA per core (code 10), whose loop gain in the sizing form reaches the target at bank codes 0 and 31. The sizing form takes the spiral at the budget Q of 10, not the model's own Q of 17 to 31, with which the loop gain reaches the target at lower codes. The coupling weakens as the current falls, and at the codes that the loop gain alone sets the Monte Carlo's phase error misses the specification's row at ff_cold. 0.9 mA is the highest floor with which the size step still holds the devices to their share of the tank capacitance at ss_cold. The size step of the build of this commit puts the locked corners at the codes below, where the montecarlo step read the phase errors given. The phase-error row of 2.5 degrees is met at each locked corner at these codes. The tails are ideal in the samples, so the DAC's mismatch is still to be added, and the row stays open in `signoff/pending` for it.
 
